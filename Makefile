@@ -1,0 +1,45 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+VENV := build/venv
+
+.PHONY: all netlist venv test demo clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    --netlist_path build/xschem -o build/xschem $<
+	@test -s $@
+
+venv: $(VENV)/bin/activate
+
+$(VENV)/bin/activate: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+# TESTS AND SIGN-OFF
+test: netlist venv
+	$(VENV)/bin/python -m pytest -q tests
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+# RAMP AND SINE AT TYPICAL
+demo: netlist venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/calgray.toml ramp --corner tt_27C_1v80
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/calgray.toml sine --corner tt_27C_1v80
+	$(VENV)/bin/python benches/plot_codes.py build/signoff/calgray.sim.ramp build/signoff/calgray.sim.sine doc/codes.png
+
+clean:
+	rm -rf build

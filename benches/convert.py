@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from calgray import measure  # noqa: E402
+from calgray.wrdata import read_wrdata  # noqa: E402
+
+OUTPUTS = ["q4", "q3", "q2", "q1", "q0"]
+WORD_LINES = [f"wl{line}" for line in range(32)]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("SIGNOFF_DIR is not set, so there is no run to read")
+    return pathlib.Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def read_timing(folder):
+    timing = {}
+    for line in (folder / "timing.txt").read_text().split("\n"):
+        if line.strip():
+            name, value = line.split()
+            timing[name] = float(value)
+    for name in ("period", "t_first", "samples"):
+        if name not in timing:
+            raise SystemExit(f"timing.txt has no {name}")
+    return timing
+
+
+def sampled_codes(folder):
+    """Codes, sampling instants and pin references of a free-running conversion."""
+    timing = read_timing(folder)
+    waves = read_wrdata(folder / "codes.txt", ["vin", "vrefp", "vrefn"] + OUTPUTS)
+    instants = timing["t_first"] + timing["period"] * np.arange(int(timing["samples"]))
+
+    # q takes sample n at the rising edge half a period later and holds it
+    # until the next one, so it is read a whole period after the sample.
+    codes = measure.read_codes(waves, OUTPUTS, instants + timing["period"], supply())
+    vrefp = waves.sample("vrefp", instants)
+    vrefn = waves.sample("vrefn", instants)
+    return waves, timing, instants, codes, vrefp, vrefn
+
+
+def write_codes(folder, instants, vin, codes, ideal):
+    table = np.column_stack([instants * 1e9, vin, codes, ideal])
+    np.savetxt(folder / "codes.csv", table, fmt=["%.4f", "%.6f", "%d", "%d"],
+               delimiter=",", header="time_ns,vin_v,code,ideal", comments="")
+
+
+def ramp():
+    folder = run_folder()
+    waves, timing, instants, codes, vrefp, vrefn = sampled_codes(folder)
+    vin = waves.sample("vin", instants)
+    ideal = measure.ideal_code(vin, vrefn, vrefp)
+    write_codes(folder, instants, vin, codes, ideal)
+    print(f"missing_codes = {measure.missing_codes(codes)}")
+    print(f"reversals = {measure.reversals(codes)}")
+    print(f"max_error_lsb = {measure.max_error(codes, ideal)}")
+
+
+def sine():
+    folder = run_folder()
+    waves, timing, instants, codes, vrefp, vrefn = sampled_codes(folder)
+
+    # The comparators sample on clk_buf, a little after the pin edge
+    delays = -np.arange(-100e-12, 400e-12, 5e-12)
+    fit = measure.fit_delay(waves, "vin", instants, codes, vrefn.mean(), vrefp.mean(), delays)
+    vin = waves.sample("vin", instants - fit.delay)
+    ideal = measure.ideal_code(vin, vrefn, vrefp)
+    write_codes(folder, instants, vin, codes, ideal)
+    print(f"max_error_lsb = {measure.max_error(codes, ideal)}")
+    print(f"sample_delay_ps = {-fit.delay * 1e12:.1f}")
+    print(f"sndr_db = {measure.sndr(codes, int(timing['cycles'])):.2f}")
+
+
+def metastable():
+    folder = run_folder()
+    vdd = supply()
+    steps = np.atleast_2d(np.loadtxt(folder / "steps.txt", skiprows=1))
+    if steps.shape[1] != 6 or len(steps) < 3:
+        raise SystemExit(f"steps.txt holds {len(steps)} steps, too few to judge")
+    number = steps[:, 0].astype(int)
+    vin = 1.3 + steps[:, 1] + steps[:, 2] + steps[:, 3]
+
+    # trip point of the deepest bracket
+    bisected = vin[2:]
+    high = bisected[steps[2:, 4] > 0.5]
+    low = bisected[steps[2:, 4] < 0.5]
+    if high.size == 0 or low.size == 0:
+        raise SystemExit("the bisection never bracketed the trip point of comparator 16")
+    trip = 0.5 * (high.min() + low.max())
+
+    names = (["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk", "clk_buf", "clk_late", "t16", "latp", "latn"]
+             + WORD_LINES)
+    errors, decisions, counts, spans = [], [], [], []
+    split = None
+    scored = 0
+    for step, value in zip(number, vin):
+        waves = read_wrdata(folder / f"step_{step}.txt", names)
+        sample = waves.edges("clk", vdd / 2, rising=False)[0]
+        late = waves.edges("clk_late", vdd / 2, rising=False)
+        late = late[late > sample][0]
+        capture = waves.edges("clk_buf", vdd / 2, rising=True)
+        capture = capture[capture > late][0]
+        difference = waves["latp"] - waves["latn"]
+        split = abs(np.interp(late, waves.time, difference))
+
+        # decision: the latch split reaches half the supply
+        after = waves.time > sample
+        resolved = np.flatnonzero(after & (np.abs(difference) > vdd / 2))
+        decided_at = waves.time[resolved[0]] if resolved.size else capture
+        decisions.append(decided_at - sample)
+
+        # word lines that rise between clk_late falling and the capture edge
+        risen = []
+        for line, name in enumerate(WORD_LINES):
+            window = (waves.time >= late) & (waves.time <= capture)
+            if np.max(waves[name][window]) > vdd / 2:
+                risen.append(line)
+        counts.append(len(risen))
+        spans.append(max(risen) - min(risen) if risen else 0)
+
+        if abs(value - trip) <= 1e-6:
+            scored += 1
+            code = measure.read_codes(waves, OUTPUTS, [waves.time[-1]], vdd)
+            ideal = measure.ideal_code(value, waves.sample("vrefn", [sample]), waves.sample("vrefp", [sample]))
+            errors.append(measure.max_error(code, ideal))
+
+    if scored == 0:
+        raise SystemExit("no step came within 1 uV of the trip point")
+    print(f"steps_scored = {scored}")
+    print(f"trip_offset_mv = {(trip - 1.3) * 1e3:.4f}")
+    print(f"bracket_v = {high.min() - low.max():.3e}")
+    print(f"max_error_lsb = {max(errors)}")
+    print(f"split_mv = {split * 1e3:.3f}")
+    print(f"decision_ns = {max(decisions) * 1e9:.4f}")
+    print(f"word_lines = {max(counts)}")
+    print(f"word_lines_min = {min(counts)}")
+    print(f"word_line_span = {max(spans)}")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["ramp", "sine", "metastable"])
+    globals()[parser.parse_args().bench]()

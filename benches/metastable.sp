@@ -1,0 +1,104 @@
+* Calgray metastability, input bisected at the trip point of comparator 16
+.include ../spice/slice.spice
+.include ../spice/comparator_row.spice
+.include ../spice/line_decoder.spice
+.include ../spice/gray_rom.spice
+.include ../spice/calgray.spice
+.include calgray_fixture.spice
+
+.param period=2.5n clk_delay=1n pd_level=0
+.param v_coarse=0 v_mid=0 v_fine=0
+
+* INPUT
+* Control values print with six digits only, so vin is 1.3 V plus three
+* series parts on 0.1 mV, 10 nV and finer grids.
+Vin_base vin_base 0 1.3
+Vin_coarse vin_coarse vin_base {v_coarse}
+Vin_mid vin_mid vin_coarse {v_mid}
+Vin_fine vin_source vin_mid {v_fine}
+
+* One conversion a step: clk falls at 1 ns and the registers take the code at
+* 2.25 ns, so 3.4 ns covers the decision and the read-out.
+.param t_stop=3.4n t_decided={clk_delay+period/2-30p}
+.csparam t_stop={t_stop}
+.csparam t_decided={t_decided}
+.csparam half_vdd={vdd/2}
+
+.control
+set num_threads=1
+save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
++ v(xdut.clk_buf) v(xdut.clk_late) v(xdut.t16)
++ v(xdut.xrow4.xslice4.xlatch.latp) v(xdut.xrow4.xslice4.xlatch.latn)
++ v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
++ v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11)
++ v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl16) v(xdut.wl17)
++ v(xdut.wl18) v(xdut.wl19) v(xdut.wl20) v(xdut.wl21) v(xdut.wl22) v(xdut.wl23)
++ v(xdut.wl24) v(xdut.wl25) v(xdut.wl26) v(xdut.wl27) v(xdut.wl28) v(xdut.wl29)
++ v(xdut.wl30) v(xdut.wl31)
+
+* BRACKET
+let low = 1.295
+let high = 1.305
+let step = 0
+let tight = 0
+echo "step coarse mid fine decided tight" > steps.txt
+
+* BISECTION
+* Default tolerances down to 1 uV, then gear with tight tolerances for the
+* deeper steps, which default tolerances would round away.
+while step < 44
+  if step = 0
+    let v_try = low
+  else
+    if step = 1
+      let v_try = high
+    else
+      let v_try = (low + high)/2
+    end
+  end
+  if tight = 0
+    if high - low < 1e-6
+      let tight = 1
+      option method=gear reltol=1e-7 abstol=1e-15 vntol=1e-12 chgtol=1e-18
+    end
+  end
+  let offset = v_try - 1.3
+  let part_coarse = floor(offset/1e-4)*1e-4
+  let part_mid = floor((offset - part_coarse)/1e-8)*1e-8
+  let part_fine = offset - part_coarse - part_mid
+  alterparam v_coarse = $&part_coarse
+  alterparam v_mid = $&part_mid
+  alterparam v_fine = $&part_fine
+  reset
+  if tight = 0
+    tran 5p $&t_stop
+  else
+    tran 1p $&t_stop
+  end
+  meas tran t16_end find v(xdut.t16) at=$&t_decided
+  set step_name = "$&step"
+  wrdata step_{$step_name}.txt v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0)
+  + v(clk) v(xdut.clk_buf) v(xdut.clk_late) v(xdut.t16)
+  + v(xdut.xrow4.xslice4.xlatch.latp) v(xdut.xrow4.xslice4.xlatch.latn)
+  + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
+  + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11)
+  + v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl16) v(xdut.wl17)
+  + v(xdut.wl18) v(xdut.wl19) v(xdut.wl20) v(xdut.wl21) v(xdut.wl22) v(xdut.wl23)
+  + v(xdut.wl24) v(xdut.wl25) v(xdut.wl26) v(xdut.wl27) v(xdut.wl28) v(xdut.wl29)
+  + v(xdut.wl30) v(xdut.wl31)
+
+  * t16 still high at the end of the decision phase counts as above the trip
+  let decided_high = t16_end > half_vdd
+  echo "$&step $&part_coarse $&part_mid $&part_fine $&decided_high $&tight" >> steps.txt
+  if step > 1
+    if decided_high
+      let const.high = v_try
+    else
+      let const.low = v_try
+    end
+  end
+  destroy all
+  let step = step + 1
+end
+.endc
+.end

@@ -1,0 +1,165 @@
+from typing import NamedTuple
+
+import numpy as np
+from scipy import signal
+
+BITS = 5
+CODES = 2 ** BITS
+
+
+class DelayFit(NamedTuple):
+    delay: float        # s, input sampled at t_sample - delay
+    max_error: int      # LSB
+
+
+class Linearity(NamedTuple):
+    dnl: np.ndarray     # LSB, codes 1..30
+    dnl_max: float
+    dnl_min: float
+    missing_codes: int
+
+
+def _lsb(vrefn, vrefp):
+    vrefn = np.asarray(vrefn, dtype=float)
+    vrefp = np.asarray(vrefp, dtype=float)
+    if not (np.all(np.isfinite(vrefn)) and np.all(np.isfinite(vrefp))):
+        raise ValueError("vrefn and vrefp must be finite")
+    if np.any(vrefp <= vrefn):
+        raise ValueError("vrefp must be above vrefn")
+    return vrefn, (vrefp - vrefn) / CODES
+
+
+def _codes(codes, name="codes"):
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise ValueError(f"{name}: no codes")
+    if not np.all(np.isin(codes, np.arange(CODES))):
+        raise ValueError(f"{name}: values outside the integers 0..{CODES - 1}")
+    return codes.astype(int)
+
+
+# DECODING
+
+def logic(voltages, vdd):
+    if not vdd > 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    voltages = np.asarray(voltages, dtype=float)
+    if not np.all(np.isfinite(voltages)):
+        raise ValueError("logic voltages are not finite")
+    return (voltages > vdd / 2).astype(int)
+
+
+def gray_to_binary(gray, order):
+    """Decode Gray bits along the last axis; order is 'msb_first' or 'lsb_first'."""
+    if order not in ("msb_first", "lsb_first"):
+        raise ValueError(f"bit order must be 'msb_first' or 'lsb_first', got {order!r}")
+    gray = np.asarray(gray)
+    if gray.ndim == 0 or gray.shape[-1] != BITS:
+        raise ValueError(f"expected {BITS} Gray bits along the last axis, got shape {gray.shape}")
+    if not np.all(np.isin(gray, (0, 1))):
+        raise ValueError("Gray bits must be 0 or 1")
+    if order == "lsb_first":
+        gray = gray[..., ::-1]
+    binary = np.bitwise_xor.accumulate(gray.astype(int), axis=-1)
+    return binary @ (1 << np.arange(BITS - 1, -1, -1))
+
+
+def read_codes(waves, bits, instants, vdd):
+    """Codes from the outputs named in bits (q4 first) sampled at instants."""
+    if len(bits) != BITS:
+        raise ValueError(f"expected {BITS} output names q4..q0, got {len(bits)}")
+    levels = np.stack([logic(waves.sample(name, instants), vdd) for name in bits], axis=-1)
+    return gray_to_binary(levels, order="msb_first")
+
+
+def ideal_code(vin, vrefn, vrefp):
+    vrefn, lsb = _lsb(vrefn, vrefp)
+    vin = np.asarray(vin, dtype=float)
+    if not np.all(np.isfinite(vin)):
+        raise ValueError("vin is not finite")
+    return np.clip(np.floor((vin - vrefn) / lsb), 0, CODES - 1).astype(int)
+
+
+# STATIC FIGURES
+
+def missing_codes(codes):
+    return CODES - np.unique(_codes(codes)).size
+
+
+def reversals(codes):
+    codes = _codes(codes)
+    if codes.ndim != 1 or codes.size < 2:
+        raise ValueError("reversals need a sequence of at least two codes")
+    return int(np.count_nonzero(np.diff(codes) < 0))
+
+
+def max_error(codes, ideal):
+    codes = _codes(codes)
+    ideal = _codes(ideal, "ideal")
+    if codes.shape != ideal.shape:
+        raise ValueError(f"{codes.size} codes against {ideal.size} ideal codes")
+    return int(np.max(np.abs(codes - ideal)))
+
+
+def fit_delay(waves, vin, t_sample, codes, vrefn, vrefp, delays, criterion="max"):
+    """Delay on the grid that best matches codes to the ideal code of vin at t_sample - delay.
+
+    With criterion 'max' the worst error is minimised and the mean square
+    error breaks ties, with 'mse' the other way round. Among equal scores
+    the first delay of the grid wins.
+    """
+    if criterion not in ("max", "mse"):
+        raise ValueError(f"criterion must be 'max' or 'mse', got {criterion!r}")
+    codes = _codes(codes)
+    t_sample = np.asarray(t_sample, dtype=float)
+    if t_sample.shape != codes.shape or codes.ndim != 1:
+        raise ValueError(f"{t_sample.size} sampling instants against {codes.size} codes")
+    delays = np.asarray(delays, dtype=float).ravel()
+    if delays.size == 0:
+        raise ValueError("empty delay grid")
+
+    ideal = ideal_code(waves.sample(vin, t_sample[None, :] - delays[:, None]), vrefn, vrefp)
+    error = ideal - codes[None, :]
+    worst = np.max(np.abs(error), axis=1)
+    mean_square = np.mean(error.astype(float) ** 2, axis=1)
+    order = np.lexsort((mean_square, worst) if criterion == "max" else (worst, mean_square))
+    best = order[0]
+    return DelayFit(float(delays[best]), int(worst[best]))
+
+
+def dnl(trips, vrefn, vrefp):
+    """DNL of codes 1..30 from the 31 trip points, trips[k] between codes k and k + 1."""
+    trips = np.asarray(trips, dtype=float)
+    if trips.shape != (CODES - 1,):
+        raise ValueError(f"expected {CODES - 1} trip points, got shape {trips.shape}")
+    bad = np.flatnonzero(~np.isfinite(trips))
+    if bad.size:
+        raise ValueError(f"trip points are NaN or infinite at index {', '.join(map(str, bad))}")
+    _, lsb = _lsb(vrefn, vrefp)
+    widths = np.diff(trips)
+    values = widths / lsb - 1
+    return Linearity(values, float(values.max()), float(values.min()), int(np.count_nonzero(widths <= 0)))
+
+
+# DYNAMIC FIGURES
+
+def sndr(codes, signal_bin=None):
+    """SNDR in dB of a coherently sampled sine; every bin but DC and the signal is noise."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 8:
+        raise ValueError("SNDR needs a sequence of at least 8 codes")
+    if not np.all(np.isfinite(codes)):
+        raise ValueError("codes are not finite")
+    _, power = signal.periodogram(codes, window="boxcar", detrend="constant", scaling="spectrum")
+
+    if signal_bin is None:
+        signal_bin = 1 + int(np.argmax(power[1:]))
+    elif not 1 <= signal_bin < power.size:
+        raise ValueError(f"signal bin {signal_bin} outside 1..{power.size - 1}")
+    carrier = power[signal_bin]
+    noise = np.sum(power[1:]) - carrier
+    if not carrier > 0:
+        raise ValueError("no signal in the code stream")
+    if not noise > 0:
+        raise ValueError("no noise in the code stream, SNDR is unbounded")
+    return float(10 * np.log10(carrier / noise))

@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+from calgray.measure import (dnl, fit_delay, gray_to_binary, ideal_code, logic, max_error,
+                             missing_codes, reversals, sndr)
+from calgray.wrdata import Waveforms
+
+VREFN = 1.0
+VREFP = 1.6
+LSB = 0.01875
+PERIOD = 2.5e-9
+
+
+def gray_bits(codes, order):
+    gray = np.asarray(codes) ^ (np.asarray(codes) >> 1)
+    shifts = np.arange(4, -1, -1) if order == "msb_first" else np.arange(5)
+    return (gray[:, None] >> shifts) & 1
+
+
+# DECODING
+
+@pytest.mark.parametrize("order", ["msb_first", "lsb_first"])
+def test_gray_table(order):
+    codes = np.arange(32)
+    assert np.array_equal(gray_to_binary(gray_bits(codes, order), order), codes)
+
+
+def test_gray_bit_order():
+    assert gray_to_binary([1, 0, 0, 0, 0], "msb_first") == 31
+    assert gray_to_binary([1, 0, 0, 0, 0], "lsb_first") == 1
+    assert gray_to_binary([0, 0, 0, 1, 1], "msb_first") == 2
+
+
+def test_gray_wrong_order_fails_ramp():
+    codes = gray_to_binary(gray_bits(np.arange(32), "msb_first"), "lsb_first")
+    assert reversals(codes) > 0
+    assert max_error(codes, np.arange(32)) > 0
+
+
+def test_gray_refusals():
+    with pytest.raises(ValueError, match="bit order"):
+        gray_to_binary([0, 0, 0, 0, 0], "q4")
+    with pytest.raises(ValueError, match="expected 5 Gray bits"):
+        gray_to_binary([0, 0, 0, 0], "msb_first")
+
+
+def test_logic_threshold():
+    assert np.array_equal(logic([0.0, 0.89, 0.91, 1.8], 1.8), [0, 0, 1, 1])
+
+
+def test_ideal_code():
+    vin = VREFN + np.array([-0.5, 0.5, 5.5, 17.5, 31.5, 33.0]) * LSB
+    assert np.array_equal(ideal_code(vin, VREFN, VREFP), [0, 0, 5, 17, 31, 31])
+
+
+def test_ideal_code_refs_at_pins():
+    assert ideal_code(1.1, 1.05, 1.65) == 2
+    with pytest.raises(ValueError, match="vrefp must be above vrefn"):
+        ideal_code(1.3, VREFP, VREFN)
+
+
+def test_ideal_code_falling_ramp_reverses():
+    vin = VREFN + (np.arange(32)[::-1] + 0.5) * LSB
+    assert reversals(ideal_code(vin, VREFN, VREFP)) == 31
+
+
+# STATIC FIGURES
+
+def test_missing_codes():
+    assert missing_codes(np.arange(32)) == 0
+    assert missing_codes([0, 1, 1, 3] + list(range(5, 32))) == 2
+    with pytest.raises(ValueError, match="outside the integers 0..31"):
+        missing_codes([0, 32])
+    with pytest.raises(ValueError, match="no codes"):
+        missing_codes([])
+
+
+def test_reversals():
+    assert reversals([0, 1, 2, 1, 3, 3, 2]) == 2
+    with pytest.raises(ValueError, match="at least two codes"):
+        reversals([4])
+
+
+@pytest.mark.parametrize("codes, ideal", [
+    ([5, 10], [4, 12]),
+    ([10, 5], [12, 4]),
+    ([4, 12], [5, 10]),
+    ([12, 4], [10, 5]),
+])
+def test_max_error_both_orders(codes, ideal):
+    assert max_error(codes, ideal) == 2
+
+
+def test_max_error_length():
+    with pytest.raises(ValueError, match="3 codes against 2 ideal codes"):
+        max_error([1, 2, 3], [1, 2])
+
+
+# DNL
+
+def trips_from_widths(widths):
+    return VREFN + LSB + np.concatenate([[0.0], np.cumsum(widths)]) * LSB
+
+
+def test_dnl_ideal():
+    result = dnl(VREFN + np.arange(1, 32) * LSB, VREFN, VREFP)
+    assert result.dnl.shape == (30,)
+    assert np.allclose(result.dnl, 0, atol=1e-12)
+    assert abs(result.dnl_max) < 1e-12 and abs(result.dnl_min) < 1e-12
+    assert result.missing_codes == 0
+
+
+@pytest.mark.parametrize("wide, narrow", [(3, 20), (20, 3)])
+def test_dnl_worst_both_orders(wide, narrow):
+    widths = np.ones(30)
+    widths[wide] = 1.2
+    widths[narrow] = 0.4
+    result = dnl(trips_from_widths(widths), VREFN, VREFP)
+    assert result.dnl_max == pytest.approx(0.2, abs=1e-9)
+    assert result.dnl_min == pytest.approx(-0.6, abs=1e-9)
+    assert result.dnl[wide] == pytest.approx(0.2, abs=1e-9)
+    assert result.missing_codes == 0
+
+
+def test_dnl_missing_codes():
+    widths = np.ones(30)
+    widths[4] = 0.0
+    widths[9] = -0.5
+    widths[10] = 2.5
+    result = dnl(trips_from_widths(widths), VREFN, VREFP)
+    assert result.missing_codes == 2
+    assert result.dnl_min == pytest.approx(-1.5, abs=1e-9)
+    assert result.dnl_max == pytest.approx(1.5, abs=1e-9)
+
+
+def test_dnl_refusals():
+    trips = VREFN + np.arange(1, 32) * LSB
+    with pytest.raises(ValueError, match="expected 31 trip points"):
+        dnl(trips[:-1], VREFN, VREFP)
+    trips[7] = np.nan
+    with pytest.raises(ValueError, match="NaN or infinite at index 7"):
+        dnl(trips, VREFN, VREFP)
+
+
+# SNDR
+
+def test_sndr_ideal_quantiser():
+    # Full-scale 127-cycle sine in 1024 samples. A least-squares sine fit of
+    # the same codes gives 31.6438 dB, short of 6.02 N + 1.76 = 31.86 dB.
+    n = np.arange(1024)
+    vin = 1.3 + 0.3 * np.sin(2 * np.pi * 127 * n / 1024 + 0.3)
+    codes = ideal_code(vin, VREFN, VREFP)
+    assert sndr(codes) == pytest.approx(31.6438, abs=0.005)
+    assert sndr(codes, signal_bin=127) == pytest.approx(31.6438, abs=0.005)
+
+
+def test_sndr_two_tones():
+    n = np.arange(256)
+    stream = 10 * np.sin(2 * np.pi * 37 * n / 256) + 0.1 * np.sin(2 * np.pi * 50 * n / 256)
+    assert sndr(stream) == pytest.approx(40.0, abs=1e-6)
+    assert sndr(stream, signal_bin=50) == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_sndr_nyquist_bin():
+    n = np.arange(256)
+    stream = np.sin(2 * np.pi * 37 * n / 256) + 0.01 * (-1.0) ** n
+    assert sndr(stream) == pytest.approx(10 * np.log10(0.5 / 1e-4), abs=1e-6)
+
+
+def test_sndr_refusals():
+    with pytest.raises(ValueError, match="no signal"):
+        sndr(np.full(64, 7))
+    with pytest.raises(ValueError, match="signal bin 33 outside 1..32"):
+        sndr(np.arange(64) % 32, signal_bin=33)
+    with pytest.raises(ValueError, match="at least 8 codes"):
+        sndr([1, 2, 3])
+
+
+# DELAY FIT
+
+def sine_bench(delay):
+    cycles, count = 127, 256
+    time = np.arange(0, (count + 2) * PERIOD, 10e-12)
+    vin = 1.3 + 0.3 * np.sin(2 * np.pi * cycles / (count * PERIOD) * time + 0.3)
+    waves = Waveforms(time, {"vin": vin})
+    t_sample = (np.arange(count) + 1.5) * PERIOD
+    codes = ideal_code(waves.sample("vin", t_sample - delay), VREFN, VREFP)
+    return waves, t_sample, codes
+
+
+@pytest.mark.parametrize("criterion", ["max", "mse"])
+def test_fit_delay(criterion):
+    delays = np.arange(-100, 101) * 5e-12
+    waves, t_sample, codes = sine_bench(delays[160])
+    fit = fit_delay(waves, "vin", t_sample, codes, VREFN, VREFP, delays, criterion)
+    assert fit.delay == pytest.approx(0.3e-9, abs=5e-12)
+    assert fit.max_error == 0
+
+
+def test_fit_delay_needs_the_delay():
+    waves, t_sample, codes = sine_bench(0.3e-9)
+    assert fit_delay(waves, "vin", t_sample, codes, VREFN, VREFP, [0.0]).max_error >= 2
+    assert fit_delay(waves, "vin", t_sample, codes, VREFN, VREFP, [-0.3e-9]).max_error >= 2
+
+
+def test_fit_delay_outside_waveform():
+    waves, t_sample, codes = sine_bench(0.0)
+    with pytest.raises(ValueError, match="starts at 0 s after the instant"):
+        fit_delay(waves, "vin", t_sample, codes, VREFN, VREFP, [5e-9])

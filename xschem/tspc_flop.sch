@@ -1,0 +1,77 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 0 0 1 {name=l1 lab=d}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=stage1}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {W=0.84 input latch pull-up} 110 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 0 0 1 {name=l5 lab=clk}
+C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=stage1}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=first}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
+T {W=0.84 closes the input latch} 510 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 0 0 1 {name=l9 lab=d}
+C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=first}
+C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
+T {minimum input pull-down} 910 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 200 0 1 {name=l13 lab=clk}
+C {lab_pin.sym} 20 170 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 20 230 0 0 {name=l15 lab=second}
+C {lab_pin.sym} 20 200 0 0 {name=l16 lab=vdd}
+T {W=0.84 precharge while clk low} 110 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 200 0 1 {name=l17 lab=first}
+C {lab_pin.sym} 420 170 0 0 {name=l18 lab=second}
+C {lab_pin.sym} 420 230 0 0 {name=l19 lab=stage2}
+C {lab_pin.sym} 420 200 0 0 {name=l20 lab=vss}
+T {W=0.84 two in series} 510 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 200 0 1 {name=l21 lab=clk}
+C {lab_pin.sym} 820 170 0 0 {name=l22 lab=stage2}
+C {lab_pin.sym} 820 230 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l24 lab=vss}
+T {W=0.84 two in series} 910 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 400 0 1 {name=l25 lab=second}
+C {lab_pin.sym} 20 370 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 20 430 0 0 {name=l27 lab=third}
+C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vdd}
+T {W=0.84 output stage pull-up} 110 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 400 0 1 {name=l29 lab=clk}
+C {lab_pin.sym} 420 370 0 0 {name=l30 lab=third}
+C {lab_pin.sym} 420 430 0 0 {name=l31 lab=stage3}
+C {lab_pin.sym} 420 400 0 0 {name=l32 lab=vss}
+T {W=0.84 two in series} 510 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 400 0 1 {name=l33 lab=second}
+C {lab_pin.sym} 820 370 0 0 {name=l34 lab=stage3}
+C {lab_pin.sym} 820 430 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 820 400 0 0 {name=l36 lab=vss}
+T {W=0.84 two in series} 910 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 600 0 1 {name=l37 lab=third}
+C {lab_pin.sym} 20 570 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 20 630 0 0 {name=l39 lab=q}
+C {lab_pin.sym} 20 600 0 0 {name=l40 lab=vdd}
+T {W=0.84 drives one register input} 110 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 600 0 1 {name=l41 lab=third}
+C {lab_pin.sym} 420 570 0 0 {name=l42 lab=q}
+C {lab_pin.sym} 420 630 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l44 lab=vss}
+T {minimum, drives one register input} 510 590 0 0 0.2 0.2 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=d}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=clk}
+C {opin.sym} -300 80 0 0 {name=p3 lab=q}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=vss}
