@@ -43,7 +43,7 @@ def read_timing(folder):
 def sampled_codes(folder):
     """Codes, sampling instants and pin references of a free-running conversion."""
     timing = read_timing(folder)
-    waves = read_wrdata(folder / "codes.txt", ["vin", "vrefp", "vrefn"] + OUTPUTS)
+    waves = read_wrdata(folder / "codes.txt", ["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk"])
     instants = timing["t_first"] + timing["period"] * np.arange(int(timing["samples"]))
 
     # q takes sample n at the rising edge half a period later and holds it
@@ -70,6 +70,11 @@ def ramp():
     print(f"reversals = {measure.reversals(codes)}")
     print(f"max_error_lsb = {measure.max_error(codes, ideal)}")
 
+    # q changes after clk rises, and the Gray register takes it on the next falling edge
+    earliest, latest = measure.output_delays(waves, "clk", OUTPUTS, supply(), timing["t_first"])
+    print(f"q_delay_min_ns = {earliest * 1e9:.4f}")
+    print(f"q_delay_max_ns = {latest * 1e9:.4f}")
+
 
 def sine():
     folder = run_folder()
@@ -94,6 +99,9 @@ def metastable():
         raise SystemExit(f"steps.txt holds {len(steps)} steps, too few to judge")
     number = steps[:, 0].astype(int)
     vin = 1.3 + steps[:, 1] + steps[:, 2] + steps[:, 3]
+    if steps[0, 4] > 0.5 or steps[1, 4] < 0.5:
+        raise SystemExit(f"the bracket {vin[0]:.6f} V to {vin[1]:.6f} V does not hold the trip point of "
+                         "comparator 16: its ends do not decide opposite ways")
 
     # trip point of the deepest bracket
     bisected = vin[2:]
@@ -105,9 +113,7 @@ def metastable():
 
     names = (["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk", "clk_buf", "clk_late", "t16", "latp", "latn"]
              + WORD_LINES)
-    errors, decisions, counts, spans = [], [], [], []
-    split = None
-    scored = 0
+    errors, decisions, counts, spans, splits = [], [], [], [], []
     for step, value in zip(number, vin):
         waves = read_wrdata(folder / f"step_{step}.txt", names)
         sample = waves.edges("clk", vdd / 2, rising=False)[0]
@@ -134,18 +140,19 @@ def metastable():
         spans.append(max(risen) - min(risen) if risen else 0)
 
         if abs(value - trip) <= 1e-6:
-            scored += 1
+            splits.append(split)
             code = measure.read_codes(waves, OUTPUTS, [waves.time[-1]], vdd)
             ideal = measure.ideal_code(value, waves.sample("vrefn", [sample]), waves.sample("vrefp", [sample]))
             errors.append(measure.max_error(code, ideal))
 
-    if scored == 0:
+    if not splits:
         raise SystemExit("no step came within 1 uV of the trip point")
-    print(f"steps_scored = {scored}")
+    print(f"steps_scored = {len(splits)}")
     print(f"trip_offset_mv = {(trip - 1.3) * 1e3:.4f}")
     print(f"bracket_v = {high.min() - low.max():.3e}")
     print(f"max_error_lsb = {max(errors)}")
-    print(f"split_mv = {split * 1e3:.3f}")
+    # the most unresolved state that the bisection reached
+    print(f"split_mv = {min(splits) * 1e3:.3f}")
     print(f"decision_ns = {max(decisions) * 1e9:.4f}")
     print(f"word_lines = {max(counts)}")
     print(f"word_lines_min = {min(counts)}")

@@ -37,8 +37,9 @@ save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
 + v(xdut.wl30) v(xdut.wl31)
 
 * BRACKET
-let low = 1.295
-let high = 1.305
+* Half an LSB either side of tap 16, wider than a 3-sigma offset at any corner
+let low = 1.3 - 0.009375
+let high = 1.3 + 0.009375
 let step = 0
 let tight = 0
 echo "step coarse mid fine decided tight" > steps.txt
@@ -90,6 +91,15 @@ while step < 44
   * t16 still high at the end of the decision phase counts as above the trip
   let decided_high = t16_end > half_vdd
   echo "$&step $&part_coarse $&part_mid $&part_fine $&decided_high $&tight" >> steps.txt
+  if step = 1
+    if decided_high = decided_low_end
+      echo "bracket ends decide the same way, so the trip point of comparator 16 is outside it"
+      let const.step = 100
+    end
+  end
+  if step = 0
+    let const.decided_low_end = decided_high
+  end
   if step > 1
     if decided_high
       let const.high = v_try

@@ -80,6 +80,28 @@ def ideal_code(vin, vrefn, vrefp):
     return np.clip(np.floor((vin - vrefn) / lsb), 0, CODES - 1).astype(int)
 
 
+def output_delays(waves, clock, outputs, vdd, start=0.0):
+    """Earliest and latest change of the outputs after start, each timed from the rising edge of clock before it."""
+    if not outputs:
+        raise ValueError("no outputs to time")
+    clock_edges = waves.edges(clock, vdd / 2, rising=True)
+    changes = []
+    for name in outputs:
+        waves[name]  # refuses a missing column
+        for rising in (True, False):
+            try:
+                changes.append(waves.edges(name, vdd / 2, rising=rising))
+            except ValueError:
+                pass
+    changes = np.concatenate(changes) if changes else np.array([])
+    changes = changes[changes > max(clock_edges[0], start)]
+    if changes.size == 0:
+        raise ValueError(f"no output changes after {start:.6g} s and the first rising edge of {clock}")
+    latest_edge = clock_edges[np.searchsorted(clock_edges, changes) - 1]
+    delays = changes - latest_edge
+    return float(delays.min()), float(delays.max())
+
+
 # STATIC FIGURES
 
 def missing_codes(codes):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from calgray.measure import (dnl, fit_delay, gray_to_binary, ideal_code, logic, max_error,
+from calgray.measure import (dnl, fit_delay, gray_to_binary, ideal_code, logic, max_error, output_delays,
                              missing_codes, reversals, sndr)
 from calgray.wrdata import Waveforms
 
@@ -207,3 +207,47 @@ def test_fit_delay_outside_waveform():
     waves, t_sample, codes = sine_bench(0.0)
     with pytest.raises(ValueError, match="starts at 0 s after the instant"):
         fit_delay(waves, "vin", t_sample, codes, VREFN, VREFP, [5e-9])
+
+
+# OUTPUT TIMING
+
+def clocked_outputs(delays, period=PERIOD, vdd=1.8):
+    """Clock rising at 1 ns + n*period, output k toggling delays[k] after edge k + 1."""
+    time = np.arange(0, 12e-9, 1e-12)
+    clock = np.where(((time - 1e-9) % period) < period / 2, vdd, 0.0) * (time >= 1e-9)
+    outputs = {}
+    for index, delay in enumerate(delays):
+        edge = 1e-9 + (index + 1) * period
+        outputs[f"q{index}"] = np.where(time >= edge + delay, vdd, 0.0)
+    return Waveforms(time, {"clk": clock, **outputs})
+
+
+@pytest.mark.parametrize("delays", [(0.3e-9, 0.6e-9), (0.6e-9, 0.3e-9)])
+def test_output_delays_both_orders(delays):
+    earliest, latest = output_delays(clocked_outputs(delays), "clk", ["q0", "q1"], 1.8)
+    assert earliest == pytest.approx(0.3e-9, abs=2e-12)
+    assert latest == pytest.approx(0.6e-9, abs=2e-12)
+
+
+def test_output_delays_falling_change_counts():
+    waves = clocked_outputs((0.4e-9,))
+    waves = Waveforms(waves.time, {"clk": waves["clk"], "q0": 1.8 - waves["q0"]})
+    assert output_delays(waves, "clk", ["q0"], 1.8) == pytest.approx((0.4e-9, 0.4e-9), abs=2e-12)
+
+
+def test_output_delays_refusals():
+    waves = clocked_outputs((0.4e-9,))
+    with pytest.raises(ValueError):
+        output_delays(Waveforms(waves.time, {"clk": waves["clk"], "q0": np.zeros_like(waves.time)}),
+                      "clk", ["q0"], 1.8)
+    with pytest.raises(ValueError):
+        output_delays(waves, "clk", ["q7"], 1.8)
+    with pytest.raises(ValueError):
+        output_delays(waves, "clk", [], 1.8)
+
+
+def test_output_delays_start():
+    waves = clocked_outputs((0.3e-9, 0.6e-9))
+    assert output_delays(waves, "clk", ["q0", "q1"], 1.8, start=5e-9) == pytest.approx((0.6e-9, 0.6e-9), abs=2e-12)
+    with pytest.raises(ValueError):
+        output_delays(waves, "clk", ["q0", "q1"], 1.8, start=11e-9)

@@ -45,37 +45,37 @@ C {lab_pin.sym} 780 200 0 1 {name=l25 lab=clk_in}
 C {lab_pin.sym} 820 170 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 820 230 0 0 {name=l27 lab=gate_n}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vdd}
-T {W=4 NAND pull-up} 910 190 0 0 0.2 0.2 {}
+T {W=5 NAND pull-up} 910 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M8 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 1 {name=l29 lab=pd_n}
 C {lab_pin.sym} 1220 170 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=gate_n}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=vdd}
-T {W=4 NAND pull-up} 1310 190 0 0 0.2 0.2 {}
+T {W=5 NAND pull-up} 1310 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 1 {name=l33 lab=clk_in}
 C {lab_pin.sym} 20 370 0 0 {name=l34 lab=gate_n}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=gate_stack}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=vss}
-T {W=4 two in series} 110 390 0 0 0.2 0.2 {}
+T {W=5 two in series} 110 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 400 0 1 {name=l37 lab=pd_n}
 C {lab_pin.sym} 420 370 0 0 {name=l38 lab=gate_stack}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vss}
-T {W=4 two in series} 510 390 0 0 0.2 0.2 {}
+T {W=5 two in series} 510 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 400 0 1 {name=l41 lab=gate_n}
 C {lab_pin.sym} 820 370 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 820 430 0 0 {name=l43 lab=gated}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=vdd}
-T {W=8 fanout of three} 910 390 0 0 0.2 0.2 {}
+T {W=18 fanout of three} 910 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M12 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 1 {name=l45 lab=gate_n}
 C {lab_pin.sym} 1220 370 0 0 {name=l46 lab=gated}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=vss}
-T {W=4 fanout of three} 1310 390 0 0 0.2 0.2 {}
+T {W=8 fanout of three} 1310 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M13 L=0.15 W=56 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 600 0 1 {name=l49 lab=gated}
 C {lab_pin.sym} 20 570 0 0 {name=l50 lab=vdd}
@@ -177,25 +177,25 @@ C {lab_pin.sym} -20 1400 0 1 {name=l113 lab=delay3}
 C {lab_pin.sym} 20 1370 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 20 1430 0 0 {name=l115 lab=late_gate}
 C {lab_pin.sym} 20 1400 0 0 {name=l116 lab=vdd}
-T {W=2 NAND pull-up} 110 1390 0 0 0.2 0.2 {}
+T {W=6 NAND pull-up} 110 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=M30 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1400 0 1 {name=l117 lab=pd_n}
 C {lab_pin.sym} 420 1370 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 420 1430 0 0 {name=l119 lab=late_gate}
 C {lab_pin.sym} 420 1400 0 0 {name=l120 lab=vdd}
-T {W=2 NAND pull-up} 510 1390 0 0 0.2 0.2 {}
+T {W=6 NAND pull-up} 510 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1400 0 1 {name=l121 lab=delay3}
 C {lab_pin.sym} 820 1370 0 0 {name=l122 lab=late_gate}
 C {lab_pin.sym} 820 1430 0 0 {name=l123 lab=late_stack}
 C {lab_pin.sym} 820 1400 0 0 {name=l124 lab=vss}
-T {W=2 two in series} 910 1390 0 0 0.2 0.2 {}
+T {W=4 two in series} 910 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1400 0 1 {name=l125 lab=pd_n}
 C {lab_pin.sym} 1220 1370 0 0 {name=l126 lab=late_stack}
 C {lab_pin.sym} 1220 1430 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1220 1400 0 0 {name=l128 lab=vss}
-T {W=2 two in series} 1310 1390 0 0 0.2 0.2 {}
+T {W=4 two in series} 1310 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M33 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1600 0 1 {name=l129 lab=late_gate}
 C {lab_pin.sym} 20 1570 0 0 {name=l130 lab=vdd}
