@@ -24,7 +24,7 @@ Vin vin_source 0 pwl(0 {v_first-slope*t_first} {t_stop} {v_first+slope*(t_stop-t
 .control
 set num_threads=1
 save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
-tran 10p $&t_stop
+tran 10p $&t_stop 0 50p
 wrdata codes.txt v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
 echo "period $&period" > timing.txt
 echo "t_first $&t_first" >> timing.txt

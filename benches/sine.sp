@@ -27,7 +27,7 @@ set num_threads=1
 save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
 + v(vdd) v(vrefp_source) v(vrefn_source)
 + vdd#branch vrefp_source#branch vrefn_source#branch
-tran 10p $&t_stop
+tran 10p $&t_stop 0 50p
 wrdata codes.txt v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
 echo "period $&period" > timing.txt
 echo "t_first $&t_first" >> timing.txt

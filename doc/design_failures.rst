@@ -1,0 +1,23 @@
+Design failures
+===============
+
+Each note gives a failure met while building Calgray, its cause and what was done about it. Figures name the bench and corner that gave them.
+
+Latch regeneration nodes joined through a shared tail
+-----------------------------------------------------
+
+The first latch used one clock switch under both input devices, as in a usual clocked pair. While clk was low the two input devices and their common source still formed a path from latn to latp, and the latch settled at latn of about 0.9 V and latp of about 0.17 V without reaching full swing (cell testbench at tt_27C_1v80). Each input device now has its own clock switch, so the regeneration nodes are joined only through the cross-coupled pairs.
+
+Undecided latch close to the output inverter threshold
+------------------------------------------------------
+
+The plan placed the output inverter threshold 0.25 V above the latch's reset level. A latch that is still balanced while clk is low does not sit at the reset level. With the reset switch open and the input pair off, it sits at the switching level of its own cross-coupled inverters, which is higher. The slice_dc bench found the first latch at 0.771 V (tt_27C_1v80), 0.739 V (ss_m20C_1v71) and 0.784 V (ff_85C_1v89) while undecided, against reset levels of 0.504, 0.367 and 0.610 V and thresholds of 0.903, 0.840 and 0.965 V. The margin against the undecided level was 0.10 to 0.18 V.
+
+We added the project row slice_undecided_margin, which holds the threshold 0.25 V above the undecided level as well as above the reset level.
+
+Preamplifier bandwidth and input capacitance
+--------------------------------------------
+
+The pair size is set by the offset budget (L of 0.5 um and W.L of 12 um2 a side), so about 16 fF of drain junction and overlap sits on each output beside the latch input and wire. The load resistor was chosen for a gain of at least 6 at ff_85C_1v89, where the gain is lowest. The -3 dB bandwidth at tap 16 is then 912 MHz at tt_27C_1v80 against the plan's 1.0 GHz target, and 782 MHz at ss_m20C_1v71 against 750 MHz (cell testbench, stand-in latch load). A load of L=18.3 um reached 1.0 GHz but would leave the ff gain near 5.8. We kept the gain. The locked bandwidth limit of 600 MHz applies to the extracted row and still has about 23 % of margin at ss.
+
+The same pair gives 66 fF of input capacitance a slice, 1.66 pF for all 32 slices with vin at tap 16 (tt_27C_1v80), against the plan's 1.5 pF. The delay term of the SNDR budget grows with it and goes into the model.
