@@ -1,12 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+TMPDIR ?= /tmp
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 VENV := build/venv
 
-.PHONY: all netlist venv test demo clean
+.PHONY: all netlist venv test demo fault-metastable clean
 
 all: netlist
 
@@ -40,6 +41,23 @@ demo: netlist venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/calgray.toml ramp --corner tt_27C_1v80
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/calgray.toml sine --corner tt_27C_1v80
 	$(VENV)/bin/python benches/plot_codes.py build/signoff/calgray.sim.ramp build/signoff/calgray.sim.sine doc/codes.png
+
+# TECHNIQUE FAULT ON THE METASTABLE BENCH
+# The copy sits outside the tree, so that signoff takes it as the project.
+FAULT_COPY ?= $(TMPDIR)/calgray_fault_metastable
+FAULT_PATCH := tests/faults/output_inverters_ratioed.patch
+FAULT_RECORD := doc/fault_metastable.txt
+
+fault-metastable: venv
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	patch -d $(FAULT_COPY) -p1 < $(FAULT_PATCH)
+	$(MAKE) -C $(FAULT_COPY) netlist
+	cd $(FAULT_COPY) && PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/calgray.toml metastable \
+	    --corner tt_27C_1v80 > metastable.log 2>&1; echo "exit status $$?" >> metastable.log
+	{ echo "Written by make fault-metastable: the metastable bench at tt_27C_1v80 on a copy"; \
+	  echo "of the project with $(FAULT_PATCH) applied. Output as printed:"; echo; \
+	  cat $(FAULT_COPY)/metastable.log; } > $(FAULT_RECORD)
 
 clean:
 	rm -rf build

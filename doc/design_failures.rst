@@ -13,7 +13,14 @@ Undecided latch close to the output inverter threshold
 
 The plan placed the output inverter threshold 0.25 V above the latch's reset level. A latch that is still balanced while clk is low does not sit at the reset level. With the reset switch open and the input pair off, it sits at the switching level of its own cross-coupled inverters, which is higher. The slice_dc bench found the first latch at 0.771 V (tt_27C_1v80), 0.739 V (ss_m20C_1v71) and 0.784 V (ff_85C_1v89) while undecided, against reset levels of 0.504, 0.367 and 0.610 V and thresholds of 0.903, 0.840 and 0.965 V. The margin against the undecided level was 0.10 to 0.18 V.
 
+Shrinking the PMOS cross pair to W=0.84 only lowered the undecided level to 0.72 V, because the reset and undecided levels track each other over the corners, and it slowed the slow-corner decision by a factor of two. The fix is in the output inverters. The NMOS of the inverter on latn has its source on latp, and its copy on latp has its source on latn. It conducts only when latn is above latp by a threshold voltage, so a balanced latch reads as one at any common-mode level. With latp at the reset level, t now falls at latn of 1.40 V (tt_27C_1v80), 1.23 V (ss_m20C_1v71) and 1.53 V (ff_85C_1v89), which is 0.45 V or more above the undecided level (slice_dc bench).
+
 We added the project row slice_undecided_margin, which holds the threshold 0.25 V above the undecided level as well as above the reset level.
+
+Latch current over its budget
+-----------------------------
+
+The first latch drew 162 uA at 400 MS/s (tt_27C_1v80), against the plan's 4.5 mW for 32 latches, which is 78 uA each. Most of it was crowbar current through the shorted cross-coupled pairs while clk is high. Narrower tail switches (0.55 um) and a narrower NMOS cross pair (2 um) brought it to 102 uA (cell testbench, tt_27C_1v80). That is still 1.3 mW over the latch budget for all 32 slices, and the converter's total power row judges the result.
 
 Preamplifier bandwidth and input capacitance
 --------------------------------------------
