@@ -28,7 +28,7 @@ Vin_fine vin_source vin_mid {v_fine}
 set num_threads=1
 save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
 + v(xdut.clk_buf) v(xdut.clk_late) v(xdut.t16)
-+ v(xdut.xrow4.xslice4.xlatch.latp) v(xdut.xrow4.xslice4.xlatch.latn)
++ v(xdut.xrow4.xslice4.latp) v(xdut.xrow4.xslice4.latn)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
 + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11)
 + v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl16) v(xdut.wl17)
@@ -80,7 +80,7 @@ while step < 44
   set step_name = "$&step"
   wrdata step_{$step_name}.txt v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0)
   + v(clk) v(xdut.clk_buf) v(xdut.clk_late) v(xdut.t16)
-  + v(xdut.xrow4.xslice4.xlatch.latp) v(xdut.xrow4.xslice4.xlatch.latn)
+  + v(xdut.xrow4.xslice4.latp) v(xdut.xrow4.xslice4.latn)
   + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
   + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11)
   + v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl16) v(xdut.wl17)
@@ -89,16 +89,28 @@ while step < 44
   + v(xdut.wl30) v(xdut.wl31)
 
   * t16 still high at the end of the decision phase counts as above the trip
-  let decided_high = t16_end > half_vdd
+  let decided_high = t16_end gt half_vdd
   echo "$&step $&part_coarse $&part_mid $&part_fine $&decided_high $&tight" >> steps.txt
   if step = 1
-    if decided_high = decided_low_end
+    if decided_high eq $low_end_decision
       echo "bracket ends decide the same way, so the trip point of comparator 16 is outside it"
       let const.step = 100
     end
   end
   if step = 0
-    let const.decided_low_end = decided_high
+    set low_end_decision = "$&decided_high"
+  end
+
+  * Deep enough once the latch split at the falling edge of clk_late is
+  * below 20 mV, a tenth of the unresolved limit.
+  meas tran late_edge when v(xdut.clk_late)=half_vdd fall=1
+  meas tran latp_late find v(xdut.xrow4.xslice4.latp) at=$&late_edge
+  meas tran latn_late find v(xdut.xrow4.xslice4.latn) at=$&late_edge
+  let split_late = abs(latp_late - latn_late)
+  if tight = 1
+    if split_late < 0.02
+      let const.step = 100
+    end
   end
   if step > 1
     if decided_high

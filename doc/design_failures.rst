@@ -28,3 +28,8 @@ Preamplifier bandwidth and input capacitance
 The pair size is set by the offset budget (L of 0.5 um and W.L of 12 um2 a side), so about 16 fF of drain junction and overlap sits on each output beside the latch input and wire. The load resistor was chosen for a gain of at least 6 at ff_85C_1v89, where the gain is lowest. The -3 dB bandwidth at tap 16 is then 912 MHz at tt_27C_1v80 against the plan's 1.0 GHz target, and 782 MHz at ss_m20C_1v71 against 750 MHz (cell testbench, stand-in latch load). A load of L=18.3 um reached 1.0 GHz but would leave the ff gain near 5.8. We kept the gain. The locked bandwidth limit of 600 MHz applies to the extracted row and still has about 23 % of margin at ss.
 
 The same pair gives 66 fF of input capacitance a slice, 1.66 pF for all 32 slices with vin at tap 16 (tt_27C_1v80), against the plan's 1.5 pF. The delay term of the SNDR budget grows with it and goes into the model.
+
+Gross errors at 500 MS/s at the slow corner
+-------------------------------------------
+
+The ramp500 bench at ss_m20C_1v71 saw every code, so the stretch row all_codes_500 holds there. Two samples still read code 0 where the input was at codes 20 and 21 (vin of 1.3912 V and 1.4100 V), which gives 2 reversals and a worst error of 21 LSB. Code 0 is the Gray word 00000, so no bit line had discharged when the TSPC flip-flops sampled. At 500 MS/s the word line has 1.0 ns less t_late to discharge the bit lines, and the ROM path needs less than 0.45 ns for that. Both samples lay about 2.5 mV below a tap, where a comparator decides slowly. The waveforms of these two samples have not been examined yet. The 400 MS/s ramp at the same corner has no such error (worst error 1 LSB). No fix is made, because 500 MS/s is a stretch goal and its only row counts missing codes.

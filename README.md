@@ -1,27 +1,52 @@
 # Calgray
 
-Calgray is a 5-bit, 400 MS/s flash ADC on SKY130 for the receive path of a network-link chip. Thirty-one comparator slices (NMOS preamplifier with res_high_po loads, clocked latch with reset switch, output inverters whose threshold sits well above the latch's reset level) compare a single-ended input of 1.0 to 1.6 V with the taps of a res_generic_po ladder. Three-input NAND gates select exactly one word line of a precharged Gray ROM, and TSPC flip-flops register the five Gray bits. An undecided comparator reads as a one, so a late decision costs at most 1 LSB.
+Calgray is a 5-bit, 400 MS/s flash ADC on SKY130 for the receive path of a network-link chip. Thirty-one comparator slices compare a single-ended input of 1.0 to 1.6 V with the taps of a res_generic_po ladder. Each slice is an NMOS-pair preamplifier with res_high_po loads, a clocked regenerative latch with a reset switch, and output inverters that read an undecided latch as a one. Three-input NAND gates then select exactly one word line of a precharged Gray ROM, and TSPC flip-flops register the five Gray bits. A comparator that decides late or never costs at most 1 LSB, never a gross code error.
 
 ```
-vrefp ── ladder (32 res_generic_po segments) ── vrefn
+vrefp ── ladder (32 res_generic_po segments of 6.3 Ohm) ── vrefn
 vin ──── 32 slices: preamp, latch, output inverters ── t1..t31
 t1..t31 ── line decoder (NAND3 + word-line driver) ── wl0..wl31   <── clk_buf, clk_late
 wl0..wl31 ── precharged Gray ROM ── g4..g0 ── 5 TSPC ── q4..q0    <── clk_buf
 clk ── clock driver ── clk_buf, clk_late        pd ── bias, clock driver
 ```
 
+The converter samples on the falling edge of clk. The latch resets while clk is high and regenerates while it is low. Gray code q4..q0 changes shortly after the next rising edge of clk.
+
+## The undecided comparator
+
+During reset both latch nodes sit at about 0.74 V (tt_27C_1v80), and t is high. The inverter that drives t senses latn against latp: its NMOS has its gate on latn and its source on latp, so it conducts only when latn rises a threshold voltage above latp. A latch that is still balanced therefore reads as a one at any common-mode level, and t can only fall once the latch has decided that vin is below the tap. The line decoder forms not(t_k) with its own inverter, so every gate that uses comparator k sees the same value.
+
 ## Results
 
-No figure has been measured on the converter yet. The comparator slice cells are not built, so the converter benches cannot run; signoff/pending lists every open row with its reason.
+Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on the schematic netlists, with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout.
 
 | figure | limit | value | run | corner | source |
 |---|---|---|---|---|---|
-| sine.max_error_lsb | ≤ 1 LSB | not run | sine | tt_27C_1v80 | schematic |
-| sine.power_mw | ≤ 25 mW | not run | sine | tt_27C_1v80 | schematic |
-| ramp.missing_codes | 0 | not run | ramp | all | schematic |
-| metastable.max_error_lsb | ≤ 1 LSB | not run | metastable | all | schematic |
+| missing codes, 400 MS/s ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
+| output steps that go down, ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
+| worst error, ramp | ≤ 1 LSB | 1 LSB | ramp | tt_27C_1v80 | schematic |
+| latest q change after clk rises | ≤ 0.7 ns | 0.439 ns | ramp | tt_27C_1v80 | schematic |
+| earliest q change after clk rises | | 0.389 ns | ramp | tt_27C_1v80 | schematic |
+| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | sine | tt_27C_1v80 | schematic |
+| total power, supply and references | ≤ 25 mW | 21.0 mW | sine | tt_27C_1v80 | schematic |
+| SNDR of the 128-sample sine (printed, not judged) | | 31.4 dB | sine | tt_27C_1v80 | schematic |
+| inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | slice_dc | tt_27C_1v80 | schematic |
+| inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | slice_dc | tt_27C_1v80 | schematic |
+| output inverter current at the reset level | ≤ 10 µA | 0.001 µA | slice_dc | tt_27C_1v80 | schematic |
 
-Bench CPU times at tt are not measured yet, because no converter bench has run.
+The power figure is calgray's alone. The Gray-to-binary logic is not built yet, and its power will be added to the figure once it is.
+
+Every limit that is not met yet, and every part that is not built yet, is listed in signoff/pending with its reason.
+
+## CPU time of the benches
+
+Measured on one thread at tt_27C_1v80 with `signoff sim`.
+
+| bench | simulated time | CPU time |
+|---|---|---|
+| ramp | 351 ns | 7.1 min |
+| sine | 331 ns | 6.6 min |
+| slice_dc | DC only | a few seconds |
 
 ## Tools
 
@@ -33,8 +58,9 @@ On a fresh machine, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make demo` | netlists the schematics, converts a ramp and a sine at tt_27C_1v80, and writes the codes and a PNG plot |
+| `make demo` | netlists the schematics, converts a ramp and a sine at tt_27C_1v80, and writes the codes and a PNG plot to doc/codes.png |
 | `make test` | netlists the schematics, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
+| `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -43,9 +69,9 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | path | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| spice/ | hand-written SPICE levels (line_decoder, gray_rom, calgray) |
+| spice/ | hand-written SPICE levels (slice, comparator_row, line_decoder, gray_rom, calgray) |
 | benches/ | ngspice decks and their post scripts |
 | calgray/ | Python measurement code |
 | signoff/ | configuration, the copied limits, pending |
-| tests/ | pytest tests and their inputs |
-| doc/ | design review and notes |
+| tests/ | pytest tests, their inputs, and planted faults |
+| doc/ | design review, design failures, plots |
