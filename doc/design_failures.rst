@@ -33,3 +33,8 @@ Gross errors at 500 MS/s at the slow corner
 -------------------------------------------
 
 The ramp500 bench at ss_m20C_1v71 saw every code, so the stretch row all_codes_500 holds there. Two samples still read code 0 where the input was at codes 20 and 21 (vin of 1.3912 V and 1.4100 V), which gives 2 reversals and a worst error of 21 LSB. Code 0 is the Gray word 00000, so no bit line had discharged when the TSPC flip-flops sampled. At 500 MS/s the word line has 1.0 ns less t_late to discharge the bit lines, and the ROM path needs less than 0.45 ns for that. Both samples lay about 2.5 mV below a tap, where a comparator decides slowly. The waveforms of these two samples have not been examined yet. The 400 MS/s ramp at the same corner has no such error (worst error 1 LSB). No fix is made, because 500 MS/s is a stretch goal and its only row counts missing codes.
+
+The inverter fault on the metastable bench
+------------------------------------------
+
+The planted fault draws the output inverters as plain inverters with a threshold at the latch's reset level, so a balanced latch reads as zero. slice_dc fails with it at every corner (threshold 0.019 V above the reset level at tt_27C_1v80). `make fault-metastable` runs the metastable bench on a patched copy at tt_27C_1v80, and its record is doc/fault_metastable.txt. The metastable rows still hold there, with a worst error of 1 LSB and two adjacent word lines. A comparator that reads zero while undecided and one after it decides turns line 15 on and then line 16, and the Gray bit lines then hold code 15 or 16. A gross error needs t_16 to sit between the rails while the word lines are enabled, so that the three gates that use it disagree. The bisection leaves the latch split at a few millivolts at the falling edge of clk_late, so the latch decides about 0.1 ns later and t_16 crosses the middle only briefly. The planned late_decision bench holds t_16 at mid-supply and covers that case.

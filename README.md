@@ -30,9 +30,33 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | sine | tt_27C_1v80 | schematic |
 | total power, supply and references | ≤ 25 mW | 21.0 mW | sine | tt_27C_1v80 | schematic |
 | SNDR of the 128-sample sine (printed, not judged) | | 31.4 dB | sine | tt_27C_1v80 | schematic |
+| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 1 LSB | metastable | tt_27C_1v80 | schematic |
+| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 6.56 mV | metastable | tt_27C_1v80 | schematic |
+| word lines rising after clk_late falls, worst step | ≤ 2 | 2, adjacent | metastable | tt_27C_1v80 | schematic |
+| word lines selected, fewest in a step | ≥ 1 | 1 | metastable | tt_27C_1v80 | schematic |
+| latest latch decision reached, after clk falls | | 0.728 ns | metastable | tt_27C_1v80 | schematic |
 | inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | slice_dc | tt_27C_1v80 | schematic |
 | inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | slice_dc | tt_27C_1v80 | schematic |
 | output inverter current at the reset level | ≤ 10 µA | 0.001 µA | slice_dc | tt_27C_1v80 | schematic |
+
+At the other two corners the same benches gave the figures below. The 500 MS/s ramp is a stretch goal.
+
+| figure | limit | ss_m20C_1v71 | ff_85C_1v89 | run |
+|---|---|---|---|---|
+| missing codes, 400 MS/s ramp | 0 | 0 | 0 | ramp |
+| output steps that go down | 0 | 0 | 0 | ramp |
+| worst error | ≤ 1 LSB | 1 LSB | 0 LSB | ramp |
+| latest q change after clk rises | ≤ 0.7 ns | 0.552 ns | 0.371 ns | ramp |
+| earliest q change after clk rises | | 0.491 ns | 0.330 ns | ramp |
+| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | not run here, CI only | ramp500 |
+| worst error, input bisected to within 1 µV | ≤ 1 LSB | 1 LSB | 1 LSB | metastable |
+| smallest latch split at clk_late falling | ≤ 200 mV | 7.83 mV | 8.42 mV | metastable |
+| word lines rising after clk_late falls | ≤ 2 | 2, adjacent | 2, adjacent | metastable |
+| inverter threshold above the reset level | ≥ 0.25 V | 0.644 V | 0.696 V | slice_dc |
+| inverter threshold above the undecided level | ≥ 0.25 V | 0.453 V | 0.614 V | slice_dc |
+| output inverter current at the reset level | ≤ 10 µA | 0.00001 µA | 0.15 µA | slice_dc |
+
+The 500 MS/s ramp at ss_m20C_1v71 saw every code but read code 0 twice near codes 20 and 21 (doc/design_failures.rst).
 
 The power figure is calgray's alone. The Gray-to-binary logic is not built yet, and its power will be added to the figure once it is.
 
@@ -45,8 +69,12 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | bench | simulated time | CPU time |
 |---|---|---|
 | ramp | 351 ns | 7.1 min |
+| ramp500 | 281 ns | 6.9 min (ss_m20C_1v71) |
 | sine | 331 ns | 6.6 min |
+| metastable | 23 steps of 3.4 ns | 7.9 min |
 | slice_dc | DC only | a few seconds |
+
+The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
 
 ## Tools
 
