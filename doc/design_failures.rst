@@ -20,7 +20,7 @@ We added the project row slice_undecided_margin, which holds the threshold 0.25 
 Latch current over its budget
 -----------------------------
 
-The first latch drew 162 uA at 400 MS/s (tt_27C_1v80), against the plan's 4.5 mW for 32 latches, which is 78 uA each. Most of it was crowbar current through the shorted cross-coupled pairs while clk is high. Narrower tail switches (0.55 um) and a narrower NMOS cross pair (2 um) brought it to 102 uA (cell testbench, tt_27C_1v80). That is still 1.3 mW over the latch budget for all 32 slices, and the converter's total power row judges the result.
+The first latch drew 162 uA at 400 MS/s (tt_27C_1v80), against the plan's 4.5 mW for 32 latches, which is 78 uA each. Most of it was crowbar current through the shorted cross-coupled pairs while clk is high. Narrower tail switches (0.55 um) and a narrower NMOS cross pair (2 um) brought it to 102 uA (cell testbench, tt_27C_1v80). That is still about 1.4 mW over the latch budget for all 32 slices, and the converter's total power row judges the result.
 
 Preamplifier bandwidth and input capacitance
 --------------------------------------------
