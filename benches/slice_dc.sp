@@ -35,7 +35,8 @@ set reset_level = "$&reset_v"
 
 * UNDECIDED LEVEL
 * clk low with a balanced input: the DC solution is the latch's metastable
-* point, which a transient cannot hold because the output loads differ.
+* point, which a transient cannot hold because the two sides are not loaded
+* exactly alike.
 alter vclk dc = 0
 op
 let undecided_v = (v(xslice.latp) + v(xslice.latn))/2
@@ -45,6 +46,7 @@ echo "undecided_v = $&undecided_v"
 echo "undecided_split_mv = $&undecided_split_mv"
 echo "t_undecided_v = $&t_undecided_v"
 set undecided_level = "$&undecided_v"
+set undecided_split = "$&undecided_split_mv"
 
 * CURRENT AT THE RESET LEVEL
 alter vlatp dc = $reset_level
@@ -60,6 +62,12 @@ meas dc threshold_v when v(t_alone)=half_vdd fall=1
 let margin_reset_v = threshold_v - $reset_level
 let margin_undecided_v = threshold_v - $undecided_level
 echo "margin_reset_v = $&margin_reset_v"
-echo "margin_undecided_v = $&margin_undecided_v"
+* A DC solution that has fallen to one side is no undecided level, so the
+* margin against it is left unprinted and its row fails.
+if $undecided_split < 1
+  echo "margin_undecided_v = $&margin_undecided_v"
+else
+  echo "the balanced latch settled to one side, so its undecided level is unknown"
+end
 .endc
 .end
