@@ -38,3 +38,14 @@ The inverter fault on the metastable bench
 ------------------------------------------
 
 The planted fault draws the output inverters as plain inverters with a threshold at the latch's reset level, so a balanced latch reads as zero. slice_dc fails with it at every corner (threshold 0.019 V above the reset level at tt_27C_1v80). `make fault-metastable` runs the metastable bench on a patched copy at tt_27C_1v80, and its record is doc/fault_metastable.txt. The metastable rows still hold there, with a worst error of 1 LSB and two adjacent word lines. A comparator that reads zero while undecided and one after it decides turns line 15 on and then line 16, and the Gray bit lines then hold code 15 or 16. A gross error needs t_16 to sit between the rails while the word lines are enabled, so that the three gates that use it disagree. The bisection leaves the latch split at a few millivolts at the falling edge of clk_late, so the latch decides about 0.1 ns later and t_16 crosses the middle only briefly. The planned late_decision bench holds t_16 at mid-supply and covers that case.
+
+Comparator offset far over its budget
+-------------------------------------
+
+The offset bench gave an offset sigma of 10.2 mV for the slice at tap 1 and 9.1 mV for the slice at tap 31 (30 samples, tt_27C_1v80), against the plan's 2.2 mV and the specification's 3 mV. Without mismatch both trip points sit within 0.02 mV of their taps, so the search itself is sound.
+
+The bench also prints the preamp output difference at the trip point, which is the latch's own offset at its input. Its sigma is 68 mV at tap 1 and 60 mV at tap 31, against the 9 mV that the plan allows the latch. The input offset follows it with a correlation of 0.99 and a slope of the preamp gain (6.7), and what is left over, about 1.4 to 1.6 mV sigma, is the preamp's own share and fits its budget.
+
+The cause is the latch's clocking. Its tail switches conduct while clk is high, which is also when the reset switch shorts latp and latn. Both turn off at the same falling edge, so the preamp acts only through the small imbalance it leaves on latp and latn during that edge. The cross-coupled pairs (W.L of 0.3 um2 for the NMOS and 0.54 um2 for the PMOS devices) then regenerate with their full threshold mismatch.
+
+We tried the tail switches on an inverted clock in a scratch copy, so that the input pair conducts while the latch regenerates. At tt_27C_1v80 it was worse. 25 of 30 samples had a trip point outside four LSB of the tap. That change is not proposed. A latch whose input pair drives the regeneration from a reset at a rail would move the reset and undecided levels that the output inverters are built around, so it needs the design review again. The offset rows stay open until then.

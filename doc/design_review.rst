@@ -20,12 +20,12 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - A 30-sample sigma scatters by 13 %, so a design at 2.6 mV fails the 3 mV limit for one seed in eight.
      - serious
      - Design ceiling of 2.3 mV, preamp gain at least 6 at every corner.
-     - offset row; preamp gain row. Not yet built.
+     - preamp_gain row, met at the three corners on the schematic (worst 6.19 at ff_85C_1v89, tap 1). offset rows, missed at the three corners (sigma 9.1 to 12.3 mV, 30 samples), because the latch's own offset dominates.
    * - DR3
      - The kit's geometry factor on threshold mismatch raises a small pair to 2.0 to 2.5 mV and the total to 2.8 to 3.3 mV.
      - serious
      - Pair at L of at least 0.5 um and W.L of at least 12 um2, four common-centroid fingers.
-     - offset and linearity rows. Not yet built.
+     - offset rows, missed (the preamp's own share is about 1.4 to 1.6 mV sigma at tt_27C_1v80). Linearity rows not yet built.
    * - DR4
      - The input couples through the tap-side gates into the ladder. A 1 kOhm ladder moves middle taps by 1 to 2 LSB near Nyquist and the SNDR falls to 27.3 dB.
      - serious

@@ -38,6 +38,13 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | slice_dc | tt_27C_1v80 | schematic |
 | inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | slice_dc | tt_27C_1v80 | schematic |
 | output inverter current at the reset level | ≤ 10 µA | 0.001 µA | slice_dc | tt_27C_1v80 | schematic |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 6.60 (tap 1) | preamp_ac | tt_27C_1v80 | schematic |
+| preamp -3 dB bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 1017 MHz (tap 16) | preamp_ac | tt_27C_1v80 | schematic |
+| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | preamp_ac | tt_27C_1v80 | schematic |
+| preamp input-referred noise at tap 1, estimate from .noise (printed, not judged) | | 334 µV rms, 10.7 nV/√Hz at 10 MHz | preamp_ac | tt_27C_1v80 | schematic |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 10.2 mV, missed | offset | tt_27C_1v80 | schematic |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 9.06 mV, missed | offset | tt_27C_1v80 | schematic |
+| offset without mismatch, taps 1 and 31 (printed, not judged) | | 0.017 mV and -0.017 mV | offset | tt_27C_1v80 | schematic |
 
 At the other two corners the same benches gave the figures below. The 500 MS/s ramp is a stretch goal.
 
@@ -55,8 +62,14 @@ At the other two corners the same benches gave the figures below. The 500 MS/s r
 | inverter threshold above the reset level | ≥ 0.25 V | 0.644 V | 0.696 V | slice_dc |
 | inverter threshold above the undecided level | ≥ 0.25 V | 0.453 V | 0.614 V | slice_dc |
 | output inverter current at the reset level | ≤ 10 µA | 0.00001 µA | 0.15 µA | slice_dc |
+| preamp gain, worst tap | ≥ 6 | 6.81 (tap 1) | 6.19 (tap 1) | preamp_ac |
+| preamp bandwidth, worst tap | ≥ 600 MHz | 883 MHz (tap 16) | 1191 MHz (tap 16) | preamp_ac |
+| offset sigma, tap 1, 30 samples | ≤ 3 mV | 11.8 mV, missed | 12.3 mV, missed | offset |
+| offset sigma, tap 31, 30 samples | ≤ 3 mV | 9.93 mV, missed | 12.1 mV, missed | offset |
 
 The 500 MS/s ramp at ss_m20C_1v71 saw every code but read code 0 twice near codes 20 and 21 (doc/design_failures.rst).
+
+The offset is dominated by the latch's own offset, which the preamp divides only by its gain (doc/design_failures.rst). Its rows stay in signoff/pending.
 
 The power figure is calgray's alone. The Gray-to-binary logic is not built yet, and its power will be added to the figure once it is.
 
@@ -73,6 +86,8 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | sine | 331 ns | 6.6 min |
 | metastable | 23 steps of 3.4 ns | 7.9 min |
 | slice_dc | DC only | a few seconds |
+| preamp_ac | op, ac and .noise at three taps | 4.9 s |
+| offset | 14 steps of 1.25 ns | 5.5 s without mismatch, 4.9 s a sample |
 
 The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
 
