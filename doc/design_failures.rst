@@ -38,3 +38,14 @@ The inverter fault on the metastable bench
 ------------------------------------------
 
 The planted fault draws the output inverters as plain inverters with a threshold at the latch's reset level, so a balanced latch reads as zero. slice_dc fails with it at every corner (threshold 0.019 V above the reset level at tt_27C_1v80). `make fault-metastable` runs the metastable bench on a patched copy at tt_27C_1v80, and its record is doc/fault_metastable.txt. The metastable rows still hold there, with a worst error of 1 LSB and two adjacent word lines. A comparator that reads zero while undecided and one after it decides turns line 15 on and then line 16, and the Gray bit lines then hold code 15 or 16. A gross error needs t_16 to sit between the rails while the word lines are enabled, so that the three gates that use it disagree. The bisection leaves the latch split at a few millivolts at the falling edge of clk_late, so the latch decides about 0.1 ns later and t_16 crosses the middle only briefly. The planned late_decision bench holds t_16 at mid-supply and covers that case.
+
+Tap disturbance from the input
+------------------------------
+
+The ladder bench runs the converter with the full-scale sine of the sine bench (61/128 of 400 MS/s through 50 Ohm) and takes every tap's deviation from its ideal value at each falling edge of clk_buf. The peak is 0.553 LSB at tap 15 (tt_27C_1v80), against the project row's 0.25 LSB. It falls where vin crosses mid-scale, at the steepest slope of the sine (0.35 V/ns), and the taps move in the direction of vin. With vin held at mid-scale the same figure is 0.014 LSB, so nearly all of it is dynamic.
+
+Across the ladder the deviation follows k (32 - k) to within a few percent, which is the shape of an equal current injected at every tap. Every input pair couples vin into its tap, not only the pairs close to balance. The middle tap sees 128 segments' worth of resistance for such a current (806 Ohm with 6.3 Ohm segments), so the peak needs about 13 uA a tap, or about 37 fF of effective coupling a slice. The disturbance scales with the ladder resistance, so the plan's range of 0.15 to 0.3 kOhm cannot meet the row. A ladder of 0.15 kOhm would give about 0.41 LSB.
+
+Clock kick-back is small by comparison. After a sampling edge with vin held, the tap of the peak moves by at most 0.015 LSB and is within 0.002 LSB of its operating point just before the next edge, against a budget of 0.1 LSB.
+
+No fix is made yet, and the row stands in signoff/pending. Meeting it needs about a factor of 2.2. One way is a ladder of about 90 Ohm, which would draw about 4.0 mW from the references in place of 1.8 mW and bring the power figure to about 23 mW. The other is less coupling from the input pairs, which the offset budget limits.

@@ -30,7 +30,7 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - The input couples through the tap-side gates into the ladder. A 1 kOhm ladder moves middle taps by 1 to 2 LSB near Nyquist and the SNDR falls to 27.3 dB.
      - serious
      - Ladder of 0.15 to 0.3 kOhm, peak tap disturbance at most 0.25 LSB, dynamic tap error in the model.
-     - ladder project row; model SNDR rows. Not yet built.
+     - ladder project row, unmet on the schematic: 0.553 LSB at tt_27C_1v80 with the 0.2 kOhm ladder (see the design failure notes). Model SNDR rows not yet built.
    * - DR5
      - An undecided latch for the whole half period needs a starting split far below double precision, so a row judged at the TSPC edge could never be met, and only the last bisection step was scored.
      - serious

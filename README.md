@@ -38,6 +38,9 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | slice_dc | tt_27C_1v80 | schematic |
 | inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | slice_dc | tt_27C_1v80 | schematic |
 | output inverter current at the reset level | ≤ 10 µA | 0.001 µA | slice_dc | tt_27C_1v80 | schematic |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.553 LSB, tap 15 (unmet) | ladder | tt_27C_1v80 | schematic |
+| the same deviation with vin held at mid-scale | | 0.014 LSB | ladder | tt_27C_1v80 | schematic |
+| clock kick-back left just before the next edge (budget 0.1 LSB) | | 0.002 LSB | ladder | tt_27C_1v80 | schematic |
 
 At the other two corners the same benches gave the figures below. The 500 MS/s ramp is a stretch goal.
 
@@ -55,6 +58,11 @@ At the other two corners the same benches gave the figures below. The 500 MS/s r
 | inverter threshold above the reset level | ≥ 0.25 V | 0.644 V | 0.696 V | slice_dc |
 | inverter threshold above the undecided level | ≥ 0.25 V | 0.453 V | 0.614 V | slice_dc |
 | output inverter current at the reset level | ≤ 10 µA | 0.00001 µA | 0.15 µA | slice_dc |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.590 LSB (unmet) | 0.541 LSB (unmet) | ladder |
+| the same deviation with vin held at mid-scale | | 0.009 LSB | 0.018 LSB | ladder |
+| clock kick-back left just before the next edge | | 0.0005 LSB | 0.003 LSB | ladder |
+
+The ladder row misses at every corner because the input couples through the input pairs into the ladder (doc/design_failures.rst).
 
 The 500 MS/s ramp at ss_m20C_1v71 saw every code but read code 0 twice near codes 20 and 21 (doc/design_failures.rst).
 
@@ -72,6 +80,7 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | ramp500 | 281 ns | 6.9 min (ss_m20C_1v71) |
 | sine | 331 ns | 6.6 min |
 | metastable | 23 steps of 3.4 ns | 7.9 min |
+| ladder | 93.5 ns | 2.0 min |
 | slice_dc | DC only | a few seconds |
 
 The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
