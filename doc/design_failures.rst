@@ -49,3 +49,13 @@ The bench also prints the preamp output difference at the trip point, which is t
 The cause is the latch's clocking. Its tail switches conduct while clk is high, which is also when the reset switch shorts latp and latn. Both turn off at the same falling edge, so the preamp acts only through the small imbalance it leaves on latp and latn during that edge. The cross-coupled pairs (W.L of 0.3 um2 for the NMOS and 0.54 um2 for the PMOS devices) then regenerate with their full threshold mismatch.
 
 We tried the tail switches on an inverted clock in a scratch copy, so that the input pair conducts while the latch regenerates. At tt_27C_1v80 it was worse. 25 of 30 samples had a trip point outside four LSB of the tap. That change is not proposed. A latch whose input pair drives the regeneration from a reset at a rail would move the reset and undecided levels that the output inverters are built around, so it needs the design review again. The offset rows stay open until then.
+Tap disturbance from the input
+------------------------------
+
+The ladder bench runs the converter with the full-scale sine of the sine bench (61/128 of 400 MS/s through 50 Ohm) and takes every tap's deviation from its ideal value at each falling edge of clk_buf. The peak is 0.553 LSB at tap 15 (tt_27C_1v80), against the project row's 0.25 LSB. It falls where vin crosses mid-scale, at the steepest slope of the sine (0.35 V/ns), and the taps move in the direction of vin. With vin held at mid-scale the same figure is 0.014 LSB, so nearly all of it is dynamic.
+
+Across the ladder the deviation follows k (32 - k) to within a few percent, which is the shape of an equal current injected at every tap. Every input pair couples vin into its tap, not only the pairs close to balance. The middle tap sees 128 segments' worth of resistance for such a current (806 Ohm with 6.3 Ohm segments), so the peak needs about 13 uA a tap, or about 37 fF of effective coupling a slice. The disturbance scales with the ladder resistance, so the plan's range of 0.15 to 0.3 kOhm cannot meet the row. A ladder of 0.15 kOhm would give about 0.41 LSB.
+
+Clock kick-back is small by comparison. After a sampling edge with vin held, the tap of the peak moves by at most 0.015 LSB and is within 0.002 LSB of its operating point just before the next edge, against a budget of 0.1 LSB.
+
+No fix is made yet, and the row stands in signoff/pending. Meeting it needs about a factor of 2.2. One way is a ladder of about 90 Ohm, which would draw about 4.0 mW from the references in place of 1.8 mW and bring the power figure to about 23 mW. The other is less coupling from the input pairs, which the offset budget limits.

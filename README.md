@@ -45,6 +45,9 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 10.2 mV, missed | offset | tt_27C_1v80 | schematic |
 | offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 9.06 mV, missed | offset | tt_27C_1v80 | schematic |
 | offset without mismatch, taps 1 and 31 (printed, not judged) | | 0.017 mV and -0.017 mV | offset | tt_27C_1v80 | schematic |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.553 LSB, tap 15 (unmet) | ladder | tt_27C_1v80 | schematic |
+| the same deviation with vin held at mid-scale | | 0.014 LSB | ladder | tt_27C_1v80 | schematic |
+| clock kick-back left just before the next edge (budget 0.1 LSB) | | 0.002 LSB | ladder | tt_27C_1v80 | schematic |
 
 At the other two corners the same benches gave the figures below. The 500 MS/s ramp is a stretch goal.
 
@@ -66,6 +69,11 @@ At the other two corners the same benches gave the figures below. The 500 MS/s r
 | preamp bandwidth, worst tap | ≥ 600 MHz | 883 MHz (tap 16) | 1191 MHz (tap 16) | preamp_ac |
 | offset sigma, tap 1, 30 samples | ≤ 3 mV | 11.8 mV, missed | 12.3 mV, missed | offset |
 | offset sigma, tap 31, 30 samples | ≤ 3 mV | 9.93 mV, missed | 12.1 mV, missed | offset |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.590 LSB (unmet) | 0.541 LSB (unmet) | ladder |
+| the same deviation with vin held at mid-scale | | 0.009 LSB | 0.018 LSB | ladder |
+| clock kick-back left just before the next edge | | 0.0005 LSB | 0.003 LSB | ladder |
+
+The ladder row misses at every corner because the input couples through the input pairs into the ladder (doc/design_failures.rst).
 
 The 500 MS/s ramp at ss_m20C_1v71 saw every code but read code 0 twice near codes 20 and 21 (doc/design_failures.rst).
 
@@ -85,6 +93,7 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | ramp500 | 281 ns | 6.9 min (ss_m20C_1v71) |
 | sine | 331 ns | 6.6 min |
 | metastable | 23 steps of 3.4 ns | 7.9 min |
+| ladder | 93.5 ns | 2.0 min |
 | slice_dc | DC only | a few seconds |
 | preamp_ac | op, ac and .noise at three taps | 4.9 s |
 | offset | 14 steps of 1.25 ns | 5.5 s without mismatch, 4.9 s a sample |
