@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 VENV := build/venv
 
-.PHONY: all netlist venv test demo fault-metastable clean
+.PHONY: all netlist venv test demo fault-metastable linearity-check clean
 
 all: netlist
 
@@ -58,6 +58,20 @@ fault-metastable: venv
 	{ echo "Written by make fault-metastable: the metastable bench at tt_27C_1v80 on a copy"; \
 	  echo "of the project with $(FAULT_PATCH) applied. Output as printed:"; echo; \
 	  cat $(FAULT_COPY)/metastable.log; } > $(FAULT_RECORD)
+
+# STAIRCASE AGAINST BISECTION
+# Two mismatch samples at tt, each searched by the staircase and then with
+# comparators 1 and 16 bisected on a DC input.
+CHECK_RECORD := doc/linearity_check.txt
+
+linearity-check: netlist venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim -j 2 benches/linearity_check.toml linearity_check \
+	    --corner tt_27C_1v80 --samples 2 > build/linearity_check.log 2>&1; echo "exit status $$?" >> build/linearity_check.log
+	{ echo "Written by make linearity-check: benches/linearity.py --check 1 16 at tt_27C_1v80 on"; \
+	  echo "mismatch samples 1 and 2. Output as printed:"; echo; \
+	  cat build/linearity_check.log; \
+	  for run in build/signoff/linearity_check.sim.linearity_check/spec/linearity_check/*/; do \
+	    echo; echo "$$run"; cat $$run/command.log; done; } > $(CHECK_RECORD)
 
 clean:
 	rm -rf build

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from calgray import measure, staircase  # noqa: E402
+from calgray.wrdata import read_wrdata  # noqa: E402
+
+COMPARATORS = 31
+PERIOD = 2.5e-9
+CLOCK_DELAY = 1e-9
+WARMUP = 2
+LEVELS = ["slice", "comparator_row", "line_decoder", "gray_rom", "calgray"]
+
+# The split is read 40 ps after clk_buf falls. At tt it grows about 100 mV
+# per mV of overdrive there and stays within 10 % of linear out to 3 mV.
+SPLIT_DELAY = 40e-12
+SETTLED_BEFORE = 200e-12
+
+# The decision is the sign of the split 0.6 ns after clk_buf falls, before
+# the staircase moves on. A plain bisection halves four LSB either side of
+# the ideal tap down to 0.005 LSB.
+DECISION_DELAY = 0.6e-9
+BISECTION_STEPS = 13
+SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=1.0, slope=60.0, spacing=0.3e-3,
+                              first_step=4e-3, stairs=8)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def latch_nodes(comparator):
+    row, slice_ = (comparator - 1) // 4 + 1, (comparator - 1) % 4 + 1
+    return f"xdut.xrow{row}.xslice{slice_}.latp", f"xdut.xrow{row}.xslice{slice_}.latn"
+
+
+def staircase_pwl(levels):
+    """Source points: level i is held from the reset phase before sampling edge WARMUP + i."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        change = CLOCK_DELAY + (WARMUP + index - 1) * PERIOD + PERIOD / 2 + 100e-12
+        points += [(change, levels[index - 1]), (change + 100e-12, levels[index])]
+    return points
+
+
+def write_deck(path, comparators, levels):
+    stop = CLOCK_DELAY + (WARMUP + len(levels) - 1) * PERIOD + 0.65e-9 + DECISION_DELAY
+    pwl = " ".join(f"{time:.6e} {value:.9f}" for time, value in staircase_pwl(levels))
+    splits = " ".join("v({},{})".format(*latch_nodes(comparator)) for comparator in comparators)
+    includes = "\n".join(f".include {ROOT}/spice/{level}.spice" for level in LEVELS)
+    path.write_text(f"""* Calgray linearity staircase
+.include {environment('SIGNOFF_HEADER')}
+.include {environment('SIGNOFF_NETLIST')}
+{includes}
+.include {ROOT}/benches/calgray_fixture.spice
+
+.param period={PERIOD} clk_delay={CLOCK_DELAY} pd_level=0
+Vin vin_source 0 pwl({pwl})
+
+.control
+set num_threads=1
+save v(vin) v(vin_source) v(vrefp) v(vrefn) v(xdut.clk_buf) {" ".join(f"v({node})" for c in comparators for node in latch_nodes(c))}
+tran 10p {stop:.6e} 0 50p
+wrdata {path.with_suffix('.txt')} v(vin) v(vin_source) v(vrefp) v(vrefn) v(xdut.clk_buf) {splits}
+.endc
+.end
+""")
+
+
+def simulate(folder, name, comparators, levels, vdd):
+    deck = folder / f"{name}.sp"
+    write_deck(deck, comparators, levels)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
+                                cwd=folder)
+    text = log.read_text()
+    if result.returncode != 0 or "error" in text.lower():
+        raise SystemExit(f"ngspice failed on {name}; see {log}")
+
+    names = ["vin", "vin_source", "vrefp", "vrefn", "clk_buf"] + [f"split{c}" for c in comparators]
+    waves = read_wrdata(deck.with_suffix(".txt"), names)
+    edges = waves.edges("clk_buf", vdd / 2, rising=False)
+    if edges.size < WARMUP + len(comparators):
+        raise SystemExit(f"{name}: {edges.size} sampling edges, expected {WARMUP + len(comparators)}")
+    edges = edges[WARMUP:WARMUP + len(comparators)]
+    splits = np.array([waves.sample(f"split{c}", [edge + SPLIT_DELAY])[0]
+                       for c, edge in zip(comparators, edges)])
+    decisions = np.array([waves.sample(f"split{c}", [edge + DECISION_DELAY])[0] > 0
+                          for c, edge in zip(comparators, edges)])
+
+    # The trip point is taken on the settled input. The pin itself dips at
+    # the sampling edge, as the clock kicks back through the input pairs.
+    levels = waves.sample("vin_source", edges)
+    settling = np.abs(waves.sample("vin", edges - SETTLED_BEFORE) - levels)
+    kick = np.abs(waves.sample("vin", edges) - levels)
+    references = waves.sample("vrefn", edges), waves.sample("vrefp", edges)
+    return levels, splits, decisions, settling, kick, references
+
+
+def bisect(folder, comparator, vdd, bracket, steps):
+    """Trip point of one comparator from a DC input, by halving the bracket."""
+    low, high = bracket
+    for step, level in enumerate([low, high]):
+        decided_high = simulate(folder, f"bisect_{comparator}_{step}", [comparator], [level], vdd)[2][0]
+        if decided_high != (step == 1):
+            raise SystemExit(f"comparator {comparator}: the bracket {low:.6f} V to {high:.6f} V "
+                             "does not hold its trip point")
+    for step in range(2, steps):
+        middle = 0.5 * (low + high)
+        if simulate(folder, f"bisect_{comparator}_{step}", [comparator], [middle], vdd)[2][0]:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high), high - low
+
+
+def main():
+    parser = argparse.ArgumentParser(description="trip points of the 31 comparators by staircase search")
+    parser.add_argument("--only", type=int, nargs="*", help="comparators to search (default: all)")
+    parser.add_argument("--check", type=int, nargs="*", default=[],
+                        help="comparators to bisect on a DC input as well, for comparison")
+    options = parser.parse_args()
+
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    chosen = options.only or list(range(1, COMPARATORS + 1))
+    if not all(1 <= c <= COMPARATORS for c in chosen):
+        raise SystemExit(f"comparators are numbered 1 to {COMPARATORS}")
+
+    # SEARCH
+    lsb = 0.6 / 32
+    comparators = staircase.start([1.0 + c * lsb for c in chosen])
+    settling, kick, vrefn, vrefp, cycles, stairs = np.nan, np.nan, [], [], 0, 0
+    for stair in range(1, SETTINGS.stairs + 1):
+        indices = staircase.active(comparators)
+        if not indices:
+            break
+        stairs = stair
+        numbers = [chosen[i] for i in indices]
+        levels = [comparators[i].level for i in indices]
+        levels, splits, decisions, error, kick, (low, high) = simulate(folder, f"stair_{stair}", numbers,
+                                                                       levels, vdd)
+        staircase.update(comparators, indices, levels, splits, decisions, SETTINGS)
+        settling, kick = error.max(), kick.max()
+        vrefn += list(low)
+        vrefp += list(high)
+        cycles += WARMUP + len(indices)
+        print(f"staircase {stair}: {len(indices)} comparators, largest correction "
+              f"{max(comparators[i].last_step for i in indices) * 1e3:.4f} mV")
+    try:
+        trips = staircase.trips(comparators)
+    except ValueError as error:
+        raise SystemExit(f"{error} after {stairs} staircases") from None
+
+    # RESULTS
+    vrefn, vrefp = float(np.mean(vrefn)), float(np.mean(vrefp))
+    table = np.column_stack([chosen, trips, trips - (vrefn + np.array(chosen) * (vrefp - vrefn) / 32)])
+    np.savetxt(folder / "trips.csv", table, fmt=["%d", "%.7f", "%.7f"], delimiter=",",
+               header="comparator,trip_v,from_ideal_v", comments="")
+    print(f"staircases = {stairs}")
+    print(f"cycles = {cycles}")
+
+    # input 0.2 ns before the edge, and its dip at the edge, in the last staircase
+    print(f"vin_settling_mv = {settling * 1e3:.4f}")
+    print(f"vin_kick_mv = {kick * 1e3:.4f}")
+    if len(chosen) == COMPARATORS:
+        result = measure.dnl(trips, vrefn, vrefp)
+        print(f"dnl_max_lsb = {result.dnl_max:.4f}")
+        print(f"dnl_min_lsb = {result.dnl_min:.4f}")
+        print(f"missing_codes = {result.missing_codes}")
+    else:
+        for number, trip in zip(chosen, trips):
+            print(f"trip_{number}_v = {trip:.7f}")
+
+    # CHECK
+    for number in options.check:
+        if number not in chosen:
+            raise SystemExit(f"comparator {number} was not searched by the staircase")
+        ideal = 1.0 + number * lsb
+        trip, width = bisect(folder, number, vdd, (ideal - 4 * lsb, ideal + 4 * lsb), BISECTION_STEPS)
+        difference = trips[chosen.index(number)] - trip
+        print(f"bisection_{number}_v = {trip:.7f}")
+        print(f"bisection_{number}_width_mv = {width * 1e3:.4f}")
+        print(f"difference_{number}_lsb = {difference / ((vrefp - vrefn) / 32):.4f}")
+
+
+if __name__ == "__main__":
+    main()
