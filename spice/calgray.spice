@@ -26,11 +26,11 @@ xrom wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 
 + clk_late g4 g3 g2 g1 g0 vdd vss gray_rom
 
 * OUTPUT REGISTER
-xq4 g4 clk_buf q4 vdd vss tspc_flop
-xq3 g3 clk_buf q3 vdd vss tspc_flop
-xq2 g2 clk_buf q2 vdd vss tspc_flop
-xq1 g1 clk_buf q1 vdd vss tspc_flop
-xq0 g0 clk_buf q0 vdd vss tspc_flop
+xq4 g4 clk_buf pd q4 vdd vss tspc_flop
+xq3 g3 clk_buf pd q3 vdd vss tspc_flop
+xq2 g2 clk_buf pd q2 vdd vss tspc_flop
+xq1 g1 clk_buf pd q1 vdd vss tspc_flop
+xq0 g0 clk_buf pd q0 vdd vss tspc_flop
 
 * REFERENCE DECOUPLING
 xcdec_vrefp0 vrefp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1

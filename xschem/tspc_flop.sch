@@ -70,8 +70,15 @@ C {lab_pin.sym} 420 570 0 0 {name=l42 lab=q}
 C {lab_pin.sym} 420 630 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=vss}
 T {minimum, drives one register input} 510 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 600 0 1 {name=l45 lab=pd}
+C {lab_pin.sym} 820 570 0 0 {name=l46 lab=third}
+C {lab_pin.sym} 820 630 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=l48 lab=vss}
+T {minimum, holds q high in power-down} 910 590 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=clk}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=pd}
 C {opin.sym} -300 80 0 0 {name=p3 lab=q}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vss}

@@ -17,6 +17,9 @@ T {d} -75 -46 0 0 0.15 0.15 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=clk dir=in}
 L 4 -100 -20 -80 -20 {}
 T {clk} -75 -26 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
+L 4 -100 0 -80 0 {}
+T {pd} -75 -6 0 0 0.15 0.15 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=q dir=out}
 L 4 100 -40 80 -40 {}
 T {q} 75 -46 0 1 0.15 0.15 {}
