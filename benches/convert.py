@@ -12,6 +12,7 @@ from calgray.wrdata import read_wrdata  # noqa: E402
 
 OUTPUTS = ["q4", "q3", "q2", "q1", "q0"]
 WORD_LINES = [f"wl{line}" for line in range(32)]
+SETTLED_SAMPLES = 4     # right codes in a row that close the wake-up
 
 
 def run_folder():
@@ -28,13 +29,13 @@ def supply():
     return float(value)
 
 
-def read_timing(folder):
+def read_timing(folder, required=("period", "t_first", "samples")):
     timing = {}
     for line in (folder / "timing.txt").read_text().split("\n"):
         if line.strip():
             name, value = line.split()
             timing[name] = float(value)
-    for name in ("period", "t_first", "samples"):
+    for name in required:
         if name not in timing:
             raise SystemExit(f"timing.txt has no {name}")
     return timing
@@ -159,7 +160,88 @@ def metastable():
     print(f"word_line_span = {max(spans)}")
 
 
+def late_decision():
+    folder = run_folder()
+    vdd = supply()
+    timing = read_timing(folder, ("period", "clk_delay", "steps"))
+    period, clk_delay, steps = timing["period"], timing["clk_delay"], int(timing["steps"])
+    names = ["clk", "clk_buf", "clk_late", "t16"] + OUTPUTS
+    expected = 16
+
+    # t16 at mid-supply, sampled at the first falling edge of clk
+    mid = read_wrdata(folder / "mid.txt", names)
+    reads = [(mid, clk_delay + period + 25e-12, "t16 at mid-supply", None)]
+
+    # cycle 0 keeps t16 high, cycle k takes step k
+    sweep = read_wrdata(folder / "sweep.txt", names)
+    falls = sweep.edges("t16", vdd / 2, rising=False)
+    if falls.size != steps:
+        raise SystemExit(f"t16 fell {falls.size} times in the sweep, not once for each of its {steps} steps")
+    late_edges = sweep.edges("clk_late", vdd / 2, rising=False)
+    capture_edges = sweep.edges("clk_buf", vdd / 2, rising=True)
+    reads.append((sweep, clk_delay + period + 25e-12, "t16 held high", None))
+    offsets = []
+    for step, fall in enumerate(falls, start=1):
+        sample = clk_delay + step * period
+        late = late_edges[late_edges > sample][0]
+        capture = capture_edges[capture_edges > sample][0]
+        offsets.append((fall - late, fall - capture))
+        reads.append((sweep, sample + period + 25e-12, f"step {step}", offsets[-1]))
+    if offsets[0][0] > 0 or offsets[-1][1] < 0:
+        raise SystemExit(f"the sweep runs from {offsets[0][0] * 1e12:.0f} ps after clk_late falls to "
+                         f"{offsets[-1][1] * 1e12:.0f} ps after the capture edge, so it does not cover the window")
+
+    errors, margins = [], []
+    for waves, instant, label, offset in reads:
+        code = int(measure.read_codes(waves, OUTPUTS, [instant], vdd)[0])
+        levels = np.array([waves.sample(name, [instant])[0] for name in OUTPUTS])
+        errors.append(abs(code - expected))
+        margins.append(np.min(np.abs(levels - vdd / 2)))
+        timing_text = "" if offset is None else (f", t16 falls {offset[0] * 1e12:+.0f} ps from clk_late "
+                                                 f"and {offset[1] * 1e12:+.0f} ps from the capture edge")
+        print(f"{label}: code {code}{timing_text}")
+
+    print(f"cases = {len(reads)}")
+    print(f"first_offset_ps = {offsets[0][0] * 1e12:.1f}")
+    print(f"last_offset_ps = {offsets[-1][1] * 1e12:.1f}")
+    print(f"q_margin_v = {min(margins):.3f}")
+    print(f"max_error_lsb = {max(errors)}")
+
+
+def powerdown():
+    folder = run_folder()
+    vdd = supply()
+    timing = read_timing(folder, ("period", "pd_fall"))
+    period = timing["period"]
+    waves = read_wrdata(folder / "codes.txt", ["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk", "pd"])
+
+    # q4..q0 late in power-down, held high by the output register
+    held = np.linspace(timing["pd_fall"] - 2 * period, timing["pd_fall"] - 0.1 * period, 20)
+    print(f"pd_q_min_v = {min(np.min(waves.sample(name, held)) for name in OUTPUTS):.3f}")
+
+    # samples 1, 2, ... from the first falling edge of clk after pd has fallen
+    released = waves.edges("pd", vdd / 2, rising=False)
+    if released.size != 1:
+        raise SystemExit(f"pd fell {released.size} times, not once")
+    released = released[0]
+    edges = waves.edges("clk", vdd / 2, rising=False)
+    instants = edges[edges > released] + 25e-12
+    instants = instants[instants + period <= waves.time[-1]]
+    if instants.size < SETTLED_SAMPLES:
+        raise SystemExit(f"only {instants.size} conversions after pd falls")
+    codes = measure.read_codes(waves, OUTPUTS, instants + period, vdd)
+    ideal = measure.ideal_code(waves.sample("vin", instants), waves.sample("vrefn", instants),
+                               waves.sample("vrefp", instants))
+    for number, (code, right) in enumerate(zip(codes, ideal), start=1):
+        print(f"sample {number} after pd falls: code {code}, ideal {right}")
+    try:
+        wake = measure.wake_up(codes, ideal, SETTLED_SAMPLES)
+    except ValueError as error:
+        raise SystemExit(f"no wake-up within the run: {error}")
+    print(f"wake_cycles = {wake}")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["ramp", "sine", "metastable"])
+    parser.add_argument("bench", choices=["ramp", "sine", "metastable", "late_decision", "powerdown"])
     globals()[parser.parse_args().bench]()

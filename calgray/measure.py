@@ -123,6 +123,24 @@ def max_error(codes, ideal):
     return int(np.max(np.abs(codes - ideal)))
 
 
+def wake_up(codes, ideal, settled):
+    """Number, from 1, of the first sample from which every code is within 1 LSB of its ideal code.
+
+    The run must end with at least settled such samples in a row.
+    """
+    codes = _codes(codes)
+    ideal = _codes(ideal, "ideal")
+    if codes.shape != ideal.shape or codes.ndim != 1:
+        raise ValueError(f"{codes.size} codes against {ideal.size} ideal codes")
+    if settled < 1:
+        raise ValueError(f"settled must be at least 1, got {settled}")
+    wrong = np.flatnonzero(np.abs(codes - ideal) > 1)
+    first = int(wrong[-1]) + 2 if wrong.size else 1
+    if codes.size - first + 1 < settled:
+        raise ValueError(f"the last {codes.size - first + 1} of {codes.size} codes are right, "
+                         f"fewer than the {settled} that show the converter has woken")
+    return first
+
 def fit_delay(waves, vin, t_sample, codes, vrefn, vrefp, delays, criterion="max"):
     """Delay on the grid that best matches codes to the ideal code of vin at t_sample - delay.
 

@@ -38,3 +38,17 @@ The inverter fault on the metastable bench
 ------------------------------------------
 
 The planted fault draws the output inverters as plain inverters with a threshold at the latch's reset level, so a balanced latch reads as zero. slice_dc fails with it at every corner (threshold 0.019 V above the reset level at tt_27C_1v80). `make fault-metastable` runs the metastable bench on a patched copy at tt_27C_1v80, and its record is doc/fault_metastable.txt. The metastable rows still hold there, with a worst error of 1 LSB and two adjacent word lines. A comparator that reads zero while undecided and one after it decides turns line 15 on and then line 16, and the Gray bit lines then hold code 15 or 16. A gross error needs t_16 to sit between the rails while the word lines are enabled, so that the three gates that use it disagree. The bisection leaves the latch split at a few millivolts at the falling edge of clk_late, so the latch decides about 0.1 ns later and t_16 crosses the middle only briefly. The planned late_decision bench holds t_16 at mid-supply and covers that case.
+
+Power-down current while vbn discharges
+---------------------------------------
+
+The first powerdown testbench raised pd after two conversions and averaged the supply current from 8.5 to 18.5 ns later. It read 78 µA at tt_27C_1v80 against the 20 µA limit. vbn discharges through the bias's W=1 pull-down against the gate capacitance of the 32 preamplifier tails, and it was still at 0.35 V 10 ns after pd rose, so the preamplifiers still drew current. Between 43 and 53 ns after pd rose the current was 20.5 µA. At the operating point with pd high, which is the settled state, it is 17.5 µA, of which 17.4 µA is the clock driver's input buffer switching at 400 MHz. The testbench now starts from that operating point. No row judges the 30 ns that the converter takes to reach its power-down current, and the margin of 2.5 µA depends on the input buffer, which pd does not gate.
+
+Gross error with t16 at mid-supply at the slow corner
+-----------------------------------------------------
+
+The late_decision testbench holds t16 at mid-supply for a whole cycle, with t1..t15 high and t17..t31 low. At ss_m20C_1v71 it read code 0 (Gray 00000), which is 16 LSB from code 16. At tt_27C_1v80 and ff_85C_1v89 the same case reads 16, and at every corner each swept falling edge of t16 reads 15 or 16.
+
+The waveforms at ss_m20C_1v71 show the cause. With t16 at 0.855 V the NAND3 of line 16 has one transistor of its NMOS stack barely on, so select_n of line 16 was still at 1.03 V 0.2 ns after clk_late fell. Its word-line driver then conducted only weakly, and wl16 reached 0.26 V just before clk_buf rose. The inverter of line 15 put not(t16) at 0.52 V, which kept line 15 off (wl15 at most 0.05 V). Bit lines 3 and 4 never fell below 1.706 V, so every sense output stayed low. At DC the same gate does pull select_n to 0.04 V, so the failure is the speed of the gate, not its threshold. A DC sweep of lines 15 and 16 shows that both word lines are on for t16 between 0.78 and 0.84 V and that one of them is always on.
+
+No fix is made yet. The NAND3 of a line must pull select_n down within the word-line window while its here input sits between the rails, for example with a stronger NMOS stack, and the fix must keep the overlap with the neighbouring line's inverter. The metastable bench does not see this case, because its bisection leaves t16 between the rails only briefly.

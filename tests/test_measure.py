@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from calgray.measure import (dnl, fit_delay, gray_to_binary, ideal_code, logic, max_error, output_delays,
-                             missing_codes, reversals, sndr)
+                             missing_codes, reversals, sndr, wake_up)
 from calgray.wrdata import Waveforms
 
 VREFN = 1.0
@@ -95,6 +95,30 @@ def test_max_error_length():
     with pytest.raises(ValueError, match="3 codes against 2 ideal codes"):
         max_error([1, 2, 3], [1, 2])
 
+
+# WAKE-UP
+
+def test_wake_up():
+    ideal = [16] * 10
+    assert wake_up([0, 16, 31, 31, 17, 15, 16, 16, 16, 16], ideal, 4) == 5
+    assert wake_up([16] * 10, ideal, 4) == 1
+    assert wake_up([18, 14, 16, 16], [16] * 4, 2) == 3
+
+
+def test_wake_up_both_orders():
+    assert wake_up([31, 0, 16, 16, 16], [16] * 5, 3) == 3
+    assert wake_up([0, 31, 16, 16, 16], [16] * 5, 3) == 3
+
+
+def test_wake_up_refusals():
+    with pytest.raises(ValueError, match="fewer than the 4"):
+        wake_up([16, 16, 16, 16, 31], [16] * 5, 4)
+    with pytest.raises(ValueError, match="fewer than the 4"):
+        wake_up([31, 16, 16, 16], [16] * 4, 4)
+    with pytest.raises(ValueError, match="3 codes against 2 ideal codes"):
+        wake_up([16, 16, 16], [16, 16], 1)
+    with pytest.raises(ValueError, match="no codes"):
+        wake_up([], [], 1)
 
 # DNL
 

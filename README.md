@@ -16,6 +16,19 @@ The converter samples on the falling edge of clk. The latch resets while clk is 
 
 During reset both latch nodes sit at about 0.74 V (tt_27C_1v80), and t is high. The inverter that drives t senses latn against latp: its NMOS has its gate on latn and its source on latp, so it conducts only when latn rises a threshold voltage above latp. A latch that is still balanced therefore reads as a one at any common-mode level, and t can only fall once the latch has decided that vin is below the tap. The line decoder forms not(t_k) with its own inverter, so every gate that uses comparator k sees the same value.
 
+The late_decision testbench drives the line decoder, ROM and output register with code 16 on t1..t31 from sources, and moves the falling edge of t16 one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). At tt_27C_1v80 the code is 15 while t16 falls up to 20 ps after clk_late, and 16 from 70 ps on, once bit line 4 has discharged. With t16 held at mid-supply for a whole cycle the code is 16, and every q sits at a rail when it is read.
+
+At ss_m20C_1v71 the same mid-supply case reads code 0, a gross error of 16 LSB, while every swept edge still reads 15 or 16. The line 16 gate is too slow with one input at mid-supply, so neither word line rises far enough to discharge a bit line before the capture edge (doc/design_failures.rst). The late_decision row stands in signoff/pending until this is mended.
+
+## Power-down
+
+With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose input buffer is not gated by pd. That buffer draws 17.4 µA of the 17.5 µA supply current at tt_27C_1v80 (the clock driver on its own at 400 MHz). The ladder stays across the reference pins and draws 2.9 mA from them.
+
+- When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. A variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
+- When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls.
+
+Outputs are not valid during power-down or for 40 cycles after it.
+
 ## Results
 
 Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on the schematic netlists, with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout.
@@ -25,8 +38,8 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | missing codes, 400 MS/s ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
 | output steps that go down, ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
 | worst error, ramp | ≤ 1 LSB | 1 LSB | ramp | tt_27C_1v80 | schematic |
-| latest q change after clk rises | ≤ 0.7 ns | 0.439 ns | ramp | tt_27C_1v80 | schematic |
-| earliest q change after clk rises | | 0.389 ns | ramp | tt_27C_1v80 | schematic |
+| latest q change after clk rises | ≤ 0.7 ns | 0.443 ns | ramp | tt_27C_1v80 | schematic |
+| earliest q change after clk rises | | 0.392 ns | ramp | tt_27C_1v80 | schematic |
 | worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | sine | tt_27C_1v80 | schematic |
 | total power, supply and references | ≤ 25 mW | 21.0 mW | sine | tt_27C_1v80 | schematic |
 | SNDR of the 128-sample sine (printed, not judged) | | 31.4 dB | sine | tt_27C_1v80 | schematic |
@@ -38,6 +51,10 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | slice_dc | tt_27C_1v80 | schematic |
 | inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | slice_dc | tt_27C_1v80 | schematic |
 | output inverter current at the reset level | ≤ 10 µA | 0.001 µA | slice_dc | tt_27C_1v80 | schematic |
+| worst error, t16 falling from clk_late to past the capture edge or held at mid-supply, 26 cases | ≤ 1 LSB | 1 LSB | late_decision | tt_27C_1v80 | schematic |
+| supply current in power-down | ≤ 20 µA | 17.5 µA | powerdown | tt_27C_1v80 | schematic |
+| reference current in power-down (printed, not judged) | | 2926 µA | powerdown | tt_27C_1v80 | schematic |
+| conversions after pd falls until every later code is right | ≤ 40 | 10 | powerdown | tt_27C_1v80 | schematic |
 
 At the other two corners the same benches gave the figures below. The 500 MS/s ramp is a stretch goal.
 
@@ -55,6 +72,12 @@ At the other two corners the same benches gave the figures below. The 500 MS/s r
 | inverter threshold above the reset level | ≥ 0.25 V | 0.644 V | 0.696 V | slice_dc |
 | inverter threshold above the undecided level | ≥ 0.25 V | 0.453 V | 0.614 V | slice_dc |
 | output inverter current at the reset level | ≤ 10 µA | 0.00001 µA | 0.15 µA | slice_dc |
+| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 16 LSB, missed (mid-supply case) | 1 LSB | late_decision |
+| supply current in power-down (judged at tt only) | ≤ 20 µA | 16.1 µA | 35.6 µA | powerdown |
+| reference current in power-down | | 2644 µA | 3175 µA | powerdown |
+| conversions after pd falls until every later code is right | ≤ 40 | 12 | 8 | powerdown |
+
+The ramp figures at ss_m20C_1v71 and ff_85C_1v89 were taken before the power-down device was added to the TSPC flip-flop. At tt_27C_1v80 that device moved the q delays by 3 to 4 ps.
 
 The 500 MS/s ramp at ss_m20C_1v71 saw every code but read code 0 twice near codes 20 and 21 (doc/design_failures.rst).
 
@@ -73,6 +96,8 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | sine | 331 ns | 6.6 min |
 | metastable | 23 steps of 3.4 ns | 7.9 min |
 | slice_dc | DC only | a few seconds |
+| late_decision | 26 conversions, 70 ns | 1.6 min |
+| powerdown | 73 ns | 1.2 min |
 
 The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
 
