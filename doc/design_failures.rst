@@ -58,7 +58,7 @@ Across the ladder the deviation follows k (32 - k) to within a few percent, whic
 
 Clock kick-back is small by comparison. After a sampling edge with vin held, the tap of the peak moves by at most 0.015 LSB and is within 0.002 LSB of its operating point just before the next edge, against a budget of 0.1 LSB.
 
-No fix is made yet, and the row stands in signoff/pending. Meeting it needs about a factor of 2.2. One way is a ladder of about 90 Ohm, which would draw about 4.0 mW from the references in place of 1.8 mW and bring the power figure to about 23 mW. The other is less coupling from the input pairs, which the offset budget limits.
+Less coupling from the input pairs was not tried, because the pairs' area is set by the offset budget. We lowered the ladder instead. Each segment is now res_generic_po W=56 L=2.6 (2.24 Ohm), and the ladder is 72 Ohm. The ladder bench then gives 0.210, 0.225 and 0.207 LSB at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, and the row is met. The references now deliver 7.9 mA, and the sine bench's power rose from 21.0 to 24.0 mW at tt_27C_1v80. That leaves 1.0 mW under the 25 mW limit for gray_to_binary (0.7 mW in the budget), and none for a latch that draws more.
 Power-down current while vbn discharges
 ---------------------------------------
 

@@ -30,7 +30,7 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - The input couples through the tap-side gates into the ladder. A 1 kOhm ladder moves middle taps by 1 to 2 LSB near Nyquist and the SNDR falls to 27.3 dB.
      - serious
      - Ladder of 0.15 to 0.3 kOhm, peak tap disturbance at most 0.25 LSB, dynamic tap error in the model.
-     - ladder project row, unmet on the schematic: 0.553 LSB at tt_27C_1v80 with the 0.2 kOhm ladder (see the design failure notes). Model SNDR rows not yet built.
+     - ladder project row. With the 0.2 kOhm ladder it missed (0.553 LSB at tt_27C_1v80), because the coupling is about 37 fF a slice, more than the review assumed. With the ladder lowered to 72 Ohm it is met on the schematic at the three corners (0.210, 0.225 and 0.207 LSB). Model SNDR rows not yet built.
    * - DR5
      - An undecided latch for the whole half period needs a starting split far below double precision, so a row judged at the TSPC edge could never be met, and only the last bisection step was scored.
      - serious
@@ -56,3 +56,52 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - minor
      - 2.0 mW for the output inverters with at most 10 uA each at the reset level; input capacitance at most 1.5 pF as a delay term.
      - slice_dc project row (at most 0.15 uA at the reset level, three corners) and power row (21.0 mW at tt_27C_1v80, calgray alone), both met on the schematic. The input capacitance is 1.66 pF, over the 1.5 pF target (see the design failure notes); the model that takes it is not built yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the cases below. Nothing was simulated for them, apart from the landed decoder, ROM and TSPC flip-flops driven from thermometer sources to see when q moves. Where a covering run needs gray_to_binary, the run waits for the logic, and the entry says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR10
+     - No clock was named for gray_to_binary. q settles 0.38 to 0.56 ns after clk rises, close to a routed clock tree's latency, so a Gray register on the rising edge could take some bits from one sample and some from the next (10000 reads as 31).
+     - serious
+     - The Gray register takes q on the falling edge of clk. The ramp bench prints the earliest and latest change of q after clk rises, and the flow uses them as the input delays of gray[4:0].
+     - q_delay project row on the ramp bench, met on the schematic at the three corners (latest 0.443 ns at tt_27C_1v80, 0.552 ns at ss_m20C_1v71 and 0.371 ns at ff_85C_1v89, against 0.7 ns). The flow's setup and hold rows wait for the logic and are not run.
+   * - DR11
+     - A Gray register on the falling edge and a binary register on the rising edge leave the XOR path half a period. At ss_100C_1v60 the flip-flop alone takes 0.70 to 0.83 ns, so code0 misses setup, and a Gray bit between the rails has no time to settle before the XORs fan it out.
+     - serious
+     - Both registers on the falling edge of clk, a whole cycle apart, for a latency of two cycles from the sampling edge to code4..code0.
+     - flow setup row and late_decision with the logic on transistors. Both wait for the logic and are not run.
+   * - DR12
+     - The offset and preamp_ac benches measured one slice at mid-range. At ss_m20C_1v71 the bottom slice's tail loses headroom and its gain falls toward 3.5, which gives an offset sigma near 3.04 mV that no row would see.
+     - serious
+     - preamp_ac runs the preamplifier at taps 1, 16 and 31 and prints the worst gain and bandwidth with their taps. The offset bench searches the slices at taps 1 and 31 in the same run of each seed, and a project row holds tap 31 to the offset limit.
+     - preamp_ac: the gain at tap 1 holds at 6.60, 6.81 and 6.19 at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, so the feared loss of headroom does not occur, and the bandwidth is lowest at tap 16 (883 MHz at ss_m20C_1v71). offset_sigma and offset_sigma_tap31 run, and both miss at every corner (9.1 to 12.3 mV) for another cause, the latch's own offset (design failure notes). Both stand in signoff/pending.
+   * - DR13
+     - The power row simulated calgray only. With calgray at 24.6 mW, the row would pass while the whole converter, with 0.7 mW of logic, draws 25.3 mW.
+     - serious
+     - sine.power_mw is to include gray_to_binary, simulated from a capacitance-only extraction of its routed layout. Until the logic exists, a pending row says that the figure is calgray's alone.
+     - power_logic pending row. The power row gives 24.0 mW for calgray alone at tt_27C_1v80 with the 72 Ohm ladder, which leaves 1.0 mW for the logic.
+   * - DR14
+     - The logic's clock runs through power-down. Ten flip-flops at 400 MHz draw about 90 uA against the 20 uA power-down row, and the Gray register samples q nodes that float while clk_buf is held low.
+     - serious
+     - gray_to_binary gates its clock with pd through the kit's clock-gating cell and holds its registers in reset. The TSPC flip-flops get a pd-driven NMOS on their third stage, so q4..q0 are held high in power-down. The power-down current is taken on the same supplies as the power row.
+     - powerdown project rows, met at tt_27C_1v80 on the schematic (17.5 uA, every code right from the 10th conversion after pd falls). The clock driver's input buffer is not gated by pd and draws 17.4 uA of that. The logic's share waits for the logic.
+   * - DR15
+     - The CPU table left out the tap 31 runs, the model's fault and several project benches, and its stand-in was smaller than the converter. The total came to about 265 CPU-minutes, which on a 2-core machine exceeds CI's 120 minutes.
+     - serious
+     - Every bench and fault is in the table at 1.2 to 1.5 CPU-seconds a nanosecond, about 210 CPU-minutes in all. The two offset taps share one run a seed. The total must not grow past this.
+     - CPU time of each bench at tt_27C_1v80 in the README, and the wall time that .ci/run prints.
+   * - DR16
+     - The Gray register's setup margin was given as 0.7 ns. With the input buffer (0.29 ns) and the register's setup time (0.39 ns) it is the clock tree's latency plus about 0.01 ns, near 0.3 ns, and less at a 45 % duty cycle.
+     - minor
+     - The margin is stated with both terms. A project row holds the latest q change to 0.7 ns, the flow judges the rest, and the datasheet gives the duty-cycle range.
+     - q_delay project row (met, see DR10). The flow setup row waits for the logic.

@@ -3,7 +3,7 @@
 Calgray is a 5-bit, 400 MS/s flash ADC on SKY130 for the receive path of a network-link chip. Thirty-one comparator slices compare a single-ended input of 1.0 to 1.6 V with the taps of a res_generic_po ladder. Each slice is an NMOS-pair preamplifier with res_high_po loads, a clocked regenerative latch with a reset switch, and output inverters that read an undecided latch as a one. Three-input NAND gates then select exactly one word line of a precharged Gray ROM, and TSPC flip-flops register the five Gray bits. A comparator that decides late or never costs at most 1 LSB, never a gross code error.
 
 ```
-vrefp ── ladder (32 res_generic_po segments of 6.3 Ohm) ── vrefn
+vrefp ── ladder (32 res_generic_po segments of 2.24 Ohm) ── vrefn
 vin ──── 32 slices: preamp, latch, output inverters ── t1..t31
 t1..t31 ── line decoder (NAND3 + word-line driver) ── wl0..wl31   <── clk_buf, clk_late
 wl0..wl31 ── precharged Gray ROM ── g4..g0 ── 5 TSPC ── q4..q0    <── clk_buf
@@ -41,7 +41,7 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | latest q change after clk rises | ≤ 0.7 ns | 0.443 ns | ramp | tt_27C_1v80 | schematic |
 | earliest q change after clk rises | | 0.392 ns | ramp | tt_27C_1v80 | schematic |
 | worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | sine | tt_27C_1v80 | schematic |
-| total power, supply and references | ≤ 25 mW | 21.0 mW | sine | tt_27C_1v80 | schematic |
+| total power, supply and references | ≤ 25 mW | 24.0 mW | sine | tt_27C_1v80 | schematic |
 | SNDR of the 128-sample sine (printed, not judged) | | 31.4 dB | sine | tt_27C_1v80 | schematic |
 | worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 1 LSB | metastable | tt_27C_1v80 | schematic |
 | smallest latch split at the falling edge of clk_late | ≤ 200 mV | 6.56 mV | metastable | tt_27C_1v80 | schematic |
@@ -58,9 +58,9 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 10.2 mV, missed | offset | tt_27C_1v80 | schematic |
 | offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 9.06 mV, missed | offset | tt_27C_1v80 | schematic |
 | offset without mismatch, taps 1 and 31 (printed, not judged) | | 0.017 mV and -0.017 mV | offset | tt_27C_1v80 | schematic |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.553 LSB, tap 15 (unmet) | ladder | tt_27C_1v80 | schematic |
-| the same deviation with vin held at mid-scale | | 0.014 LSB | ladder | tt_27C_1v80 | schematic |
-| clock kick-back left just before the next edge (budget 0.1 LSB) | | 0.002 LSB | ladder | tt_27C_1v80 | schematic |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.210 LSB, tap 16 | ladder | tt_27C_1v80 | schematic |
+| the same deviation with vin held at mid-scale | | 0.005 LSB | ladder | tt_27C_1v80 | schematic |
+| clock kick-back left just before the next edge (budget 0.1 LSB) | | 0.001 LSB | ladder | tt_27C_1v80 | schematic |
 | worst error, t16 falling from clk_late to past the capture edge or held at mid-supply, 26 cases | ≤ 1 LSB | 1 LSB | late_decision | tt_27C_1v80 | schematic |
 | supply current in power-down | ≤ 20 µA | 17.5 µA | powerdown | tt_27C_1v80 | schematic |
 | reference current in power-down (printed, not judged) | | 2926 µA | powerdown | tt_27C_1v80 | schematic |
@@ -86,15 +86,15 @@ At the other two corners the same benches gave the figures below. The 500 MS/s r
 | preamp bandwidth, worst tap | ≥ 600 MHz | 883 MHz (tap 16) | 1191 MHz (tap 16) | preamp_ac |
 | offset sigma, tap 1, 30 samples | ≤ 3 mV | 11.8 mV, missed | 12.3 mV, missed | offset |
 | offset sigma, tap 31, 30 samples | ≤ 3 mV | 9.93 mV, missed | 12.1 mV, missed | offset |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.590 LSB (unmet) | 0.541 LSB (unmet) | ladder |
-| the same deviation with vin held at mid-scale | | 0.009 LSB | 0.018 LSB | ladder |
-| clock kick-back left just before the next edge | | 0.0005 LSB | 0.003 LSB | ladder |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.225 LSB | 0.207 LSB | ladder |
+| the same deviation with vin held at mid-scale | | 0.007 LSB | 0.007 LSB | ladder |
+| clock kick-back left just before the next edge | | 0.0002 LSB | 0.002 LSB | ladder |
 | worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 16 LSB, missed (mid-supply case) | 1 LSB | late_decision |
 | supply current in power-down (judged at tt only) | ≤ 20 µA | 16.1 µA | 35.6 µA | powerdown |
 | reference current in power-down | | 2644 µA | 3175 µA | powerdown |
 | conversions after pd falls until every later code is right | ≤ 40 | 12 | 8 | powerdown |
 
-The ladder row misses at every corner because the input couples through the input pairs into the ladder (doc/design_failures.rst).
+The ladder was lowered from 201 to 72 Ohm to meet the ladder row, because the input couples through the input pairs into the taps (doc/design_failures.rst).
 
 The ramp figures at ss_m20C_1v71 and ff_85C_1v89 were taken before the power-down device was added to the TSPC flip-flop. At tt_27C_1v80 that device moved the q delays by 3 to 4 ps.
 
