@@ -29,6 +29,12 @@ With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NM
 
 Outputs are not valid during power-down or for 40 cycles after it.
 
+## Trip points and DNL
+
+The linearity testbench finds the 31 trip points of the whole converter together, under fixed-seed mismatch. Each staircase gives every comparator that is still being searched one clock cycle, in ascending order, with the input at its current estimate. The latch split 40 ps after clk_buf falls is close to linear in the overdrive for a few mV, so each estimate is moved to where the line through its latest point and the nearest earlier one at least 0.3 mV away crosses zero. The sign of the split 0.6 ns after the edge is the decision, and the decisions bracket the trip point. Where the split saturates or the line leaves the bracket, the search bisects. A comparator is done once its correction or its bracket is below 0.01 LSB, and the search fails after eight staircases. DNL and missing codes then come from calgray's own DNL function.
+
+`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, and writes doc/linearity_check.txt.
+
 ## Results
 
 Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on the schematic netlists, with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout.
@@ -122,6 +128,7 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | offset | 14 steps of 1.25 ns | 5.5 s without mismatch, 4.9 s a sample |
 | late_decision | 26 conversions, 70 ns | 1.6 min |
 | powerdown | 73 ns | 1.2 min |
+| linearity | 7 staircases, 119 cycles of 2.5 ns (mismatch sample 1) | 7.3 min a sample |
 
 The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
 
