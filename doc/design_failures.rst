@@ -87,6 +87,10 @@ clk to t, 24 mV overdrive (present latch)              278 (277) ps    174 (166)
 The currents and delays come from a cell testbench with the slice at tap 1 and 35 fF on t, and the other figures from the offset, preamp_ac and slice_dc benches.
 With this latch the ramp bench at tt_27C_1v80 still gave no missing code, no reversal, a worst error of 1 LSB and a latest q change of 0.440 ns.
 
+It would also draw about 20 uA more a latch at tt_27C_1v80, which is 1.2 mW over the converter. With the 72 Ohm ladder the sine bench's power is 24.0 mW, so this latch would take the converter past the 25 mW limit.
+
+Two attempts at the offset are recorded so far, the inverted tail clock and this resizing, and the offset rows stay in signoff/pending. What is left needs more than sizes. Either the preamplifier gives more gain ahead of the latch, or the latch's cross pairs stop carrying the input pair's current during reset. Both change the plan and go back to design review.
+
 Tap disturbance from the input
 ------------------------------
 
