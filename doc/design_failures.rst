@@ -71,4 +71,8 @@ The late_decision testbench holds t16 at mid-supply for a whole cycle, with t1..
 
 The waveforms at ss_m20C_1v71 show the cause. With t16 at 0.855 V the NAND3 of line 16 has one transistor of its NMOS stack barely on, so select_n of line 16 was still at 1.03 V 0.2 ns after clk_late fell. Its word-line driver then conducted only weakly, and wl16 reached 0.26 V just before clk_buf rose. The inverter of line 15 put not(t16) at 0.52 V, which kept line 15 off (wl15 at most 0.05 V). Bit lines 3 and 4 never fell below 1.706 V, so every sense output stayed low. At DC the same gate does pull select_n to 0.04 V, so the failure is the speed of the gate, not its threshold. A DC sweep of lines 15 and 16 shows that both word lines are on for t16 between 0.78 and 0.84 V and that one of them is always on.
 
-No fix is made yet. The NAND3 of a line must pull select_n down within the word-line window while its here input sits between the rails, for example with a stronger NMOS stack, and the fix must keep the overlap with the neighbouring line's inverter. The metastable bench does not see this case, because its bisection leaves t16 between the rails only briefly.
+We sized the line driver so that a t between the rails reads as a one in both gates that use it, and both gates then drive hard. The NAND3 stack went from W=1 to W=3, which puts the here threshold (word line at half supply, DC) at 0.72 V at ss_m20C_1v71, 0.74 V at tt_27C_1v80 and 0.75 V at ff_85C_1v89. The inverter on above went from an NMOS of W=0.42 to W=0.84, so line k−1 turns off once t_k is above 0.79 V, 0.84 V and 0.89 V at the same corners. Both thresholds lie below mid-supply, and the inverter's lies above the NAND3's, so both lines are on between them and no level of t_k leaves both off. With t16 at mid-supply, select_n of line 16 is at 0.18 V 0.2 ns after clk_late falls and wl16 crosses half supply 0.14 ns after clk_late (ss_m20C_1v71). The late_decision row is now met at the three corners, and also at ss at 85 C.
+
+Note that a falling here input now turns its own line off later, at about 0.72 V, so the lower line takes over while both are on. This costs at most 1 LSB. select_n rises 0.23 ns after here crosses half supply at ss_m20C_1v71, against 0.15 ns before. The stack also adds 4.4 um of gate width to each t line.
+
+A first attempt with a W=2 stack and a W=0.42 PMOS on here also met the mid-supply case, but select_n then rose 0.37 ns after here crossed half supply at ss_m20C_1v71, so it was dropped.

@@ -35,7 +35,7 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - An undecided latch for the whole half period needs a starting split far below double precision, so a row judged at the TSPC edge could never be met, and only the last bisection step was scored.
      - serious
      - The unresolved condition is taken at the falling edge of clk_late, every step within 1 uV is scored, and a separate bench sweeps a late t_16 up to past the TSPC edge.
-     - metastable bench, met at the three corners on the schematic (latch split at clk_late 6.6 to 8.4 mV, worst error 1 LSB); late_decision project row (not yet built).
+     - metastable bench, met at the three corners on the schematic (latch split at clk_late 6.6 to 8.4 mV, worst error 1 LSB); late_decision project row, met at the three corners on the schematic.
    * - DR6
      - A TSPC output left between the rails would be resolved separately by each XOR chain, giving up to 16 LSB of error.
      - serious

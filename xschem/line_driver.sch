@@ -10,12 +10,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=above_n}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {W=0.84 one NAND input} 110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 1 {name=l5 lab=above}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=above_n}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {minimum, one NAND input} 510 -10 0 0 0.2 0.2 {}
+T {W=0.84 reads mid-supply as high} 510 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 1 {name=l9 lab=below}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=vdd}
@@ -34,24 +34,24 @@ C {lab_pin.sym} 20 170 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=select_n}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vdd}
 T {W=0.84 drives one NOR input} 110 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 200 0 1 {name=l21 lab=above_n}
 C {lab_pin.sym} 420 170 0 0 {name=l22 lab=select_n}
 C {lab_pin.sym} 420 230 0 0 {name=l23 lab=stack1}
 C {lab_pin.sym} 420 200 0 0 {name=l24 lab=vss}
-T {W=1 three in series} 510 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=3 three in series, fast with here at mid-supply} 510 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 200 0 1 {name=l25 lab=here}
 C {lab_pin.sym} 820 170 0 0 {name=l26 lab=stack1}
 C {lab_pin.sym} 820 230 0 0 {name=l27 lab=stack2}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vss}
-T {W=1 three in series} 910 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=3 three in series, fast with here at mid-supply} 910 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 1 {name=l29 lab=below}
 C {lab_pin.sym} 1220 170 0 0 {name=l30 lab=stack2}
 C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
-T {W=1 three in series} 1310 190 0 0 0.2 0.2 {}
+T {W=3 three in series, fast with here at mid-supply} 1310 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 1 {name=l33 lab=select_n}
 C {lab_pin.sym} 20 370 0 0 {name=l34 lab=vdd}

@@ -16,9 +16,9 @@ The converter samples on the falling edge of clk. The latch resets while clk is 
 
 During reset both latch nodes sit at about 0.74 V (tt_27C_1v80), and t is high. The inverter that drives t senses latn against latp: its NMOS has its gate on latn and its source on latp, so it conducts only when latn rises a threshold voltage above latp. A latch that is still balanced therefore reads as a one at any common-mode level, and t can only fall once the latch has decided that vin is below the tap. The line decoder forms not(t_k) with its own inverter, so every gate that uses comparator k sees the same value.
 
-The late_decision testbench drives the line decoder, ROM and output register with code 16 on t1..t31 from sources, and moves the falling edge of t16 one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). At tt_27C_1v80 the code is 15 while t16 falls up to 20 ps after clk_late, and 16 from 70 ps on, once bit line 4 has discharged. With t16 held at mid-supply for a whole cycle the code is 16, and every q sits at a rail when it is read.
+The late_decision testbench drives the line decoder, ROM and output register with code 16 on t1..t31 from sources, and moves the falling edge of t16 one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). At tt_27C_1v80 the code is 15 when t16 falls 27 ps before clk_late, and 16 from 23 ps after it on, once bit line 4 has discharged. With t16 held at mid-supply for a whole cycle the code is 16 at every corner, and every q sits at a rail when it is read.
 
-At ss_m20C_1v71 the same mid-supply case reads code 0, a gross error of 16 LSB, while every swept edge still reads 15 or 16. The line 16 gate is too slow with one input at mid-supply, so neither word line rises far enough to discharge a bit line before the capture edge (doc/design_failures.rst). The late_decision row stands in signoff/pending until this is mended.
+A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.72 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply, and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (doc/design_failures.rst).
 
 ## Power-down
 
@@ -89,7 +89,7 @@ At the other two corners the same benches gave the figures below. The 500 MS/s r
 | peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.590 LSB (unmet) | 0.541 LSB (unmet) | ladder |
 | the same deviation with vin held at mid-scale | | 0.009 LSB | 0.018 LSB | ladder |
 | clock kick-back left just before the next edge | | 0.0005 LSB | 0.003 LSB | ladder |
-| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 16 LSB, missed (mid-supply case) | 1 LSB | late_decision |
+| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | late_decision |
 | supply current in power-down (judged at tt only) | ≤ 20 µA | 16.1 µA | 35.6 µA | powerdown |
 | reference current in power-down | | 2644 µA | 3175 µA | powerdown |
 | conversions after pd falls until every later code is right | ≤ 40 | 12 | 8 | powerdown |
@@ -120,7 +120,7 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | slice_dc | DC only | a few seconds |
 | preamp_ac | op, ac and .noise at three taps | 4.9 s |
 | offset | 14 steps of 1.25 ns | 5.5 s without mismatch, 4.9 s a sample |
-| late_decision | 26 conversions, 70 ns | 1.6 min |
+| late_decision | 26 conversions, 70 ns | 2.0 min |
 | powerdown | 73 ns | 1.2 min |
 
 The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
