@@ -34,6 +34,8 @@ Gross errors at 500 MS/s at the slow corner
 
 The ramp500 bench at ss_m20C_1v71 saw every code, so the stretch row all_codes_500 holds there. Two samples still read code 0 where the input was at codes 20 and 21 (vin of 1.3912 V and 1.4100 V), which gives 2 reversals and a worst error of 21 LSB. Code 0 is the Gray word 00000, so no bit line had discharged when the TSPC flip-flops sampled. At 500 MS/s the word line has 1.0 ns less t_late to discharge the bit lines, and the ROM path needs less than 0.45 ns for that. Both samples lay about 2.5 mV below a tap, where a comparator decides slowly. The waveforms of these two samples have not been examined yet. The 400 MS/s ramp at the same corner has no such error (worst error 1 LSB). No fix is made, because 500 MS/s is a stretch goal and its only row counts missing codes.
 
+With the wider NAND3 stack of the line driver (see the note on t16 at mid-supply below), ramp500 at ss_m20C_1v71 has no reversal and a worst error of 1 LSB. The two samples now read codes 20 and 22 against ideal codes 20 and 21. Their waveforms were not examined, but the result points to the same slow gate with one input between the rails.
+
 The inverter fault on the metastable bench
 ------------------------------------------
 
@@ -73,6 +75,6 @@ The waveforms at ss_m20C_1v71 show the cause. With t16 at 0.855 V the NAND3 of l
 
 We sized the line driver so that a t between the rails reads as a one in both gates that use it, and both gates then drive hard. The NAND3 stack went from W=1 to W=3, which puts the here threshold (word line at half supply, DC) at 0.72 V at ss_m20C_1v71, 0.74 V at tt_27C_1v80 and 0.75 V at ff_85C_1v89. The inverter on above went from an NMOS of W=0.42 to W=0.84, so line k−1 turns off once t_k is above 0.79 V, 0.84 V and 0.89 V at the same corners. Both thresholds lie below mid-supply, and the inverter's lies above the NAND3's, so both lines are on between them and no level of t_k leaves both off. With t16 at mid-supply, select_n of line 16 is at 0.18 V 0.2 ns after clk_late falls and wl16 crosses half supply 0.14 ns after clk_late (ss_m20C_1v71). The late_decision row is now met at the three corners, and also at ss at 85 C.
 
-Note that a falling here input now turns its own line off later, at about 0.72 V, so the lower line takes over while both are on. This costs at most 1 LSB. select_n rises 0.23 ns after here crosses half supply at ss_m20C_1v71, against 0.15 ns before. The stack also adds 4.4 um of gate width to each t line.
+Note that a falling here input now turns its own line off later, at about 0.72 V, so the lower line takes over while both are on. This costs at most 1 LSB. select_n rises 0.23 ns after here crosses half supply at ss_m20C_1v71, against 0.15 ns before. The stack also adds 4.4 um of gate width to each t line, which raises the decoder's share of the t load from 5.8 fF to 11.5 fF (tt_27C_1v80). A t line then carries about 30 fF, above the 25 fF that the t buffer of the output inverters was sized for.
 
 A first attempt with a W=2 stack and a W=0.42 PMOS on here also met the mid-supply case, but select_n then rose 0.37 ns after here crossed half supply at ss_m20C_1v71, so it was dropped.

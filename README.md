@@ -38,7 +38,7 @@ Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on th
 | missing codes, 400 MS/s ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
 | output steps that go down, ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
 | worst error, ramp | ≤ 1 LSB | 1 LSB | ramp | tt_27C_1v80 | schematic |
-| latest q change after clk rises | ≤ 0.7 ns | 0.443 ns | ramp | tt_27C_1v80 | schematic |
+| latest q change after clk rises | ≤ 0.7 ns | 0.442 ns | ramp | tt_27C_1v80 | schematic |
 | earliest q change after clk rises | | 0.392 ns | ramp | tt_27C_1v80 | schematic |
 | worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | sine | tt_27C_1v80 | schematic |
 | total power, supply and references | ≤ 25 mW | 21.0 mW | sine | tt_27C_1v80 | schematic |
@@ -98,7 +98,9 @@ The ladder row misses at every corner because the input couples through the inpu
 
 The ramp figures at ss_m20C_1v71 and ff_85C_1v89 were taken before the power-down device was added to the TSPC flip-flop. At tt_27C_1v80 that device moved the q delays by 3 to 4 ps.
 
-The 500 MS/s ramp at ss_m20C_1v71 saw every code but read code 0 twice near codes 20 and 21 (doc/design_failures.rst).
+The 500 MS/s ramp at ss_m20C_1v71 sees every code, with no reversal and a worst error of 1 LSB (q delays 0.494 to 0.566 ns). It read code 0 twice near codes 20 and 21 before the NAND3 stack of the line driver was widened (doc/design_failures.rst).
+
+The line driver was widened after the sine, metastable, ladder and powerdown figures and the ramp figures at ss_m20C_1v71 and ff_85C_1v89 were taken. The late_decision figures, the ramp figures at tt_27C_1v80 and the 500 MS/s ramp are from the widened driver.
 
 The offset is dominated by the latch's own offset, which the preamp divides only by its gain (doc/design_failures.rst). Its rows stay in signoff/pending.
 
@@ -112,8 +114,8 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 
 | bench | simulated time | CPU time |
 |---|---|---|
-| ramp | 351 ns | 7.1 min |
-| ramp500 | 281 ns | 6.9 min (ss_m20C_1v71) |
+| ramp | 351 ns | 7.8 min |
+| ramp500 | 281 ns | 6.6 min (ss_m20C_1v71) |
 | sine | 331 ns | 6.6 min |
 | metastable | 23 steps of 3.4 ns | 7.9 min |
 | ladder | 93.5 ns | 2.0 min |
