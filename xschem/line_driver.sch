@@ -9,7 +9,7 @@ C {lab_pin.sym} -20 0 0 1 {name=l1 lab=above}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=above_n}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {W=0.84 one NAND input} 110 -10 0 0 0.2 0.2 {}
+T {W=0.84 inverter on above, pull-up} 110 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 1 {name=l5 lab=above}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=above_n}
@@ -21,19 +21,19 @@ C {lab_pin.sym} 780 0 0 1 {name=l9 lab=below}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=select_n}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {W=0.84 drives one NOR input} 910 -10 0 0 0.2 0.2 {}
+T {W=0.84 NAND3 pull-up, one per input} 910 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 1 {name=l13 lab=here}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=select_n}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {W=0.84 drives one NOR input} 1310 -10 0 0 0.2 0.2 {}
+T {W=0.84 NAND3 pull-up, one per input} 1310 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 1 {name=l17 lab=above_n}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=select_n}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vdd}
-T {W=0.84 drives one NOR input} 110 190 0 0 0.2 0.2 {}
+T {W=0.84 NAND3 pull-up, one per input} 110 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 200 0 1 {name=l21 lab=above_n}
 C {lab_pin.sym} 420 170 0 0 {name=l22 lab=select_n}

@@ -57,7 +57,7 @@ C {lab_pin.sym} -20 400 0 1 {name=l33 lab=t_b}
 C {lab_pin.sym} 20 370 0 0 {name=l34 lab=t}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=vss}
-T {W=4 pulls 25 fF of t down after a decision} 110 390 0 0 0.2 0.2 {}
+T {W=4 pulls about 30 fF of t (wire and three line drivers) down after a decision} 110 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 400 0 1 {name=l37 lab=t_b}
 C {lab_pin.sym} 420 370 0 0 {name=l38 lab=vdd}
