@@ -33,7 +33,7 @@ Outputs are not valid during power-down or for 40 cycles after it.
 
 The linearity testbench finds the 31 trip points of the whole converter together, under fixed-seed mismatch. Each staircase gives every comparator that is still being searched one clock cycle, in ascending order, with the input at its current estimate. The latch split 40 ps after clk_buf falls is close to linear in the overdrive for a few mV, so each estimate is moved to where the line through its latest point and the nearest earlier one at least 0.3 mV away crosses zero. The sign of the split 0.6 ns after the edge is the decision, and the decisions bracket the trip point. Where the split saturates or the line leaves the bracket, the search bisects. A comparator is done once its correction or its bracket is below 0.01 LSB, and the search fails after eight staircases. DNL and missing codes then come from calgray's own DNL function.
 
-`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 at tt_27C_1v80 the two agreed within 0.011 LSB for both comparators, against the 0.02 LSB that the search is held to. That record was made before the line driver was widened, which changes the t load and not the trip points.
+`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 at tt_27C_1v80 the two agreed within 0.011 LSB for both comparators, against the 0.02 LSB that the search is held to. That record predates the wider line driver, which sits after the comparator outputs.
 
 ## Results
 
