@@ -40,7 +40,7 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - A TSPC output left between the rails would be resolved separately by each XOR chain, giving up to 16 LSB of error.
      - serious
      - gray_to_binary registers the Gray bits in static flip-flops before any XOR.
-     - logic bench and late_decision bench. Not yet built.
+     - late_decision bench on transistors without the logic: every q sits at a rail when it is read, at the three corners, including t_16 held at mid-supply. The logic bench and late_decision with the logic on transistors wait for the logic and are not run.
    * - DR7
      - The metastable bisection and model runs pushed CI well past 30 minutes on 8 cores.
      - serious
