@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from calgray import measure  # noqa: E402
+from calgray import wrdata  # noqa: E402
 from calgray.wrdata import read_wrdata  # noqa: E402
 
 OUTPUTS = ["q4", "q3", "q2", "q1", "q0"]
@@ -30,15 +31,10 @@ def supply():
 
 
 def read_timing(folder, required=("period", "t_first", "samples")):
-    timing = {}
-    for line in (folder / "timing.txt").read_text().split("\n"):
-        if line.strip():
-            name, value = line.split()
-            timing[name] = float(value)
-    for name in required:
-        if name not in timing:
-            raise SystemExit(f"timing.txt has no {name}")
-    return timing
+    try:
+        return wrdata.read_timing(folder / "timing.txt", required)
+    except (OSError, ValueError) as error:
+        raise SystemExit(str(error)) from None
 
 
 def sampled_codes(folder):

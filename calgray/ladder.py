@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from calgray.wrdata import read_wrdata
+from calgray.wrdata import read_timing, read_wrdata
 
 SEGMENTS = 32
 TAPS = SEGMENTS - 1
@@ -63,22 +63,9 @@ def worst(deviation, first_edge=0):
     return Peak(float(deviation[edge, tap]), int(edge) + first_edge, int(tap) + 1)
 
 
-def read_timing(path):
-    path = Path(path)
-    timing = {}
-    for line in path.read_text().splitlines():
-        if line.strip():
-            name, value = line.split()
-            timing[name] = float(value)
-    for name in TIMING:
-        if name not in timing:
-            raise ValueError(f"{path}: no {name}")
-    return timing
-
-
 def measure(folder, vdd):
     folder = Path(folder)
-    timing = read_timing(folder / "timing.txt")
+    timing = read_timing(folder / "timing.txt", TIMING)
     taps = tap_nodes()
     waves = read_wrdata(folder / "ladder.txt", ["vrefp", "vrefn", CLOCK] + taps)
     held, settle, edges = (int(timing[name]) for name in ("held", "settle", "edges"))

@@ -124,3 +124,19 @@ def read_wrdata(path, names=None):
     if names:
         waves = Waveforms(waves.time, {name: waves[name] for name in names}, str(path))
     return waves
+
+
+def read_timing(path, required):
+    """Read the name and value pairs that a deck echoes into its timing file."""
+    path = Path(path)
+    timing = {}
+    for line in path.read_text().splitlines():
+        if line.strip():
+            fields = line.split()
+            if len(fields) != 2:
+                raise ValueError(f"{path}: cannot read the line '{line}'")
+            timing[fields[0]] = float(fields[1])
+    for name in required:
+        if name not in timing:
+            raise ValueError(f"{path}: no {name}")
+    return timing

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from calgray.measure import max_error, missing_codes, read_codes, reversals, ideal_code
-from calgray.wrdata import Waveforms, read_wrdata
+from calgray.wrdata import Waveforms, read_timing, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["vin", "clk", "q4", "q3", "q2", "q1", "q0"]
@@ -130,3 +130,25 @@ def test_ramp_inverted_input():
     codes = read_codes(waves, OUTPUTS, capture, VDD)
     inverted = VREFP + VREFN - waves.sample("vin", sampling)
     assert max_error(codes, ideal_code(inverted, VREFN, VREFP)) == 31
+
+
+# TIMING FILES
+
+def test_timing_pairs(tmp_path):
+    path = tmp_path / "timing.txt"
+    path.write_text("period 2.5e-09\nsamples 136\n")
+    assert read_timing(path, ["period", "samples"]) == {"period": 2.5e-9, "samples": 136.0}
+
+
+def test_timing_missing_name(tmp_path):
+    path = tmp_path / "timing.txt"
+    path.write_text("period 2.5e-09\n")
+    with pytest.raises(ValueError, match="no samples"):
+        read_timing(path, ["period", "samples"])
+
+
+def test_timing_garbled_line(tmp_path):
+    path = tmp_path / "timing.txt"
+    path.write_text("period = 2.5e-09\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        read_timing(path, ["period"])
