@@ -147,6 +147,7 @@ On a fresh machine, two commands do all the set-up:
 | `make demo` | netlists the schematics, converts a ramp and a sine at tt_27C_1v80, and writes the codes and a PNG plot to doc/codes.png |
 | `make test` | netlists the schematics, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
+| `make linearity-check` | searches two mismatch samples at tt_27C_1v80 by staircase, bisects comparators 1 and 16 in each, and records both in doc/linearity_check.txt |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
