@@ -91,7 +91,22 @@ With this latch the ramp bench at tt_27C_1v80 still gave no missing code, no rev
 
 It would also draw about 20 uA more a latch at tt_27C_1v80, which is 1.2 mW over the converter. With the 72 Ohm ladder the sine bench's power is 24.0 mW, so this latch would take the converter past the 25 mW limit.
 
-Two attempts at the offset are recorded so far, the inverted tail clock and this resizing, and the offset rows stay in signoff/pending. What is left needs more than sizes. Either the preamplifier gives more gain ahead of the latch, or the latch's cross pairs stop carrying the input pair's current during reset. Both change the plan and go back to design review.
+Two attempts at the offset were made with the present latch, the inverted tail clock and this resizing. What is left needs more than sizes. Either the preamplifier gives more gain ahead of the latch, or the latch's cross pairs stop carrying the input pair's current during reset.
+
+StrongARM latch
+~~~~~~~~~~~~~~~
+
+The third attempt replaces the latch with a StrongARM latch, on the git branch strongarm-latch. Its input pair (W=8 L=0.3, two fingers) integrates onto nodes that PMOS switches precharge to vdd while clk is high, so the input pair, not the cross pairs, sets the latch offset. latp and latn rest at vdd. The output inverters are mirrored. A detector PMOS has its gate on latp and its source on latn, so t falls only once latp has fallen a threshold below latn, and an undecided latch still reads as a one.
+
+On the schematic the offset sigma (30 samples) is 1.37 mV at tap 1 and 1.86 mV at tap 31 at tt_27C_1v80, and 1.35 to 1.93 mV at the other two corners, under the 2.3 mV ceiling. The latch draws 52 uA at tt_27C_1v80 in place of 104 uA, and the sine bench's power falls to 20.3 mW. At tt_27C_1v80 the ramp, metastable, sine and powerdown rows hold, and slice_dc, preamp_ac and the ladder row hold at the three corners.
+
+It is not merged, for three reasons.
+
+- When clk falls each input device pulls about 15 fC from its preamp output, and the taps move by up to 0.73 LSB (ff_85C_1v89) against about 0.015 LSB now. The kick-back settles to 0.004 LSB before the next edge, within its budget, but the comparator's own offset without mismatch rises from 0.02 to 0.6 mV.
+- The metastable bench lost its bracket when it switched to tight tolerances, so every later step decided high and the run took 20 minutes at tt_27C_1v80, the bench's time limit. The bench needs a fresh bracket at that switch first.
+- The ramp, metastable, late_decision and powerdown benches were not run at ss_m20C_1v71 and ff_85C_1v89, the planted inverter fault had to move to slice_undecided_margin, and the new latch has had no design review.
+
+The offset rows stay in signoff/pending until this latch lands.
 
 Tap disturbance from the input
 ------------------------------
