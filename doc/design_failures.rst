@@ -103,7 +103,7 @@ On the schematic the offset sigma (30 samples) is 1.37 mV at tap 1 and 1.86 mV a
 It is not merged, for three reasons.
 
 - When clk falls each input device pulls about 15 fC from its preamp output, and the taps move by up to 0.73 LSB (ff_85C_1v89) against about 0.015 LSB now. The kick-back settles to 0.004 LSB before the next edge, within its budget, but the comparator's own offset without mismatch rises from 0.02 to 0.6 mV.
-- The metastable bench lost its bracket when it switched to tight tolerances, so every later step decided high and the run took 20 minutes at tt_27C_1v80, the bench's time limit. The bench needs a fresh bracket at that switch first.
+- The metastable bench lost its bracket when it switched to tight tolerances, so every later step decided high and the run took 19.7 CPU-minutes at tt_27C_1v80, against the bench's limit of 20 minutes. The bench needs a fresh bracket at that switch first.
 - The ramp, metastable, late_decision and powerdown benches were not run at ss_m20C_1v71 and ff_85C_1v89, the planted inverter fault had to move to slice_undecided_margin, and the new latch has had no design review.
 
 The offset rows stay in signoff/pending until this latch lands.
