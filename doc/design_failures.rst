@@ -135,3 +135,10 @@ We sized the line driver so that a t between the rails reads as a one in both ga
 Note that a falling here input now turns its own line off later, at about 0.72 V, so the lower line takes over while both are on. This costs at most 1 LSB. select_n rises 0.23 ns after here crosses half supply at ss_m20C_1v71, against 0.15 ns before. The stack also adds 4.4 um of gate width to each t line, which raises the decoder's share of the t load from 5.8 fF to 11.5 fF (tt_27C_1v80). A t line then carries about 30 fF, above the 25 fF that the t buffer of the output inverters was sized for.
 
 A first attempt with a W=2 stack and a W=0.42 PMOS on here also met the mid-supply case, but select_n then rose 0.37 ns after here crossed half supply at ss_m20C_1v71, so it was dropped.
+
+Linearity search at the fast corner
+-----------------------------------
+
+In the run of commit 408c146 the linearity bench gave DNL and missing codes for samples 1 and 2 at tt_27C_1v80 only. The other seven runs stopped after eight staircases with comparators still unresolved, one at tt_27C_1v80 sample 3, two or three at ss_m20C_1v71 and 13 to 17 at ff_85C_1v89. The search steers on the latch split 40 ps after clk_buf falls. At ff_85C_1v89 the latch regenerates so fast that this split moves by about 2 V per mV of overdrive near the trip point and saturates within 1 mV, so nearly every point carries only its sign and the search falls back on bisection, which needs more than eight staircases from the 10 mV offsets of the present latch.
+
+The fix being tried, on the git branch linearity-read-times, reads the split at 0, 10, 20 and 40 ps after the edge and steps on the latest read that is still short of saturation. It has short tests but has not yet been run through a whole staircase at ff_85C_1v89. At ff_85C_1v89 even the read at the edge moves by about 50 mV per mV, five times the slope it assumes before two points give one, so its first steps overshoot. The DNL rows are missed at tt_27C_1v80 in any case, because of the comparator offset.

@@ -60,7 +60,7 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
 Second review
 -------------
 
-A second reading of the plan and the specification found the cases below. Nothing was simulated for them, apart from the landed decoder, ROM and TSPC flip-flops driven from thermometer sources to see when q moves. Where a covering run needs gray_to_binary, the run waits for the logic, and the entry says so.
+A second reading of the plan and the specification found the cases below. Nothing was simulated for them, apart from the landed decoder, ROM and TSPC flip-flops driven from thermometer sources to see when q moves. Where a covering run needs gray_to_binary, the run waits for the logic, and the entry says so. Figures are from the run of .ci/run on commit 408c146.
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +84,12 @@ A second reading of the plan and the specification found the cases below. Nothin
      - The offset and preamp_ac benches measured one slice at mid-range. At ss_m20C_1v71 the bottom slice's tail loses headroom and its gain falls toward 3.5, which gives an offset sigma near 3.04 mV that no row would see.
      - serious
      - preamp_ac runs the preamplifier at taps 1, 16 and 31 and prints the worst gain and bandwidth with their taps. The offset bench searches the slices at taps 1 and 31 in the same run of each seed, and a project row holds tap 31 to the offset limit.
-     - preamp_ac: the gain at tap 1 holds at 6.60, 6.81 and 6.19 at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, so the feared loss of headroom does not occur, and the bandwidth is lowest at tap 16 (883 MHz at ss_m20C_1v71). offset_sigma and offset_sigma_tap31 run, and both miss at every corner (9.1 to 12.3 mV) for another cause, the latch's own offset (design failure notes). Both stand in signoff/pending.
+     - preamp_ac: the gain at tap 1 holds at 6.60, 6.81 and 6.19 at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, so the feared loss of headroom does not occur, and the bandwidth is lowest at tap 16 (977 MHz at ss_m20C_1v71 with the 72 Ohm ladder). offset_sigma and offset_sigma_tap31 run, and both miss at every corner (9.1 to 12.3 mV) for another cause, the latch's own offset (design failure notes). Both stand in signoff/pending.
    * - DR13
      - The power row simulated calgray only. With calgray at 24.6 mW, the row would pass while the whole converter, with 0.7 mW of logic, draws 25.3 mW.
      - serious
      - sine.power_mw is to include gray_to_binary, simulated from a capacitance-only extraction of its routed layout. Until the logic exists, a pending row says that the figure is calgray's alone.
-     - power_logic pending row. The power row gives 24.0 mW for calgray alone at tt_27C_1v80 with the 72 Ohm ladder, which leaves 1.0 mW for the logic.
+     - power_logic pending row. The power row gives 24.2 mW for calgray alone at tt_27C_1v80 with the 72 Ohm ladder, which leaves 0.8 mW for the logic.
    * - DR14
      - The logic's clock runs through power-down. Ten flip-flops at 400 MHz draw about 90 uA against the 20 uA power-down row, and the Gray register samples q nodes that float while clk_buf is held low.
      - serious
@@ -99,7 +99,7 @@ A second reading of the plan and the specification found the cases below. Nothin
      - The CPU table left out the tap 31 runs, the model's fault and several project benches, and its stand-in was smaller than the converter. The total came to about 265 CPU-minutes, which on a 2-core machine exceeds CI's 120 minutes.
      - serious
      - Every bench and fault is in the table at 1.2 to 1.5 CPU-seconds a nanosecond, about 210 CPU-minutes in all. The two offset taps share one run a seed. The total must not grow past this.
-     - CPU time of each bench at tt_27C_1v80 in the README, and the wall time that .ci/run prints.
+     - CPU time of each bench at tt_27C_1v80 in the README. The whole of .ci/run on commit 408c146 took 30.8 min on 8 cores and 191 CPU-minutes, with the linearity bench stopping early in seven of its nine runs (design failure notes), so a converging search will add to it.
    * - DR16
      - The Gray register's setup margin was given as 0.7 ns. With the input buffer (0.29 ns) and the register's setup time (0.39 ns) it is the clock tree's latency plus about 0.01 ns, near 0.3 ns, and less at a 45 % duty cycle.
      - minor

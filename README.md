@@ -22,7 +22,7 @@ A t between the rails reads as a one in both gates that use it. The NAND3 of lin
 
 ## Power-down
 
-With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose input buffer is not gated by pd. That buffer draws 17.4 µA of the 17.5 µA supply current at tt_27C_1v80 (the clock driver on its own at 400 MHz). The ladder stays across the reference pins and draws 2.9 mA from them.
+With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose input buffer is not gated by pd. That buffer draws 17.4 µA of the 17.5 µA supply current at tt_27C_1v80 (the clock driver on its own at 400 MHz). The ladder stays across the reference pins and draws 7.9 mA from them.
 
 - When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. A variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
 - When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls.
@@ -37,78 +37,44 @@ The linearity testbench finds the 31 trip points of the whole converter together
 
 ## Results
 
-Figures come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on the schematic netlists, with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 408c146, which ran `signoff run signoff/calgray.toml` over the three corners. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
-| figure | limit | value | run | corner | source |
+| figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench |
 |---|---|---|---|---|---|
-| missing codes, 400 MS/s ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
-| output steps that go down, ramp | 0 | 0 | ramp | tt_27C_1v80 | schematic |
-| worst error, ramp | ≤ 1 LSB | 1 LSB | ramp | tt_27C_1v80 | schematic |
-| latest q change after clk rises | ≤ 0.7 ns | 0.442 ns | ramp | tt_27C_1v80 | schematic |
-| earliest q change after clk rises | | 0.392 ns | ramp | tt_27C_1v80 | schematic |
-| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | sine | tt_27C_1v80 | schematic |
-| total power, supply and references | ≤ 25 mW | 24.0 mW | sine | tt_27C_1v80 | schematic |
-| SNDR of the 128-sample sine (printed, not judged) | | 31.4 dB | sine | tt_27C_1v80 | schematic |
-| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 1 LSB | metastable | tt_27C_1v80 | schematic |
-| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 6.56 mV | metastable | tt_27C_1v80 | schematic |
-| word lines rising after clk_late falls, worst step | ≤ 2 | 2, adjacent | metastable | tt_27C_1v80 | schematic |
-| word lines selected, fewest in a step | ≥ 1 | 1 | metastable | tt_27C_1v80 | schematic |
-| latest latch decision reached, after clk falls | | 0.728 ns | metastable | tt_27C_1v80 | schematic |
-| inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | slice_dc | tt_27C_1v80 | schematic |
-| inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | slice_dc | tt_27C_1v80 | schematic |
-| output inverter current at the reset level | ≤ 10 µA | 0.001 µA | slice_dc | tt_27C_1v80 | schematic |
-| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 6.60 (tap 1) | preamp_ac | tt_27C_1v80 | schematic |
-| preamp -3 dB bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 1017 MHz (tap 16) | preamp_ac | tt_27C_1v80 | schematic |
-| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | preamp_ac | tt_27C_1v80 | schematic |
-| preamp input-referred noise at tap 1, estimate from .noise (printed, not judged) | | 334 µV rms, 10.7 nV/√Hz at 10 MHz | preamp_ac | tt_27C_1v80 | schematic |
-| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 10.2 mV, missed | offset | tt_27C_1v80 | schematic |
-| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 9.06 mV, missed | offset | tt_27C_1v80 | schematic |
-| offset without mismatch, taps 1 and 31 (printed, not judged) | | 0.017 mV and -0.017 mV | offset | tt_27C_1v80 | schematic |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.210 LSB, tap 16 | ladder | tt_27C_1v80 | schematic |
-| the same deviation with vin held at mid-scale | | 0.005 LSB | ladder | tt_27C_1v80 | schematic |
-| clock kick-back left just before the next edge (budget 0.1 LSB) | | 0.001 LSB | ladder | tt_27C_1v80 | schematic |
-| worst error, t16 falling from clk_late to past the capture edge or held at mid-supply, 26 cases | ≤ 1 LSB | 1 LSB | late_decision | tt_27C_1v80 | schematic |
-| supply current in power-down | ≤ 20 µA | 17.5 µA | powerdown | tt_27C_1v80 | schematic |
-| reference current in power-down (printed, not judged) | | 2926 µA | powerdown | tt_27C_1v80 | schematic |
-| conversions after pd falls until every later code is right | ≤ 40 | 10 | powerdown | tt_27C_1v80 | schematic |
+| missing codes, 400 MS/s ramp | 0 | 0 | 0 | 0 | ramp |
+| output steps that go down | 0 | 0 | 0 | 0 | ramp |
+| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 0 LSB | ramp |
+| latest q change after clk rises | ≤ 0.7 ns | 0.442 ns | 0.552 ns | 0.374 ns | ramp |
+| earliest q change after clk rises | | 0.392 ns | 0.494 ns | 0.332 ns | ramp |
+| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 |
+| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine |
+| total power, supply and references | ≤ 25 mW | 24.2 mW | | | sine |
+| SNDR of the 128-sample sine (printed, not judged) | | 31.7 dB | | | sine |
+| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | metastable |
+| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 14.8 mV | 8.2 mV | 12.5 mV | metastable |
+| word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable |
+| word lines selected, fewest in a step | ≥ 1 | 1 | 1 | 1 | metastable |
+| latest latch decision reached, after clk falls | | 0.709 ns | 1.132 ns | 0.585 ns | metastable |
+| inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | 0.644 V | 0.696 V | slice_dc |
+| inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | 0.453 V | 0.614 V | slice_dc |
+| output inverter current at the reset level | ≤ 10 µA | 0.0008 µA | 0.00001 µA | 0.15 µA | slice_dc |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 6.61 (tap 1) | 6.81 (tap 1) | 6.19 (tap 1) | preamp_ac |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 1142 MHz (tap 16) | 977 MHz (tap 16) | 1366 MHz (tap 16) | preamp_ac |
+| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac |
+| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 334 µV | 285 µV | 401 µV | preamp_ac |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 10.2 mV, missed | 11.8 mV, missed | 12.3 mV, missed | offset |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 9.1 mV, missed | 9.9 mV, missed | 12.1 mV, missed | offset |
+| DNL, mismatch samples 1 and 2 | ±0.8 LSB | +1.29 / −1.64 and +1.37 / −1.43 LSB, missed | no value | no value | linearity |
+| missing codes from the trip points, samples 1 and 2 | 0 | 3 and 2, missed | no value | no value | linearity |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.210 LSB | 0.225 LSB | 0.207 LSB | ladder |
+| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision |
+| supply current in power-down (judged at tt) | ≤ 20 µA | 17.5 µA | 16.1 µA | 35.7 µA | powerdown |
+| reference current in power-down (printed, not judged) | | 7.9 mA | 7.2 mA | 8.6 mA | powerdown |
+| conversions after pd falls until every later code is right | ≤ 40 | 10 | 12 | 8 | powerdown |
 
-At the other two corners the same benches gave the figures below. The 500 MS/s ramp is a stretch goal.
+The linearity search gave no value in 7 of its 9 runs. It stopped after eight staircases with some comparators unresolved (one at tt_27C_1v80 sample 3, two or three at ss_m20C_1v71, 13 to 17 at ff_85C_1v89), because the split read 40 ps after the edge saturates within about 1 mV of overdrive at ff_85C_1v89 (doc/design_failures.rst). The DNL rows are missed anyway, because of the comparator offset.
 
-| figure | limit | ss_m20C_1v71 | ff_85C_1v89 | run |
-|---|---|---|---|---|
-| missing codes, 400 MS/s ramp | 0 | 0 | 0 | ramp |
-| output steps that go down | 0 | 0 | 0 | ramp |
-| worst error | ≤ 1 LSB | 1 LSB | 0 LSB | ramp |
-| latest q change after clk rises | ≤ 0.7 ns | 0.552 ns | 0.371 ns | ramp |
-| earliest q change after clk rises | | 0.491 ns | 0.330 ns | ramp |
-| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | not run here, CI only | ramp500 |
-| worst error, input bisected to within 1 µV | ≤ 1 LSB | 1 LSB | 1 LSB | metastable |
-| smallest latch split at clk_late falling | ≤ 200 mV | 7.83 mV | 8.42 mV | metastable |
-| word lines rising after clk_late falls | ≤ 2 | 2, adjacent | 2, adjacent | metastable |
-| inverter threshold above the reset level | ≥ 0.25 V | 0.644 V | 0.696 V | slice_dc |
-| inverter threshold above the undecided level | ≥ 0.25 V | 0.453 V | 0.614 V | slice_dc |
-| output inverter current at the reset level | ≤ 10 µA | 0.00001 µA | 0.15 µA | slice_dc |
-| preamp gain, worst tap | ≥ 6 | 6.81 (tap 1) | 6.19 (tap 1) | preamp_ac |
-| preamp bandwidth, worst tap | ≥ 600 MHz | 883 MHz (tap 16) | 1191 MHz (tap 16) | preamp_ac |
-| offset sigma, tap 1, 30 samples | ≤ 3 mV | 11.8 mV, missed | 12.3 mV, missed | offset |
-| offset sigma, tap 31, 30 samples | ≤ 3 mV | 9.93 mV, missed | 12.1 mV, missed | offset |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.225 LSB | 0.207 LSB | ladder |
-| the same deviation with vin held at mid-scale | | 0.007 LSB | 0.007 LSB | ladder |
-| clock kick-back left just before the next edge | | 0.0002 LSB | 0.002 LSB | ladder |
-| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | late_decision |
-| supply current in power-down (judged at tt only) | ≤ 20 µA | 16.1 µA | 35.6 µA | powerdown |
-| reference current in power-down | | 2644 µA | 3175 µA | powerdown |
-| conversions after pd falls until every later code is right | ≤ 40 | 12 | 8 | powerdown |
-
-The ladder was lowered from 201 to 72 Ohm to meet the ladder row, because the input couples through the input pairs into the taps (doc/design_failures.rst).
-
-The ramp figures at ss_m20C_1v71 and ff_85C_1v89 were taken before the power-down device was added to the TSPC flip-flop. At tt_27C_1v80 that device moved the q delays by 3 to 4 ps.
-
-The 500 MS/s ramp at ss_m20C_1v71 sees every code, with no reversal and a worst error of 1 LSB (q delays 0.494 to 0.566 ns). It read code 0 twice near codes 20 and 21 before the NAND3 stack of the line driver was widened (doc/design_failures.rst).
-
-The line driver was widened after the sine, metastable, ladder and powerdown figures and the ramp figures at ss_m20C_1v71 and ff_85C_1v89 were taken. The late_decision figures, the ramp figures at tt_27C_1v80 and the 500 MS/s ramp are from the widened driver.
-
-The offset is dominated by the latch's own offset, which the preamp divides only by its gain (doc/design_failures.rst). Its rows stay in signoff/pending.
+The offset is dominated by the latch's own offset, which the preamp divides only by its gain. A StrongARM latch meets the offset limit on the schematic but is not merged yet (doc/design_failures.rst). The ladder was lowered from 201 to 72 Ohm to meet the ladder row, so the references now deliver 7.9 mA.
 
 The power figure is calgray's alone. The Gray-to-binary logic is not built yet, and its power will be added to the figure once it is.
 
@@ -133,6 +99,8 @@ Measured on one thread at tt_27C_1v80 with `signoff sim`.
 | linearity | 7 staircases, 119 cycles of 2.5 ns (mismatch sample 1) | 7.3 min a sample |
 
 The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
+
+The whole of `.ci/run` on a fresh clone of commit 408c146 took 30.8 min of wall time on 8 cores and 191 CPU-minutes, against the plan's 210. On 2 cores that would be about 96 minutes.
 
 ## Tools
 
