@@ -45,7 +45,7 @@ demo: netlist venv
 # TECHNIQUE FAULT ON THE METASTABLE BENCH
 # The copy sits outside the tree, so that signoff takes it as the project.
 FAULT_COPY ?= $(TMPDIR)/calgray_fault_metastable
-FAULT_PATCH := tests/faults/output_inverters_ratioed.patch
+FAULT_PATCH := tests/faults/output_inverters_plain.patch
 FAULT_RECORD := doc/fault_metastable.txt
 
 fault-metastable: venv

@@ -156,6 +156,7 @@ Cload_q0 q0 0 10f
 .csparam half_vdd={vdd/2}
 .csparam full_vdd={vdd}
 
+.options klu
 .control
 set num_threads=1
 save v(clk) v(clk_buf) v(clk_late) v(t16) v(q4) v(q3) v(q2) v(q1) v(q0)

@@ -52,6 +52,7 @@ Ct30 t30 0 25f
 Ct31 t31 0 25f
 Ct32 t32 0 25f
 
+.options klu
 .control
 set num_threads=1
 save v(xrow1.tap1) v(xrow1.xslice1.outp) v(xrow1.xslice1.outn)

@@ -21,6 +21,7 @@ Vin vin_source 0 pwl(0 {v_first-slope*t_first} {t_stop} {v_first+slope*(t_stop-t
 .csparam t_stop={t_stop}
 .csparam samples={samples}
 
+.options klu
 .control
 set num_threads=1
 save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)

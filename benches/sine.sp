@@ -22,6 +22,7 @@ Vin vin_source 0 sin(1.3 0.29 {f_in} 0)
 .csparam samples={samples}
 .csparam cycles={cycles}
 
+.options klu
 .control
 set num_threads=1
 save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)

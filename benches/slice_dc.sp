@@ -80,8 +80,12 @@ while level > 0.045
   alter vlatn dc = $&level
   dc vlatp 0 $&level 2m
   if vecmin(v(t_alone)) < half_vdd
-    meas dc crossing when v(t_alone)=half_vdd cross=last
-    let split = level - crossing
+    * t low over the whole sweep falls with no split at all
+    let split = 0
+    if vecmax(v(t_alone)) > half_vdd
+      meas dc crossing when v(t_alone)=half_vdd cross=last
+      let split = level - crossing
+    end
     if split < split_lowest
       let const.split_lowest = split
     end
