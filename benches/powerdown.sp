@@ -28,6 +28,8 @@ Vin vin_source 0 {1.3+lsb/2}
 .csparam t_stop={t_stop}
 .csparam full_vdd={vdd}
 
+.options klu
+
 .control
 set num_threads=1
 save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk) v(pd)

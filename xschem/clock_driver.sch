@@ -10,12 +10,18 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=clk_n}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {W=2 light load on the 50 Ohm source} 110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 1 {name=l5 lab=clk}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=clk_n}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=in_stack}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {W=1 light load on the 50 Ohm source} 510 -10 0 0 0.2 0.2 {}
+T {W=2 two in series, light load on the 50 Ohm source} 510 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 1 {name=l145 lab=pd_n}
+C {lab_pin.sym} 1620 -30 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 1620 30 0 0 {name=l147 lab=in_stack}
+C {lab_pin.sym} 1620 0 0 0 {name=l148 lab=vdd}
+T {minimum, ties in_stack to vdd in power-down} 1710 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 1 {name=l9 lab=clk_n}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=vdd}
@@ -40,30 +46,30 @@ C {lab_pin.sym} 420 170 0 0 {name=l22 lab=pd_n}
 C {lab_pin.sym} 420 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l24 lab=vss}
 T {minimum, static signal} 510 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M7 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 200 0 1 {name=l25 lab=clk_in}
 C {lab_pin.sym} 820 170 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 820 230 0 0 {name=l27 lab=gate_n}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vdd}
-T {W=5 NAND pull-up} 910 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M8 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=4 sets the delay clk to clk_buf} 910 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 1 {name=l29 lab=pd_n}
 C {lab_pin.sym} 1220 170 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=gate_n}
+C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=clk_n}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=vdd}
-T {W=5 NAND pull-up} 1310 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.84 static, holds clk_n high in power-down} 1310 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 1 {name=l33 lab=clk_in}
 C {lab_pin.sym} 20 370 0 0 {name=l34 lab=gate_n}
-C {lab_pin.sym} 20 430 0 0 {name=l35 lab=gate_stack}
+C {lab_pin.sym} 20 430 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=vss}
-T {W=5 two in series} 110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2 sets the delay clk to clk_buf} 110 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 400 0 1 {name=l37 lab=pd_n}
-C {lab_pin.sym} 420 370 0 0 {name=l38 lab=gate_stack}
+C {lab_pin.sym} 420 370 0 0 {name=l38 lab=in_stack}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vss}
-T {W=5 two in series} 510 390 0 0 0.2 0.2 {}
+T {W=2 two in series} 510 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 400 0 1 {name=l41 lab=gate_n}
 C {lab_pin.sym} 820 370 0 0 {name=l42 lab=vdd}
