@@ -3,24 +3,15 @@ Design failures
 
 Each note gives a failure met while building Calgray, its cause and what was done about it. Figures name the bench and corner that gave them.
 
-Latch regeneration nodes joined through a shared tail
------------------------------------------------------
+The first latch
+---------------
 
-The first latch used one clock switch under both input devices, as in a usual clocked pair. While clk was low the two input devices and their common source still formed a path from latn to latp, and the latch settled at latn of about 0.9 V and latp of about 0.17 V without reaching full swing (cell testbench at tt_27C_1v80). Each input device now has its own clock switch, so the regeneration nodes are joined only through the cross-coupled pairs.
+The first latch released a reset switch (NMOS, shorting latp to latn) and two tail switches at the same falling edge of clk, with a PMOS and an NMOS cross pair above an NMOS input pair. It was replaced by a StrongARM latch, because its offset could not meet the specification's 3 mV.
 
-Undecided latch close to the output inverter threshold
-------------------------------------------------------
-
-The plan placed the output inverter threshold 0.25 V above the latch's reset level. A latch that is still balanced while clk is low does not sit at the reset level. With the reset switch open and the input pair off, it sits at the switching level of its own cross-coupled inverters, which is higher. The slice_dc bench found the first latch at 0.771 V (tt_27C_1v80), 0.739 V (ss_m20C_1v71) and 0.784 V (ff_85C_1v89) while undecided, against reset levels of 0.504, 0.367 and 0.610 V and thresholds of 0.903, 0.840 and 0.965 V. The margin against the undecided level was 0.10 to 0.18 V.
-
-Shrinking the PMOS cross pair to W=0.84 only lowered the undecided level to 0.72 V, because the reset and undecided levels track each other over the corners, and it slowed the slow-corner decision by a factor of two. The fix is in the output inverters. The NMOS of the inverter on latn has its source on latp, and its copy on latp has its source on latn. It conducts only when latn is above latp by a threshold voltage, so a balanced latch reads as one at any common-mode level. With latp at the reset level, t now falls at latn of 1.40 V (tt_27C_1v80), 1.23 V (ss_m20C_1v71) and 1.53 V (ff_85C_1v89), which is 0.45 V or more above the undecided level (slice_dc bench).
-
-We added the project row slice_undecided_margin, which holds the threshold 0.25 V above the undecided level as well as above the reset level.
-
-Latch current over its budget
------------------------------
-
-The first latch drew 162 uA at 400 MS/s (tt_27C_1v80), against the plan's 4.5 mW for 32 latches, which is 78 uA each. Most of it was crowbar current through the shorted cross-coupled pairs while clk is high. Narrower tail switches (0.55 um) and a narrower NMOS cross pair (2 um) brought it to 102 uA (cell testbench, tt_27C_1v80). That is still about 1.4 mW over the latch budget for all 32 slices, and the converter's total power row judges the result.
+- Its cross pairs regenerated with their own threshold mismatch, because the preamp acted only through the small imbalance left on latp and latn at that edge. The offset bench gave 10.2, 11.8 and 12.3 mV sigma at tap 1 and 9.1, 9.9 and 12.1 mV at tap 31 (30 samples at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, commit 408c146). The latch's own offset at its input was 60 to 68 mV sigma, and the preamp's gain of 6.6 divided it.
+- Three attempts were made on it. Tail switches on an inverted clock put 25 of 30 samples more than four LSB from their taps. Resizing the input pair, tail and reset switches reached 6.85 mV at tt_27C_1v80, because the PMOS cross pair, which carries the input pair's whole current in reset, stayed at a sensitivity of about 0.55 mV at vin per mV of its threshold. A StrongARM latch, the third attempt, met the limit.
+- It drew 102 to 104 uA at 400 MS/s (tt_27C_1v80), mostly crowbar current through the shorted cross pairs.
+- Its balanced level while clk was low (0.74 to 0.78 V) sat 0.10 to 0.18 V below a plain inverter's threshold, which is why the output inverters first sensed one latch node against the other.
 
 Preamplifier bandwidth and input capacitance
 --------------------------------------------
@@ -28,6 +19,8 @@ Preamplifier bandwidth and input capacitance
 The pair size is set by the offset budget (L of 0.5 um and W.L of 12 um2 a side), so about 16 fF of drain junction and overlap sits on each output beside the latch input and wire. The load resistor was chosen for a gain of at least 6 at ff_85C_1v89, where the gain is lowest. The -3 dB bandwidth at tap 16 is then 912 MHz at tt_27C_1v80 against the plan's 1.0 GHz target, and 782 MHz at ss_m20C_1v71 against 750 MHz (cell testbench, stand-in latch load). A load of L=18.3 um reached 1.0 GHz but would leave the ff gain near 5.8. We kept the gain. The locked bandwidth limit of 600 MHz applies to the extracted row and still has about 23 % of margin at ss.
 
 The same pair gives 66 fF of input capacitance a slice, 1.66 pF for all 32 slices with vin at tap 16 (tt_27C_1v80), against the plan's 1.5 pF. The delay term of the SNDR budget grows with it and goes into the model.
+
+The kit characterises res_high_po only at widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um, so the loads moved from W=1.1 L=20 to W=1.41 L=25.95, which keeps 6.26 kOhm by the kit's head and body equations. With the StrongARM latch as its load, preamp_ac gives a worst bandwidth of 864, 745 and 1016 MHz and a worst gain of 6.61, 6.83 and 6.18 at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89 (tap 16 and tap 1). The latch's input pair is about 20 fF a side, so the slow corner's bandwidth is now just below the plan's 750 MHz goal for the extracted row, on the schematic.
 
 Gross errors at 500 MS/s at the slow corner
 -------------------------------------------
@@ -41,72 +34,14 @@ The inverter fault on the metastable bench
 
 The planted fault draws the output inverters as plain inverters with a threshold at the latch's reset level, so a balanced latch reads as zero. slice_dc fails with it at every corner (threshold 0.019 V above the reset level at tt_27C_1v80). `make fault-metastable` runs the metastable bench on a patched copy at tt_27C_1v80, and its record is doc/fault_metastable.txt. The metastable rows still hold there, with a worst error of 1 LSB and two adjacent word lines. A comparator that reads zero while undecided and one after it decides turns line 15 on and then line 16, and the Gray bit lines then hold code 15 or 16. A gross error needs t_16 to sit between the rails while the word lines are enabled, so that the three gates that use it disagree. The bisection leaves the latch split at a few millivolts at the falling edge of clk_late, so the latch decides about 0.1 ns later and t_16 crosses the middle only briefly. The late_decision bench holds t_16 at mid-supply, the state that such an error needs, and reads code 16 at every corner with the present line driver. It drives t from sources, so it does not exercise the faulted inverters themselves.
 
-Comparator offset far over its budget
--------------------------------------
+StrongARM detector speed
+------------------------
 
-The offset bench gave an offset sigma of 10.2 mV for the slice at tap 1 and 9.1 mV for the slice at tap 31 (30 samples, tt_27C_1v80), against the plan's 2.2 mV and the specification's 3 mV. Without mismatch both trip points sit within 0.02 mV of their taps, so the search itself is sound.
+The first StrongARM sizing (cross pairs and detectors of W=1, a W=0.42 L=8 keeper on the detector node with its gate on vdd) took 502 ps from the falling edge of clk to t at 4 mV of overdrive (tt_27C_1v80, cell testbench) and 658 ps at ss_m20C_1v71. The first latch took 207 and 391 ps.
 
-The bench also prints the preamp output difference at the trip point, which is the latch's own offset at its input. Its sigma is 68 mV at tap 1 and 60 mV at tap 31, against the 9 mV that the plan allows the latch. The input offset follows it with a correlation of 0.99 and a slope of the preamp gain (6.7), and what is left over, about 1.4 to 1.6 mV sigma, is the preamp's own share and fits its budget.
+The detector of t has its source on latn, so the high node of a decided latch must also feed it. latn dips to about 1.3 V while both nodes fall together, and a W=1 PMOS cross pair restored it only slowly against the detector's current. The keeper added about 14 fF of channel capacitance to the detector node, because a long device in its linear region puts half its gate capacitance on its drain. Tying the detector's body to its source was tried and was slower, because the well then loads latn.
 
-The cause is the latch's clocking. Its tail switches conduct while clk is high, which is also when the reset switch shorts latp and latn. Both turn off at the same falling edge, so the preamp acts only through the small imbalance it leaves on latp and latn during that edge. The cross-coupled pairs (W.L of 0.3 um2 for the NMOS and 0.54 um2 for the PMOS devices) then regenerate with their full threshold mismatch.
-
-We tried the tail switches on an inverted clock in a scratch copy, so that the input pair conducts while the latch regenerates. At tt_27C_1v80 it was worse. 25 of 30 samples had a trip point outside four LSB of the tap. That change is not proposed. A latch whose input pair drives the regeneration from a reset at a rail would move the reset and undecided levels that the output inverters are built around, so it needs the design review again. The offset rows stay open until then.
-
-Latch resizing
-~~~~~~~~~~~~~~
-
-We then resized the latch with its clocking unchanged. To rank sizings quickly we shifted the gate of one device of each pair by 5 mV in one slice without mismatch, bisected the trip point, and weighted each sensitivity by the kit's threshold mismatch for that device, geometry factors included. For the present latch this estimate gives 9.5 mV at tt_27C_1v80, against 10.2 mV from the offset bench.
-
-=========================  ==================  ================  ==================
-devices                    mV at vin per mV    sigma a device    share at vin
-=========================  ==================  ================  ==================
-M1, M2 input pair          0.152               24.3 mV           5.2 mV
-M3, M4 tail switches       0.041               39.2 mV           2.3 mV
-M6, M7 NMOS cross pair     0.27                11.2 mV           4.3 mV
-M8, M9 PMOS cross pair     0.55                8.0 mV            6.2 mV
-=========================  ==================  ================  ==================
-
-The input pair and the tail switches come down with area. The PMOS cross pair does not. Its sensitivity stayed between 0.47 and 0.68 over the 32 sizings of the input pair, tail switches and reset switch that held reset at tt_27C_1v80, and rose to 0.83 to 1.3 with a longer PMOS, which lowers the reset level until the input pair leaves saturation. In reset the PMOS pair carries the whole current of the input pair, while the input pair is degenerated by its tail switch and its overdrive is fixed by the preamp output level (1.35 V at tt_27C_1v80). The PMOS mismatch current therefore weighs about three times as much as the signal current for the same voltage. A weaker reset switch raises the reset gain but leaves this term. With a reset gain of 11.7 at tt_27C_1v80 the PMOS sensitivity was still 0.58. Turning the tail switches off 60 ps after the reset switch, with an ideal delayed clock used for diagnosis only, lowered it by about a fifth.
-
-To meet 2.3 mV the latch may add about 1.7 mV at vin, so the PMOS share alone needs about a fifth of its present sigma, which is 25 times the area. A PMOS of 1.85 times the area (W=5 L=0.2) already took 619 ps from the falling edge of clk to t at 4 mV overdrive at ss_m20C_1v71, against 391 ps. The reset switch leaves little room either. A reset switch of W=0.84 lost reset at tt_27C_1v80, and the present latch has a reset gain of 8 at ff with 1.71 V and 85 C.
-
-The best sizing found has an input pair of W=2 L=0.3, tail switches of W=0.8 L=0.3 and a reset switch of W=1.2, with the cross pairs unchanged. It is not adopted because it misses the limit at every corner.
-
-=====================================================  ==============  ==============  ==============
-figure                                                 ss_m20C_1v71    tt_27C_1v80     ff_85C_1v89
-=====================================================  ==============  ==============  ==============
-offset sigma, tap 1, 30 samples (present latch)        9.33 (11.8) mV  6.85 (10.2) mV  8.68 (12.3) mV
-offset sigma, tap 31, 30 samples (present latch)       7.40 (9.93) mV  5.85 (9.06) mV  8.85 (12.1) mV
-latch input sigma, tap 1, 30 samples                   63.1 mV         45.4 mV         55.1 mV
-preamp bandwidth, worst tap                            819 MHz         945 MHz         1077 MHz
-inverter threshold above the reset level               0.658 V         0.664 V         0.700 V
-inverter threshold above the undecided level           0.400 V         0.522 V         0.604 V
-average latch current at 400 MS/s (present latch)      100 (71) uA     124 (104) uA    192 (180) uA
-clk to t, 4 mV overdrive (present latch)               388 (391) ps    218 (207) ps    128 (140) ps
-clk to t, 24 mV overdrive (present latch)              278 (277) ps    174 (166) ps    108 (113) ps
-=====================================================  ==============  ==============  ==============
-
-The currents and delays come from a cell testbench with the slice at tap 1 and 35 fF on t, and the other figures from the offset, preamp_ac and slice_dc benches.
-With this latch the ramp bench at tt_27C_1v80 still gave no missing code, no reversal, a worst error of 1 LSB and a latest q change of 0.440 ns.
-
-It would also draw about 20 uA more a latch at tt_27C_1v80, which is 1.2 mW over the converter. With the 72 Ohm ladder the sine bench's power is 24.0 mW, so this latch would take the converter past the 25 mW limit.
-
-Two attempts at the offset were made with the present latch, the inverted tail clock and this resizing. What is left needs more than sizes. Either the preamplifier gives more gain ahead of the latch, or the latch's cross pairs stop carrying the input pair's current during reset.
-
-StrongARM latch
-~~~~~~~~~~~~~~~
-
-The third attempt replaces the latch with a StrongARM latch, on the git branch strongarm-latch. Its input pair (W=8 L=0.3, two fingers) integrates onto nodes that PMOS switches precharge to vdd while clk is high, so the input pair, not the cross pairs, sets the latch offset. latp and latn rest at vdd. The output inverters are mirrored. A detector PMOS has its gate on latp and its source on latn, so t falls only once latp has fallen a threshold below latn, and an undecided latch still reads as a one.
-
-On the schematic the offset sigma (30 samples) is 1.37 mV at tap 1 and 1.86 mV at tap 31 at tt_27C_1v80, and 1.35 to 1.93 mV at the other two corners, under the 2.3 mV ceiling. The latch draws 52 uA at tt_27C_1v80 in place of 104 uA, and the sine bench's power falls to 20.3 mW. At tt_27C_1v80 the ramp, metastable, sine and powerdown rows hold, and slice_dc, preamp_ac and the ladder row hold at the three corners.
-
-It is not merged, for three reasons.
-
-- When clk falls each input device pulls about 15 fC from its preamp output, and the taps move by up to 0.73 LSB (ff_85C_1v89) against about 0.015 LSB now. The kick-back settles to 0.004 LSB before the next edge, within its budget, but the comparator's own offset without mismatch rises from 0.02 to 0.6 mV.
-- The metastable bench lost its bracket when it switched to tight tolerances, so every later step decided high and the run took 19.7 CPU-minutes at tt_27C_1v80, against the bench's limit of 20 minutes. The bench needs a fresh bracket at that switch first.
-- The ramp, metastable, late_decision and powerdown benches were not run at ss_m20C_1v71 and ff_85C_1v89, the planted inverter fault had to move to slice_undecided_margin, and the new latch has had no design review.
-
-The offset rows stay in signoff/pending until this latch lands.
+The PMOS cross pair went to W=3 and the detectors to W=3, the keeper became an L=1 device with its gate on t, so it lets go as t falls, and the t buffer went to W=3 and W=1.5. The delay at 4 mV is now 323, 397 and 278 ps at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89. It is still longer than the first latch's at tt and ff, and the converter benches judge the result.
 
 Tap disturbance from the input
 ------------------------------

@@ -14,7 +14,11 @@ The converter samples on the falling edge of clk. The latch resets while clk is 
 
 ## The undecided comparator
 
-During reset both latch nodes sit at about 0.74 V (tt_27C_1v80), and t is high. The inverter that drives t senses latn against latp: its NMOS has its gate on latn and its source on latp, so it conducts only when latn rises a threshold voltage above latp. A latch that is still balanced therefore reads as a one at any common-mode level, and t can only fall once the latch has decided that vin is below the tap. The line decoder forms not(t_k) with its own inverter, so every gate that uses comparator k sees the same value.
+The latch is a StrongARM latch. While clk is high, PMOS switches hold latp, latn and the input pair's drains at vdd and the tail is off. When clk falls, the input pair discharges both sides and the cross-coupled inverters regenerate from the imbalance it builds, so the input pair, not the cross pairs, sets the latch's offset. A latch that has not decided sits with latp close to latn, anywhere between the rails.
+
+The detector of t is a PMOS with its gate on latp and its source on latn. It conducts only once latp has fallen a threshold below latn, which happens only after the latch has decided that vin is below the tap. A balanced latch therefore reads as a one at any common-mode level, and so does a latch in reset. A mirror copy with its gate on latn and its source on latp loads the other node equally, and each detector drives one buffer, so t carries the decoder's load alone. The line decoder forms not(t_k) with its own inverter, so every gate that uses comparator k sees the same value.
+
+The slice_dc testbench holds latp and latn equal at every level from vdd to 0 V and reads t and the detectors' current. It then holds latn at each level from vdd down to 0.05 V and sweeps latp up to it, and reads the split at which t falls through half vdd. At tt_27C_1v80 t stays at vdd for every balanced level, each detector draws at most 0.0005 µA, and t falls only once latn is at least 0.52 V above latp (0.84 V with latn at vdd).
 
 The late_decision testbench drives the line decoder, ROM and output register with code 16 on t1..t31 from sources, and moves the falling edge of t16 one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). At tt_27C_1v80 the code is 15 when t16 falls 27 ps before clk_late, and 16 from 23 ps after it on, once bit line 4 has discharged. With t16 held at mid-supply for a whole cycle the code is 16 at every corner, and every q sits at a rail when it is read.
 
@@ -22,7 +26,7 @@ A t between the rails reads as a one in both gates that use it. The NAND3 of lin
 
 ## Power-down
 
-With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose input buffer is not gated by pd. That buffer draws 17.4 µA of the 17.5 µA supply current at tt_27C_1v80 (the clock driver on its own at 400 MHz). The ladder stays across the reference pins and draws 7.9 mA from them.
+With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 7.9 mA from them.
 
 - When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. A variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
 - When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls.
