@@ -89,6 +89,17 @@ def sine():
 
 
 def metastable():
+    def trip_bracket(vin, decided, label):
+        """Lowest input that decided high and highest that decided low, which must lie below it."""
+        high = vin[decided]
+        low = vin[~decided]
+        if high.size == 0 or low.size == 0:
+            raise SystemExit(f"the steps at {label} never bracketed the trip point of comparator 16")
+        if high.min() <= low.max():
+            raise SystemExit(f"the steps at {label} decide high at {high.min():.9f} V and low at {low.max():.9f} V, "
+                             "so the decision is not monotonic in vin")
+        return low.max(), high.min()
+
     folder = run_folder()
     vdd = supply()
     steps = np.atleast_2d(np.loadtxt(folder / "steps.txt", skiprows=1))
@@ -96,22 +107,31 @@ def metastable():
         raise SystemExit(f"steps.txt holds {len(steps)} steps, too few to judge")
     number = steps[:, 0].astype(int)
     vin = 1.3 + steps[:, 1] + steps[:, 2] + steps[:, 3]
+    decided = steps[:, 4] > 0.5
+    phase = steps[:, 5].astype(int)
     if steps[0, 4] > 0.5 or steps[1, 4] < 0.5:
         raise SystemExit(f"the bracket {vin[0]:.6f} V to {vin[1]:.6f} V does not hold the trip point of "
                          "comparator 16: its ends do not decide opposite ways")
+    if np.any(np.diff(phase) < 0) or not set(phase) <= {0, 1, 2, 3}:
+        raise SystemExit(f"steps.txt holds phases {phase.tolist()}, not 0 to 3 in order")
+    if not np.any(phase == 3):
+        raise SystemExit("the steps at tight tolerances never found both decisions, so no fresh bracket was taken")
 
-    # trip point of the deepest bracket
-    bisected = vin[2:]
-    high = bisected[steps[2:, 4] > 0.5]
-    low = bisected[steps[2:, 4] < 0.5]
-    if high.size == 0 or low.size == 0:
-        raise SystemExit("the bisection never bracketed the trip point of comparator 16")
-    trip = 0.5 * (high.min() + low.max())
+    # TRIP POINTS
+    # The switch to tight tolerances moves the simulated trip point, so each
+    # step is judged against the trip point of its own tolerances.
+    default = phase == 0
+    tight = ~default
+    low, high = trip_bracket(vin[default], decided[default], "default tolerances")
+    trip_default = 0.5 * (low + high)
+    low, high = trip_bracket(vin[tight], decided[tight], "tight tolerances")
+    trip = 0.5 * (low + high)
+    nearest = np.where(default, trip_default, trip)
 
     names = (["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk", "clk_buf", "clk_late", "t16", "latp", "latn"]
              + WORD_LINES)
     errors, decisions, counts, spans, splits = [], [], [], [], []
-    for step, value in zip(number, vin):
+    for step, value, reference in zip(number, vin, nearest):
         waves = read_wrdata(folder / f"step_{step}.txt", names)
         sample = waves.edges("clk", vdd / 2, rising=False)[0]
         late = waves.edges("clk_late", vdd / 2, rising=False)
@@ -136,7 +156,7 @@ def metastable():
         counts.append(len(risen))
         spans.append(max(risen) - min(risen) if risen else 0)
 
-        if abs(value - trip) <= 1e-6:
+        if abs(value - reference) <= 1e-6:
             splits.append(split)
             code = measure.read_codes(waves, OUTPUTS, [waves.time[-1]], vdd)
             ideal = measure.ideal_code(value, waves.sample("vrefn", [sample]), waves.sample("vrefp", [sample]))
@@ -144,9 +164,13 @@ def metastable():
 
     if not splits:
         raise SystemExit("no step came within 1 uV of the trip point")
+    print(f"steps = {len(number)}")
+    print(f"steps_tight = {int(np.sum(tight))}")
     print(f"steps_scored = {len(splits)}")
     print(f"trip_offset_mv = {(trip - 1.3) * 1e3:.4f}")
-    print(f"bracket_v = {high.min() - low.max():.3e}")
+    print(f"trip_shift_mv = {abs(trip - 1.3) * 1e3:.4f}")
+    print(f"tolerance_shift_uv = {(trip - trip_default) * 1e6:.3f}")
+    print(f"bracket_v = {high - low:.3e}")
     print(f"max_error_lsb = {max(errors)}")
     # the most unresolved state that the bisection reached
     print(f"split_mv = {min(splits) * 1e3:.3f}")

@@ -31,8 +31,12 @@ def main():
     print(f"static_tap = {ladder.static.tap}")
     print(f"dc_lsb = {abs(ladder.dc.value):.4f}")
 
-    print(f"kickback_peak_lsb = {ladder.kickback:.4f}")
-    print(f"kickback_settled_lsb = {ladder.settled:.4f}")
+    # kick-back with vin held, left at the next sampling edge
+    print(f"kickback_lsb = {abs(ladder.kickback.value):.4f}")
+    print(f"kickback_signed_lsb = {ladder.kickback.value:.4f}")
+    print(f"kickback_tap = {ladder.kickback.tap}")
+    print(f"kickback_edge = {ladder.kickback.edge}")
+    print(f"kickback_peak_lsb = {ladder.excursion:.4f}")
 
 
 if __name__ == "__main__":

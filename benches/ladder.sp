@@ -23,6 +23,7 @@ Vin vin_source 0 sin(1.3 0.29 {f_in} {t_sine})
 .csparam held={held}
 .csparam settle={settle}
 .csparam edges={edges}
+.options klu
 
 .control
 set num_threads=1

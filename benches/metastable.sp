@@ -23,6 +23,7 @@ Vin_fine vin_source vin_mid {v_fine}
 .csparam t_stop={t_stop}
 .csparam t_decided={t_decided}
 .csparam half_vdd={vdd/2}
+.options klu
 
 .control
 set num_threads=1
@@ -41,27 +42,48 @@ save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
 let low = 1.3 - 0.009375
 let high = 1.3 + 0.009375
 let step = 0
-let tight = 0
-echo "step coarse mid fine decided tight" > steps.txt
+let phase = 0
+let centre = 0
+let centre_high = 0
+let side = 0
+let reach = 0
 
-* BISECTION
-* Default tolerances down to 1 uV, then gear with tight tolerances for the
-* deeper steps, which default tolerances would round away.
-while step < 44
-  if step = 0
-    let v_try = low
-  else
-    if step = 1
-      let v_try = high
+* 17 steps at default tolerances and at most 7 at tight ones, which cost
+* about four times as much, to hold the run to 10 CPU-minutes
+let last_step = 24
+echo "step coarse mid fine decided phase" > steps.txt
+
+* PHASES
+* 0 bisects at default tolerances down to 1 uV. The switch to gear with tight
+* tolerances can move the simulated trip point by more than that, so 1 retries
+* the midpoint, 2 steps out from it by 1, 10 and 100 uV on the side its
+* decision points to until the other decision appears, and 3 bisects the
+* fresh bracket.
+while step < last_step
+  if phase = 0
+    if step = 0
+      let v_try = low
     else
-      let v_try = (low + high)/2
+      if step = 1
+        let v_try = high
+      else
+        let v_try = (low + high)/2
+      end
     end
-  end
-  if tight = 0
     if high - low < 1e-6
-      let tight = 1
+      let phase = 1
+      let centre = (low + high)/2
       option method=gear reltol=1e-7 abstol=1e-15 vntol=1e-12 chgtol=1e-18
     end
+  end
+  if phase = 1
+    let v_try = centre
+  end
+  if phase = 2
+    let v_try = centre + side*reach
+  end
+  if phase = 3
+    let v_try = (low + high)/2
   end
   let offset = v_try - 1.3
   let part_coarse = floor(offset/1e-4)*1e-4
@@ -71,7 +93,7 @@ while step < 44
   alterparam v_mid = $&part_mid
   alterparam v_fine = $&part_fine
   reset
-  if tight = 0
+  if phase = 0
     tran 5p $&t_stop
   else
     tran 1p $&t_stop
@@ -90,15 +112,22 @@ while step < 44
 
   * t16 still high at the end of the decision phase counts as above the trip
   let decided_high = t16_end gt half_vdd
-  echo "$&step $&part_coarse $&part_mid $&part_fine $&decided_high $&tight" >> steps.txt
+  echo "$&step $&part_coarse $&part_mid $&part_fine $&decided_high $&phase" >> steps.txt
   if step = 1
     if decided_high eq $low_end_decision
       echo "bracket ends decide the same way, so the trip point of comparator 16 is outside it"
-      let const.step = 100
+      let const.step = last_step
     end
   end
   if step = 0
     set low_end_decision = "$&decided_high"
+  end
+  if step > 1
+    if decided_high
+      let const.high = v_try
+    else
+      let const.low = v_try
+    end
   end
 
   * Deep enough once the latch split at the falling edge of clk_late is
@@ -107,17 +136,27 @@ while step < 44
   meas tran latp_late find v(xdut.xrow4.xslice4.latp) at=$&late_edge
   meas tran latn_late find v(xdut.xrow4.xslice4.latn) at=$&late_edge
   let split_late = abs(latp_late - latn_late)
-  if tight = 1
+  if phase = 3
     if split_late < 0.02
-      let const.step = 100
+      let const.step = last_step
     end
   end
-  if step > 1
-    if decided_high
-      let const.high = v_try
+  if phase = 2
+    if decided_high eq centre_high
+      let const.reach = 10*reach
+      if reach > 2e-4
+        echo "no fresh bracket within 100 uV of the midpoint after the switch to tight tolerances"
+        let const.step = last_step
+      end
     else
-      let const.low = v_try
+      let const.phase = 3
     end
+  end
+  if phase = 1
+    let const.centre_high = decided_high
+    let const.side = 1 - 2*decided_high
+    let const.reach = 1e-6
+    let const.phase = 2
   end
   destroy all
   let step = step + 1

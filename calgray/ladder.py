@@ -22,8 +22,8 @@ class Ladder(NamedTuple):
     disturbance_time: float
     static: Peak        # edges with vin held
     dc: Peak            # operating point at time 0
-    kickback: float     # LSB, largest excursion after a held edge at the disturbance tap
-    settled: float      # LSB, what is left of it just before the next edge
+    kickback: Peak      # held input, next sampling edge against the operating point
+    excursion: float    # LSB, largest move of any tap between those edges
 
 
 def tap_nodes():
@@ -71,8 +71,8 @@ def measure(folder, vdd):
     held, settle, edges = (int(timing[name]) for name in ("held", "settle", "edges"))
 
     # SAMPLING EDGES
-    # The latches sample as clk_buf falls, and the 90 % crossing marks the
-    # instant just before an edge, ahead of its own clock feed-through.
+    if held < 2:
+        raise ValueError(f"{folder}: {held} held edges, so no sampling edge follows a held edge")
     sampling = waves.edges(CLOCK, vdd / 2, rising=False)
     expected = held + settle + edges
     if sampling.size != expected:
@@ -80,13 +80,6 @@ def measure(folder, vdd):
                          f"(truncated run or wrong timing)")
     if sampling[held - 1] >= timing["t_sine"] or sampling[held] <= timing["t_sine"]:
         raise ValueError(f"{waves.source}: the sine does not start between edges {held - 1} and {held}")
-    starts = waves.edges(CLOCK, 0.9 * vdd, rising=False)
-    before = []
-    for instant in sampling:
-        earlier = starts[starts < instant]
-        if earlier.size == 0:
-            raise ValueError(f"{waves.source}: {CLOCK} does not start high before the edge at {instant:.6g} s")
-        before.append(earlier[-1])
 
     # SINE
     first = held + settle
@@ -94,25 +87,21 @@ def measure(folder, vdd):
 
     # HELD INPUT
     # Edge 0 follows the operating point and is left out.
-    static = worst(deviations(waves, taps, sampling[1:held]), 1)
+    held_deviation = deviations(waves, taps, sampling[1:held])
+    static = worst(held_deviation, 1)
     dc = worst(deviations(waves, taps, waves.time[:1]))
 
     # KICK-BACK
-    # Taken with vin held, where the clock is the only disturbance, at the tap
-    # of the peak disturbance, against that tap's operating point.
-    index = disturbance.tap - 1
-    reference = deviations(waves, taps, waves.time[:1])[0, index]
-    excursions, left = [], []
+    # Every tap against its own operating point, at each edge that follows a
+    # held edge. The read is at the sampling instant, so it also holds the
+    # start of that edge's own feed-through and errs high.
+    reference = deviations(waves, taps, waves.time[:1])[0]
+    kickback = worst(held_deviation - reference, 1)
+    excursions = []
     for edge in range(1, held):
-        if before[edge + 1] >= timing["t_sine"]:
-            break
-        window = (waves.time > sampling[edge]) & (waves.time < before[edge + 1])
-        instants = waves.time[window]
-        if instants.size == 0:
-            raise ValueError(f"{waves.source}: no points between edges {edge} and {edge + 1}")
-        excursions.append(np.max(np.abs(deviations(waves, taps, instants)[:, index] - reference)))
-        left.append(abs(deviations(waves, taps, before[edge + 1:edge + 2])[0, index] - reference))
-    if not left:
-        raise ValueError(f"{waves.source}: no whole clock cycle with vin held")
+        window = (waves.time > sampling[edge - 1]) & (waves.time <= sampling[edge])
+        if not np.any(window):
+            raise ValueError(f"{waves.source}: no points between edges {edge - 1} and {edge}")
+        excursions.append(np.max(np.abs(deviations(waves, taps, waves.time[window]) - reference)))
 
-    return Ladder(disturbance, float(sampling[disturbance.edge]), static, dc, max(excursions), max(left))
+    return Ladder(disturbance, float(sampling[disturbance.edge]), static, dc, kickback, max(excursions))

@@ -92,16 +92,46 @@ def test_held_and_sine_kept_apart(tmp_path):
     assert ladder.dc.value == pytest.approx(0, abs=1e-9)
 
 
-def test_kickback_at_disturbance_tap(tmp_path):
-    # tap 12 kicks 0.08 LSB after edge 1 and holds 0.01 LSB until after edge 2
-    kick_start = CLOCK_DELAY + PERIOD + 200e-12
-    plants = [(12, *around(8), 0.1),
-              (12, kick_start, kick_start + 300e-12, 0.07),
-              (12, kick_start, CLOCK_DELAY + 2 * PERIOD + 100e-12, 0.01),
-              (13, kick_start, kick_start + 300e-12, 0.5)]
+def test_kickback_known_answer(tmp_path):
+    # tap 12 kicks 0.08 LSB after edge 1 and keeps 0.03 LSB at edge 2
+    kick = CLOCK_DELAY + PERIOD + 200e-12
+    plants = [(12, kick, kick + 300e-12, 0.05),
+              (12, kick, CLOCK_DELAY + 2 * PERIOD + 200e-12, 0.03),
+              (20, *around(8), 0.2)]
     ladder = measure(bench(tmp_path, plants), VDD)
-    assert ladder.kickback == pytest.approx(0.08, abs=1e-6)
-    assert ladder.settled == pytest.approx(0.01, abs=1e-6)
+    assert ladder.kickback.value == pytest.approx(0.03, abs=1e-6)
+    assert (ladder.kickback.edge, ladder.kickback.tap) == (2, 12)
+    assert ladder.excursion == pytest.approx(0.08, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, -0.06), (0.06, -0.04)])
+def test_kickback_in_both_orders(tmp_path, first, second):
+    plants = [(5, *around(1), first), (27, *around(3), second)]
+    ladder = measure(bench(tmp_path, plants), VDD)
+    if abs(first) > abs(second):
+        expected = (first, 1, 5)
+    else:
+        expected = (second, 3, 27)
+    assert ladder.kickback.value == pytest.approx(expected[0], abs=1e-6)
+    assert (ladder.kickback.edge, ladder.kickback.tap) == expected[1:]
+
+
+def test_kickback_against_operating_point(tmp_path):
+    # tap 7 sits 0.5 LSB off its ideal value from the start, which is not kick-back
+    start, stop = 0, CLOCK_DELAY + (HELD + SETTLE + EDGES) * PERIOD
+    plants = [(7, start, stop, 0.5), (7, *around(2), -0.02)]
+    ladder = measure(bench(tmp_path, plants), VDD)
+    assert ladder.dc.value == pytest.approx(0.5, abs=1e-6)
+    assert ladder.kickback.value == pytest.approx(-0.02, abs=1e-6)
+    assert (ladder.kickback.edge, ladder.kickback.tap) == (2, 7)
+
+
+def test_kickback_leaves_out_first_and_sine_edges(tmp_path):
+    # edge 0 follows no held edge, and the sine has started by edge HELD
+    plants = [(9, *around(0), 0.7), (10, *around(HELD), -0.6), (11, *around(3), 0.01)]
+    ladder = measure(bench(tmp_path, plants), VDD)
+    assert ladder.kickback.value == pytest.approx(0.01, abs=1e-6)
+    assert (ladder.kickback.edge, ladder.kickback.tap) == (3, 11)
 
 
 def test_worst_picks_magnitude():
@@ -150,6 +180,14 @@ def test_missing_tap(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     with pytest.raises(ValueError, match="no column xdut.xrow8.tap3"):
+        measure(tmp_path, VDD)
+
+
+def test_too_few_held_edges(tmp_path):
+    bench(tmp_path, [])
+    path = tmp_path / "timing.txt"
+    path.write_text(path.read_text().replace(f"held {HELD}", "held 1"))
+    with pytest.raises(ValueError, match="no sampling edge follows a held edge"):
         measure(tmp_path, VDD)
 
 
