@@ -130,8 +130,8 @@ def metastable():
 
     names = (["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk", "clk_buf", "clk_late", "t16", "latp", "latn"]
              + WORD_LINES)
-    errors, decisions, counts, spans, splits = [], [], [], [], []
-    for step, value, reference in zip(number, vin, nearest):
+    errors, decisions, counts, spans, splits, scored_tight = [], [], [], [], [], []
+    for step, value, reference, phase_of_step in zip(number, vin, nearest, phase):
         waves = read_wrdata(folder / f"step_{step}.txt", names)
         sample = waves.edges("clk", vdd / 2, rising=False)[0]
         late = waves.edges("clk_late", vdd / 2, rising=False)
@@ -158,12 +158,17 @@ def metastable():
 
         if abs(value - reference) <= 1e-6:
             splits.append(split)
+            if phase_of_step > 0:
+                scored_tight.append(step)
             code = measure.read_codes(waves, OUTPUTS, [waves.time[-1]], vdd)
             ideal = measure.ideal_code(value, waves.sample("vrefn", [sample]), waves.sample("vrefp", [sample]))
             errors.append(measure.max_error(code, ideal))
 
     if not splits:
         raise SystemExit("no step came within 1 uV of the trip point")
+    if len(scored_tight) < 2:
+        raise SystemExit(f"the fresh bracket ended {(high - low) * 1e6:.3f} uV wide, so its ends are not "
+                         "within 1 uV of the trip point at tight tolerances")
     print(f"steps = {len(number)}")
     print(f"steps_tight = {int(np.sum(tight))}")
     print(f"steps_scored = {len(splits)}")

@@ -131,14 +131,17 @@ while step < last_step
   end
 
   * Deep enough once the latch split at the falling edge of clk_late is
-  * below 20 mV, a tenth of the unresolved limit.
+  * below 20 mV, a tenth of the unresolved limit, and the fresh bracket is
+  * under 1 uV, so that both of its ends are scored.
   meas tran late_edge when v(xdut.clk_late)=half_vdd fall=1
   meas tran latp_late find v(xdut.xrow4.xslice4.latp) at=$&late_edge
   meas tran latn_late find v(xdut.xrow4.xslice4.latn) at=$&late_edge
   let split_late = abs(latp_late - latn_late)
   if phase = 3
     if split_late < 0.02
-      let const.step = last_step
+      if high - low < 1e-6
+        let const.step = last_step
+      end
     end
   end
   if phase = 2
