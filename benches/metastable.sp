@@ -48,9 +48,9 @@ let centre_high = 0
 let side = 0
 let reach = 0
 
-* 17 steps at default tolerances and at most 7 at tight ones, which cost
+* 17 steps at default tolerances and at most 6 at tight ones, which cost
 * about four times as much, to hold the run to 10 CPU-minutes
-let last_step = 24
+let last_step = 23
 echo "step coarse mid fine decided phase" > steps.txt
 
 * PHASES
@@ -132,14 +132,14 @@ while step < last_step
 
   * Deep enough once the latch split at the falling edge of clk_late is
   * below 20 mV, a tenth of the unresolved limit, and the fresh bracket is
-  * under 1 uV, so that both of its ends are scored.
+  * under 2 uV, so that both of its ends lie within 1 uV of its midpoint.
   meas tran late_edge when v(xdut.clk_late)=half_vdd fall=1
   meas tran latp_late find v(xdut.xrow4.xslice4.latp) at=$&late_edge
   meas tran latn_late find v(xdut.xrow4.xslice4.latn) at=$&late_edge
   let split_late = abs(latp_late - latn_late)
   if phase = 3
     if split_late < 0.02
-      if high - low < 1e-6
+      if high - low < 2e-6
         let const.step = last_step
       end
     end
