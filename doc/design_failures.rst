@@ -29,6 +29,8 @@ The ramp500 bench at ss_m20C_1v71 saw every code, so the stretch row all_codes_5
 
 With the wider NAND3 stack of the line driver (see the note on t16 at mid-supply below), ramp500 at ss_m20C_1v71 has no reversal and a worst error of 1 LSB. The two samples now read codes 20 and 22 against ideal codes 20 and 21. Their waveforms were not examined, but the result points to the same slow gate with one input between the rails.
 
+With the StrongARM latch (commit eb3af8d) ramp500 at ss_m20C_1v71 still sees every code, so the stretch row all_codes_500 holds, but 8 samples read code 0 where the ideal codes are 3, 8, 13, 17, 18, 21, 22 and 28. That gives 8 reversals and a worst error of 28 LSB, and the latest q change is 0.696 ns. Code 0 is the Gray word 00000, so again no bit line had discharged when the TSPC flip-flops sampled. The inputs of these samples are not all close to a tap, so a slow decision alone does not explain them. The waveforms have not been examined. No fix is made, because 500 MS/s is a stretch goal, its only row counts missing codes, and the 400 MS/s ramp at the same corner has a worst error of 1 LSB.
+
 The inverter fault on the metastable bench
 ------------------------------------------
 
@@ -58,6 +60,8 @@ Power-down current while vbn discharges
 
 The first powerdown testbench raised pd after two conversions and averaged the supply current from 8.5 to 18.5 ns later. It read 78 µA at tt_27C_1v80 against the 20 µA limit. vbn discharges through the bias's W=1 pull-down against the gate capacitance of the 32 preamplifier tails, and it was still at 0.35 V 10 ns after pd rose, so the preamplifiers still drew current. Between 43 and 53 ns after pd rose the current was 20.5 µA. At the operating point with pd high, which is the settled state, it is 17.5 µA, of which 17.4 µA is the clock driver's input buffer switching at 400 MHz. The testbench now starts from that operating point. No row judges the 30 ns that the converter takes to reach its power-down current, and the margin of 2.5 µA depends on the input buffer, which pd does not gate.
 
+The clock driver's input inverter then switched with clk in power-down. It drew 17.4 µA at tt_27C_1v80, and the total was 35.7 µA at ff_85C_1v89, over the 20 µA row. The input stage is now a NAND2 of clk and the inverse of pd, and the pd NAND after it became an inverter sized to keep the delay from clk to clk_buf within 3 ps (tt_27C_1v80 and ss_m20C_1v71). A minimum PMOS ties the NAND's stack node to vdd in power-down, so no inner node floats whether clk stops high, stops low or runs. The powerdown bench gives 0.14, 0.11 and 15.9 µA at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, and the row now holds at every corner. At ff_85C_1v89 the current is leakage, about half of it in the clock driver's large output devices.
+
 Gross error with t16 at mid-supply at the slow corner
 -----------------------------------------------------
 
@@ -77,3 +81,12 @@ Linearity search at the fast corner
 In the run of commit 408c146 the linearity bench gave DNL and missing codes for samples 1 and 2 at tt_27C_1v80 only. The other seven runs stopped after eight staircases with comparators still unresolved, one at tt_27C_1v80 sample 3, two or three at ss_m20C_1v71 and 13 to 17 at ff_85C_1v89. The search steers on the latch split 40 ps after clk_buf falls. At ff_85C_1v89 the latch regenerates so fast that this split moves by about 2 V per mV of overdrive near the trip point and saturates within 1 mV, so nearly every point carries only its sign and the search falls back on bisection, which needs more than eight staircases from the 10 mV offsets of the present latch.
 
 The fix being tried, on the git branch linearity-read-times, reads the split at 0, 10, 20 and 40 ps after the edge and steps on the latest read that is still short of saturation. It has short tests but has not yet been run through a whole staircase at ff_85C_1v89. At ff_85C_1v89 even the read at the edge moves by about 50 mV per mV, five times the slope it assumes before two points give one, so its first steps overshoot. The DNL rows are missed at tt_27C_1v80 in any case, because of the comparator offset.
+
+Metastable bench after the switch to tight tolerances
+-----------------------------------------------------
+
+The metastable bench bisects at default tolerances down to a 1 µV bracket and then changes to gear with tight tolerances. With the StrongARM latch the change moved the simulated trip point of comparator 16 by 2.4 to 6.3 µV (metastable bench at the three corners), so the old bracket no longer held it. In the first trial of this latch every later step decided high and the run took 19.7 CPU-minutes at tt_27C_1v80.
+
+After the change the bench now takes a fresh bracket. It simulates the last midpoint again, steps out from it by 1, 10 and 100 µV until both decisions appear, and bisects on. Each step is judged against the trip point found with its own tolerances. A first version stopped once the latch split at clk_late was under 20 mV, but the StrongARM's split there grows by only about 7 mV per µV of input (tt_27C_1v80), so it stopped with a 4.5 µV bracket and no tight step within 1 µV of its trip point. The bench now also needs a bracket under 2 µV, and its script fails unless both ends of that bracket are scored. The run takes about 10 CPU-minutes at tt_27C_1v80, of which each tight step costs 50 to 63 s.
+
+The trip_shift row was at first reported as not measured, because signoff took 0.0011 mV for a figure without its unit prefix. The bench lists trip_shift_mv as printed.
