@@ -34,7 +34,7 @@ With the StrongARM latch (commit eb3af8d) ramp500 at ss_m20C_1v71 still sees eve
 The inverter fault on the metastable bench
 ------------------------------------------
 
-The planted fault draws the output inverters as plain inverters with a threshold at the latch's reset level, so a balanced latch reads as zero. slice_dc fails with it at every corner (threshold 0.019 V above the reset level at tt_27C_1v80). `make fault-metastable` runs the metastable bench on a patched copy at tt_27C_1v80, and its record is doc/fault_metastable.txt. The metastable rows still hold there, with a worst error of 1 LSB and two adjacent word lines. A comparator that reads zero while undecided and one after it decides turns line 15 on and then line 16, and the Gray bit lines then hold code 15 or 16. A gross error needs t_16 to sit between the rails while the word lines are enabled, so that the three gates that use it disagree. The bisection leaves the latch split at a few millivolts at the falling edge of clk_late, so the latch decides about 0.1 ns later and t_16 crosses the middle only briefly. The late_decision bench holds t_16 at mid-supply, the state that such an error needs, and reads code 16 at every corner with the present line driver. It drives t from sources, so it does not exercise the faulted inverters themselves.
+The planted fault gives the detector of t its source on vdd in place of latn, so it is a plain inverter on latp and a balanced latch is read by its common-mode level. slice_dc fails with it (at tt_27C_1v80 t falls to 0 V with both latch nodes at one level, and t falls with no split at all). `make fault-metastable` runs the metastable bench on a patched copy at tt_27C_1v80, and its record is doc/fault_metastable.txt. The worst error stays at 1 LSB with two adjacent word lines, but the trip shift row misses. The mismatch-free trip point of comparator 16 moves 3.9 mV from its tap, because t now falls while both latch nodes pass below the inverter's threshold during evaluation, before the latch has decided. A gross error needs t_16 to sit between the rails while the word lines are enabled. The late_decision bench holds t_16 at mid-supply, the state that such an error needs, and reads code 16 at every corner with the present line driver. It drives t from sources, so it does not exercise the faulted detector itself.
 
 StrongARM detector speed
 ------------------------
