@@ -105,3 +105,47 @@ A second reading of the plan and the specification found the cases below. Nothin
      - minor
      - The margin is stated with both terms. A project row holds the latest q change to 0.7 ns, the flow judges the rest, and the datasheet gives the duty-cycle range.
      - q_delay project row (met, see DR10). The flow setup row waits for the logic.
+
+Third review: the StrongARM latch
+---------------------------------
+
+The first latch's offset led to a StrongARM latch, and the plan was revised for it. One reviewer read the revised plan, the circuit and its failure notes, with no simulation. Cases DR19 and DR21 rest on how a StrongARM behaves early in its evaluation and were reasoned, not measured. No limit was eased. Figures are from `signoff sim` runs of single benches on the commits named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR17
+     - The slice_dc rows held the detector's threshold 0.25 V above the latch's reset level. A StrongARM resets to vdd, so a correct circuit would fail, the planted fault could no longer be made, and a balanced latch between the rails would have no row.
+     - serious
+     - A balanced latch swept in common mode from vdd to 0 V must keep t above 0.9 vdd with at most 10 uA in each detector, and t must fall only once the split exceeds 0.25 V, at every common mode. The planted fault is a plain inverter on latp in place of its detector.
+     - slice_dc rows slice_balanced_t, slice_detector_current and slice_split_to_fall, met at the three corners on the schematic (commit a6e0008): t stays at vdd at every balanced level, a detector draws at most 0.11 uA, and the smallest split that pulls t down is 0.52, 0.59 and 0.46 V at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89. The fault output_inverters_plain fails slice_balanced_t and slice_split_to_fall. On the metastable bench the same fault keeps the worst error at 1 LSB and misses trip_shift by 3.9 mV (doc/fault_metastable.txt).
+   * - DR18
+     - The metastable bench kept its bracket when it switched to tight tolerances. The switch moved the simulated trip point, every later step decided high, and the trial ran 19.7 CPU-minutes at tt_27C_1v80.
+     - serious
+     - After the switch the bench takes a fresh bracket, stepping out from the last midpoint by 1, 10 and 100 uV until both decisions appear, then bisects on. At most 10 CPU-minutes at each corner.
+     - metastable rows, met at the three corners on the schematic (tt_27C_1v80 on commit a3c2a4f, the others on 76e1759, with the same deck): worst error 0, 0 and 1 LSB and deepest split 0.88, 26.8 and 0.39 mV at clk_late, at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89. The switch moved the trip point by 2.7, 1.6 and 6.1 uV, and the fresh bracket held it. The runs took 10.0, 10.7 and 10.1 CPU-minutes with other simulations beside them, so the 10-minute bound is met at tt_27C_1v80 only, by a few seconds.
+   * - DR19
+     - The linearity search steered on latp − latn read 0 to 40 ps after clk_buf falls. A StrongARM's outputs stay at vdd early, so the split is near zero at any overdrive and every comparator falls back on bisection.
+     - serious
+     - Steer on a read timed from the latch's own evaluation start and ignore reads below a noise floor. A value in every run, at most 8 CPU-minutes, and the agreement with a plain bisection recorded at the three corners.
+     - DR19_RUN
+   * - DR20
+     - model_match scored a model transition against the far end of the ramp's 0.25 LSB step, so a perfect model scores 0.125 to 0.25 LSB, while the kick-back shifts trip points in a way the model does not carry.
+     - serious
+     - model_match runs its own ramp at eight samples a code, places each transition at the middle of its step and prints the half-step beside the figure. The model computes each tap's kick-back shift from the charge one slice draws at its edge.
+     - Not run. The model and model_match are not built, and model_agreement stands in signoff/pending.
+   * - DR21
+     - The kick-back lands while the StrongARM still integrates, so it moves trip points, and no row bounded the shift in mid-ladder.
+     - serious
+     - A project row holds the metastable bench's mismatch-free trip point of comparator 16 within 0.1 LSB of its tap. The ladder bench holds vin still and prints the kick-back left at the next sampling edge, held to 0.1 LSB.
+     - trip_shift row, met on the schematic: 0.046 mV at tt_27C_1v80 (commit a3c2a4f), 0.167 and 0.079 mV at the crossings (doc/crossings.rst). ladder_kickback row, met: 0.0005, 0.0012 and 0.0050 LSB at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89 (commit a3c2a4f). Without mismatch the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV from their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (commit a6e0008).
+   * - DR22
+     - The CPU table predated the measured times. The built project would need about 234 CPU-minutes or more, and on a slower machine of the same kind a fresh clone's CI ran out of time.
+     - serious
+     - The table is rebuilt from measured times, every time-out is at least three times its bench's CPU time on the slower machines, and transient decks use KLU where their figures are unchanged.
+     - DR22_RUN

@@ -1,6 +1,6 @@
 # Calgray
 
-Calgray is a 5-bit, 400 MS/s flash ADC on SKY130 for the receive path of a network-link chip. Thirty-one comparator slices compare a single-ended input of 1.0 to 1.6 V with the taps of a res_generic_po ladder. Each slice is an NMOS-pair preamplifier with res_high_po loads, a clocked regenerative latch with a reset switch, and output inverters that read an undecided latch as a one. Three-input NAND gates then select exactly one word line of a precharged Gray ROM, and TSPC flip-flops register the five Gray bits. A comparator that decides late or never costs at most 1 LSB, never a gross code error.
+Calgray is a 5-bit, 400 MS/s flash ADC on SKY130 for the receive path of a network-link chip. Thirty-one comparator slices compare a single-ended input of 1.0 to 1.6 V with the taps of a res_generic_po ladder. Each slice is an NMOS-pair preamplifier with res_high_po loads, a clocked regenerative latch of the StrongARM kind whose reset switches precharge both outputs to vdd, and two mirrored output inverters that read an undecided latch as a one. Three-input NAND gates then select exactly one word line of a precharged Gray ROM, and TSPC flip-flops register the five Gray bits. A comparator that decides late or never costs at most 1 LSB, never a gross code error.
 
 ```
 vrefp ── ladder (32 res_generic_po segments of 2.24 Ohm) ── vrefn
@@ -10,7 +10,7 @@ wl0..wl31 ── precharged Gray ROM ── g4..g0 ── 5 TSPC ── q4..q0  
 clk ── clock driver ── clk_buf, clk_late        pd ── bias, clock driver
 ```
 
-The converter samples on the falling edge of clk. The latch resets while clk is high and regenerates while it is low. Gray code q4..q0 changes shortly after the next rising edge of clk.
+The converter samples on the falling edge of clk. The latch resets while clk is high and regenerates while it is low (a local inverter in each latch gives the clock that its tail and reset switches need). Gray code q4..q0 changes shortly after the next rising edge of clk.
 
 ## The undecided comparator
 
