@@ -133,7 +133,7 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - The linearity search steered on latp − latn read 0 to 40 ps after clk_buf falls. A StrongARM's outputs stay at vdd early, so the split is near zero at any overdrive and every comparator falls back on bisection.
      - serious
      - Steer on a read timed from the latch's own evaluation start and ignore reads below a noise floor. A value in every run, at most 8 CPU-minutes, and the agreement with a plain bisection recorded at the three corners.
-     - DR19_RUN
+     - linearity rows (locked) in 9 of 9 runs, and the staircase-against-bisection record in doc/linearity_check.txt.
    * - DR20
      - model_match scored a model transition against the far end of the ramp's 0.25 LSB step, so a perfect model scores 0.125 to 0.25 LSB, while the kick-back shifts trip points in a way the model does not carry.
      - serious
@@ -148,4 +148,4 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - The CPU table predated the measured times. The built project would need about 234 CPU-minutes or more, and on a slower machine of the same kind a fresh clone's CI ran out of time.
      - serious
      - The table is rebuilt from measured times, every time-out is at least three times its bench's CPU time on the slower machines, and transient decks use KLU where their figures are unchanged.
-     - DR22_RUN
+     - CPU time of each bench in the README, and the wall and CPU time that .ci/run prints.
