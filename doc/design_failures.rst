@@ -29,7 +29,7 @@ The ramp500 bench at ss_m20C_1v71 saw every code, so the stretch row all_codes_5
 
 With the wider NAND3 stack of the line driver (see the note on t16 at mid-supply below), ramp500 at ss_m20C_1v71 has no reversal and a worst error of 1 LSB. The two samples now read codes 20 and 22 against ideal codes 20 and 21. Their waveforms were not examined, but the result points to the same slow gate with one input between the rails.
 
-With the StrongARM latch (commit eb3af8d) ramp500 at ss_m20C_1v71 still sees every code, so the stretch row all_codes_500 holds, but 8 samples read code 0 where the ideal codes are 3, 8, 13, 17, 18, 21, 22 and 28. That gives 8 reversals and a worst error of 28 LSB, and the latest q change is 0.696 ns. Code 0 is the Gray word 00000, so again no bit line had discharged when the TSPC flip-flops sampled. The inputs of these samples are not all close to a tap, so a slow decision alone does not explain them. The waveforms have not been examined. No fix is made, because 500 MS/s is a stretch goal, its only row counts missing codes, and the 400 MS/s ramp at the same corner has a worst error of 1 LSB.
+With the StrongARM latch (commit eb3af8d) ramp500 at ss_m20C_1v71 still sees every code, so the stretch row all_codes_500 holds, but 8 samples read code 0 where the ideal codes are 3, 8, 13, 17, 18, 21, 22 and 28. That gives 8 reversals and a worst error of 28 LSB, and the latest q change is 0.696 ns. Code 0 is the Gray word 00000, so again no bit line had discharged when the TSPC flip-flops sampled. A scratch rerun of the first failing sample (the conversion from the clk_buf edge at 51.4 ns, the same deck with word lines, sense outputs and latch nodes saved) shows the cause. Slice 4 decided low 0.55 ns after clk_buf fell, 0.15 ns after clk_late. Line 4 rose only to 0.53 V before its t fell, and line 3 reached 1.45 V only 0.05 ns before clk_buf rose, so the sense output of bit 1, which codes 3 and 4 share, was still switching at the TSPC edge and the register read 00000. At 400 MS/s the same late decision has 0.25 ns more, which the late_decision bench covers. No fix is made, because 500 MS/s is a stretch goal, its only row counts missing codes, and the 400 MS/s ramp at the same corner has a worst error of 1 LSB.
 
 The inverter fault on the metastable bench
 ------------------------------------------
