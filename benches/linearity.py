@@ -16,20 +16,26 @@ COMPARATORS = 31
 PERIOD = 2.5e-9
 CLOCK_DELAY = 1e-9
 WARMUP = 2
-LEVELS = ["slice", "comparator_row", "line_decoder", "gray_rom", "calgray"]
+LEVELS = [ROOT / "spice" / "slice.spice", ROOT / "spice" / "comparator_row.spice",
+          ROOT / "benches" / "linearity_array.spice"]
+FIXTURE = ROOT / "benches" / "calgray_fixture.spice"
+ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
 
-# The split is read 40 ps after clk_buf falls. At tt it grows about 100 mV
-# per mV of overdrive there and stays within 10 % of linear out to 3 mV.
-SPLIT_DELAY = 40e-12
+# The StrongARM's outputs stay at vdd early in evaluation, so the search
+# steers on the drains of its input pair, read at these times after clk_b
+# crosses vdd/2 rising. The latest read short of saturation is used, which
+# follows the corner's speed.
+READ_DELAYS = (0.0, 10e-12, 20e-12, 30e-12, 40e-12, 60e-12, 80e-12, 100e-12, 130e-12)
+READ_SLOPES = (2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0, 512.0)
 SETTLED_BEFORE = 200e-12
 
-# The decision is the sign of the split 0.6 ns after clk_buf falls, before
+# The decision is the sign of latp - latn 0.6 ns after clk_buf falls, before
 # the staircase moves on. A plain bisection halves four LSB either side of
 # the ideal tap down to 0.005 LSB.
 DECISION_DELAY = 0.6e-9
 BISECTION_STEPS = 13
-SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=1.0, slope=60.0, spacing=0.3e-3,
-                              first_step=4e-3, stairs=8)
+SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=0.1, floor=5e-6, slopes=READ_SLOPES,
+                              spacing=0.3e-3, first_step=4e-3, stairs=8)
 
 
 def environment(name):
@@ -41,7 +47,23 @@ def environment(name):
 
 def latch_nodes(comparator):
     row, slice_ = (comparator - 1) // 4 + 1, (comparator - 1) % 4 + 1
-    return f"xdut.xrow{row}.xslice{slice_}.latp", f"xdut.xrow{row}.xslice{slice_}.latn"
+    slice_ = f"xdut.xrow{row}.xslice{slice_}"
+    return {"latp": f"{slice_}.latp", "latn": f"{slice_}.latn", "inner_p": f"{slice_}.xlatch.inner_p",
+            "inner_n": f"{slice_}.xlatch.inner_n", "clk_b": f"{slice_}.xlatch.clk_b"}
+
+
+def fixture():
+    """The converter fixture's supplies, references and sources, driving the array alone."""
+    lines, found = [], False
+    for line in FIXTURE.read_text().splitlines():
+        if line.lower().startswith("xdut "):
+            lines.append(ARRAY)
+            found = True
+        elif not line.lower().startswith("cload_q"):
+            lines.append(line)
+    if not found:
+        raise SystemExit(f"{FIXTURE} has no xdut line to replace")
+    return "\n".join(lines)
 
 
 def staircase_pwl(levels):
@@ -56,22 +78,26 @@ def staircase_pwl(levels):
 def write_deck(path, comparators, levels):
     stop = CLOCK_DELAY + (WARMUP + len(levels) - 1) * PERIOD + 0.65e-9 + DECISION_DELAY
     pwl = " ".join(f"{time:.6e} {value:.9f}" for time, value in staircase_pwl(levels))
-    splits = " ".join("v({},{})".format(*latch_nodes(comparator)) for comparator in comparators)
-    includes = "\n".join(f".include {ROOT}/spice/{level}.spice" for level in LEVELS)
-    path.write_text(f"""* Calgray linearity staircase
+    nodes = [latch_nodes(comparator) for comparator in comparators]
+    saved = " ".join(f"v({node})" for latch in nodes for node in latch.values())
+    columns = " ".join(f"v({latch['latp']},{latch['latn']}) v({latch['inner_p']},{latch['inner_n']}) "
+                       f"v({latch['clk_b']})" for latch in nodes)
+    includes = "\n".join(f".include {level}" for level in LEVELS)
+    path.write_text(f"""* Calgray linearity staircase on the comparator array
 .include {environment('SIGNOFF_HEADER')}
 .include {environment('SIGNOFF_NETLIST')}
 {includes}
-.include {ROOT}/benches/calgray_fixture.spice
+{fixture()}
 
 .param period={PERIOD} clk_delay={CLOCK_DELAY} pd_level=0
 Vin vin_source 0 pwl({pwl})
+.options klu
 
 .control
 set num_threads=1
-save v(vin) v(vin_source) v(vrefp) v(vrefn) v(xdut.clk_buf) {" ".join(f"v({node})" for c in comparators for node in latch_nodes(c))}
+save v(vin) v(vin_source) v(vrefp) v(vrefn) v(xdut.clk_buf) {saved}
 tran 10p {stop:.6e} 0 50p
-wrdata {path.with_suffix('.txt')} v(vin) v(vin_source) v(vrefp) v(vrefn) v(xdut.clk_buf) {splits}
+wrdata {path.with_suffix('.txt')} v(vin) v(vin_source) v(vrefp) v(vrefn) v(xdut.clk_buf) {columns}
 .endc
 .end
 """)
@@ -88,15 +114,25 @@ def simulate(folder, name, comparators, levels, vdd):
     if result.returncode != 0 or "error" in text.lower():
         raise SystemExit(f"ngspice failed on {name}; see {log}")
 
-    names = ["vin", "vin_source", "vrefp", "vrefn", "clk_buf"] + [f"split{c}" for c in comparators]
+    names = ["vin", "vin_source", "vrefp", "vrefn", "clk_buf"]
+    for c in comparators:
+        names += [f"decision{c}", f"inner{c}", f"clk_b{c}"]
     waves = read_wrdata(deck.with_suffix(".txt"), names)
     edges = waves.edges("clk_buf", vdd / 2, rising=False)
     if edges.size < WARMUP + len(comparators):
         raise SystemExit(f"{name}: {edges.size} sampling edges, expected {WARMUP + len(comparators)}")
     edges = edges[WARMUP:WARMUP + len(comparators)]
-    splits = np.array([waves.sample(f"split{c}", [edge + SPLIT_DELAY])[0]
-                       for c, edge in zip(comparators, edges)])
-    decisions = np.array([waves.sample(f"split{c}", [edge + DECISION_DELAY])[0] > 0
+
+    # READS
+    reads = []
+    for c, edge in zip(comparators, edges):
+        starts = waves.edges(f"clk_b{c}", vdd / 2, rising=True)
+        starts = starts[(starts > edge - 0.1e-9) & (starts < edge + PERIOD / 2)]
+        if starts.size == 0:
+            raise SystemExit(f"{name}: clk_b of comparator {c} does not rise within half a period "
+                             f"of the clk_buf edge at {edge:.6g} s")
+        reads.append(waves.sample(f"inner{c}", starts[0] + np.array(READ_DELAYS)))
+    decisions = np.array([waves.sample(f"decision{c}", [edge + DECISION_DELAY])[0] > 0
                           for c, edge in zip(comparators, edges)])
 
     # The trip point is taken on the settled input. The pin itself dips at
@@ -105,7 +141,7 @@ def simulate(folder, name, comparators, levels, vdd):
     settling = np.abs(waves.sample("vin", edges - SETTLED_BEFORE) - levels)
     kick = np.abs(waves.sample("vin", edges) - levels)
     references = waves.sample("vrefn", edges), waves.sample("vrefp", edges)
-    return levels, splits, decisions, settling, kick, references
+    return levels, np.array(reads), decisions, settling, kick, references
 
 
 def bisect(folder, comparator, vdd, bracket, steps):
@@ -149,15 +185,17 @@ def main():
         stairs = stair
         numbers = [chosen[i] for i in indices]
         levels = [comparators[i].level for i in indices]
-        levels, splits, decisions, error, kick, (low, high) = simulate(folder, f"stair_{stair}", numbers,
-                                                                       levels, vdd)
-        staircase.update(comparators, indices, levels, splits, decisions, SETTINGS)
+        levels, reads, decisions, error, kick, (low, high) = simulate(folder, f"stair_{stair}", numbers,
+                                                                      levels, vdd)
+        staircase.update(comparators, indices, levels, reads, decisions, SETTINGS)
         settling, kick = error.max(), kick.max()
         vrefn += list(low)
         vrefp += list(high)
         cycles += WARMUP + len(indices)
+        used = [READ_DELAYS[comparators[i].read] * 1e12 for i in indices if comparators[i].read is not None]
+        reach = f"{min(used):.0f} to {max(used):.0f} ps" if used else "none"
         print(f"staircase {stair}: {len(indices)} comparators, largest correction "
-              f"{max(comparators[i].last_step for i in indices) * 1e3:.4f} mV")
+              f"{max(comparators[i].last_step for i in indices) * 1e3:.4f} mV, reads used {reach}")
     try:
         trips = staircase.trips(comparators)
     except ValueError as error:
