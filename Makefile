@@ -60,18 +60,24 @@ fault-metastable: venv
 	  cat $(FAULT_COPY)/metastable.log; } > $(FAULT_RECORD)
 
 # STAIRCASE AGAINST BISECTION
-# Two mismatch samples at tt, each searched by the staircase and then with
-# comparators 1 and 16 bisected on a DC input.
+# Two mismatch samples at each corner, each searched by the staircase and
+# then with comparators 1 and 16 bisected on a DC input. signoff empties its
+# run folder on every call, so each corner is recorded before the next starts.
 CHECK_RECORD := doc/linearity_check.txt
+CHECK_CORNERS := tt_27C_1v80 ss_m20C_1v71 ff_85C_1v89
+CHECK_RUNS := build/signoff/linearity_check.sim.linearity_check/spec/linearity_check
 
 linearity-check: netlist venv
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim -j 2 benches/linearity_check.toml linearity_check \
-	    --corner tt_27C_1v80 --samples 2 > build/linearity_check.log 2>&1; echo "exit status $$?" >> build/linearity_check.log
-	{ echo "Written by make linearity-check: benches/linearity.py --check 1 16 at tt_27C_1v80 on"; \
-	  echo "mismatch samples 1 and 2. Output as printed:"; echo; \
-	  cat build/linearity_check.log; \
-	  for run in build/signoff/linearity_check.sim.linearity_check/spec/linearity_check/*/; do \
-	    echo; echo "$$run"; cat $$run/command.log; done; } > $(CHECK_RECORD)
+	{ echo "Written by make linearity-check: benches/linearity.py --check 1 16 on mismatch"; \
+	  echo "samples 1 and 2 at $(CHECK_CORNERS). Output as printed:"; } > $(CHECK_RECORD)
+	failed=0; for corner in $(CHECK_CORNERS); do \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim -j 2 benches/linearity_check.toml linearity_check \
+	        --corner $$corner --samples 2 > build/linearity_check.log 2>&1; status=$$?; \
+	    [ $$status -eq 0 ] || failed=1; \
+	    { echo; echo "$$corner"; echo; cat build/linearity_check.log; echo "exit status $$status"; \
+	      for run in $(CHECK_RUNS)/$${corner}_*/; do \
+	          echo; echo "$$run"; cat $$run/command.log 2>&1; done; } >> $(CHECK_RECORD); \
+	done; exit $$failed
 
 clean:
 	rm -rf build
