@@ -24,9 +24,12 @@ ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
 # The StrongARM's outputs stay at vdd early in evaluation, so the search
 # steers on the drains of its input pair, read at these times after clk_b
 # crosses vdd/2 rising. The latest read short of saturation is used, which
-# follows the corner's speed.
-READ_DELAYS = (0.0, 10e-12, 20e-12, 30e-12, 40e-12, 60e-12, 80e-12, 100e-12, 130e-12)
-READ_SLOPES = (2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0, 512.0)
+# follows the corner's speed. Reads before 20 ps are left out because the
+# clock's feedthrough (about 3 mV) outweighs the input there. The slopes are
+# the median secants of the first two staircases at tt_27C_1v80, mismatch
+# sample 1. At 60 ps the split is already shrinking at tt.
+READ_DELAYS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12, 50e-12, 60e-12)
+READ_SLOPES = (3.0, 7.0, 12.0, 18.0, 24.0, 26.0, 22.0)
 SETTLED_BEFORE = 200e-12
 
 # The decision is the sign of latp - latn 0.6 ns after clk_buf falls, before
@@ -34,7 +37,7 @@ SETTLED_BEFORE = 200e-12
 # the ideal tap down to 0.005 LSB.
 DECISION_DELAY = 0.6e-9
 BISECTION_STEPS = 13
-SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=0.1, floor=5e-6, slopes=READ_SLOPES,
+SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=0.3, floor=5e-6, slopes=READ_SLOPES,
                               spacing=0.3e-3, first_step=4e-3, stairs=8)
 
 
