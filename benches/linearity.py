@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import collections
 import os
 import pathlib
 import subprocess
@@ -21,15 +22,19 @@ LEVELS = [ROOT / "spice" / "slice.spice", ROOT / "spice" / "comparator_row.spice
 FIXTURE = ROOT / "benches" / "calgray_fixture.spice"
 ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
 
-# The StrongARM's outputs stay at vdd early in evaluation, so the search
-# steers on the drains of its input pair, read at these times after clk_b
-# crosses vdd/2 rising. The latest read short of saturation is used, which
-# follows the corner's speed. Reads before 20 ps are left out because the
-# clock's feedthrough (about 3 mV) outweighs the input there. The slopes are
-# the median secants of the first two staircases at tt_27C_1v80, mismatch
-# sample 1. At 60 ps the split is already shrinking at tt.
-READ_DELAYS = (20e-12, 25e-12, 30e-12, 35e-12, 40e-12, 50e-12, 60e-12)
-READ_SLOPES = (3.0, 7.0, 12.0, 18.0, 24.0, 26.0, 22.0)
+# The search steers on latp - latn, which carries the whole latch, so its
+# zero is the decision's. It is read at these times after clk_b crosses
+# vdd/2 rising, and the latest read short of saturation is used, which
+# follows the corner's speed. Before about 60 ps the outputs fall together
+# and their split takes either sign (up to 20 mV at tt), and up to 140 ps a
+# few millivolts remain, hence the 5 mV floor. Above 0.1 V regeneration
+# compresses. The slopes were measured at tt_27C_1v80 on comparator 16 of
+# mismatch samples 1 and 2, and from 200 ps on they follow a 23 ps time
+# constant; they only size the first step, at the earliest usable read.
+READ_DELAYS = (40e-12, 50e-12, 60e-12, 70e-12, 80e-12, 90e-12, 100e-12, 110e-12, 120e-12, 130e-12,
+               140e-12, 160e-12, 180e-12, 200e-12, 225e-12, 250e-12, 300e-12, 350e-12, 400e-12)
+READ_SLOPES = (0.5, 1.75, 5.6, 17.5, 30.0, 44.0, 58.0, 80.0, 103.0, 150.0,
+               240.0, 480.0, 950.0, 1.9e3, 5.5e3, 1.6e4, 1.4e5, 1.2e6, 1.0e7)
 SETTLED_BEFORE = 200e-12
 
 # The decision is the sign of latp - latn 0.6 ns after clk_buf falls, before
@@ -37,8 +42,8 @@ SETTLED_BEFORE = 200e-12
 # the ideal tap down to 0.005 LSB.
 DECISION_DELAY = 0.6e-9
 BISECTION_STEPS = 13
-SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=0.3, floor=5e-6, slopes=READ_SLOPES,
-                              spacing=0.3e-3, first_step=4e-3, stairs=8)
+SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=0.1, floor=5e-3, slopes=READ_SLOPES,
+                              first_step=4e-3, stairs=8)
 
 
 def environment(name):
@@ -51,8 +56,7 @@ def environment(name):
 def latch_nodes(comparator):
     row, slice_ = (comparator - 1) // 4 + 1, (comparator - 1) % 4 + 1
     slice_ = f"xdut.xrow{row}.xslice{slice_}"
-    return {"latp": f"{slice_}.latp", "latn": f"{slice_}.latn", "inner_p": f"{slice_}.xlatch.inner_p",
-            "inner_n": f"{slice_}.xlatch.inner_n", "clk_b": f"{slice_}.xlatch.clk_b"}
+    return {"latp": f"{slice_}.latp", "latn": f"{slice_}.latn", "clk_b": f"{slice_}.xlatch.clk_b"}
 
 
 def fixture():
@@ -83,8 +87,7 @@ def write_deck(path, comparators, levels):
     pwl = " ".join(f"{time:.6e} {value:.9f}" for time, value in staircase_pwl(levels))
     nodes = [latch_nodes(comparator) for comparator in comparators]
     saved = " ".join(f"v({node})" for latch in nodes for node in latch.values())
-    columns = " ".join(f"v({latch['latp']},{latch['latn']}) v({latch['inner_p']},{latch['inner_n']}) "
-                       f"v({latch['clk_b']})" for latch in nodes)
+    columns = " ".join(f"v({latch['latp']},{latch['latn']}) v({latch['clk_b']})" for latch in nodes)
     includes = "\n".join(f".include {level}" for level in LEVELS)
     path.write_text(f"""* Calgray linearity staircase on the comparator array
 .include {environment('SIGNOFF_HEADER')}
@@ -119,7 +122,7 @@ def simulate(folder, name, comparators, levels, vdd):
 
     names = ["vin", "vin_source", "vrefp", "vrefn", "clk_buf"]
     for c in comparators:
-        names += [f"decision{c}", f"inner{c}", f"clk_b{c}"]
+        names += [f"split{c}", f"clk_b{c}"]
     waves = read_wrdata(deck.with_suffix(".txt"), names)
     edges = waves.edges("clk_buf", vdd / 2, rising=False)
     if edges.size < WARMUP + len(comparators):
@@ -134,8 +137,8 @@ def simulate(folder, name, comparators, levels, vdd):
         if starts.size == 0:
             raise SystemExit(f"{name}: clk_b of comparator {c} does not rise within half a period "
                              f"of the clk_buf edge at {edge:.6g} s")
-        reads.append(waves.sample(f"inner{c}", starts[0] + np.array(READ_DELAYS)))
-    decisions = np.array([waves.sample(f"decision{c}", [edge + DECISION_DELAY])[0] > 0
+        reads.append(waves.sample(f"split{c}", starts[0] + np.array(READ_DELAYS)))
+    decisions = np.array([waves.sample(f"split{c}", [edge + DECISION_DELAY])[0] > 0
                           for c, edge in zip(comparators, edges)])
 
     # The trip point is taken on the settled input. The pin itself dips at
@@ -195,10 +198,13 @@ def main():
         vrefn += list(low)
         vrefp += list(high)
         cycles += WARMUP + len(indices)
-        used = [READ_DELAYS[comparators[i].read] * 1e12 for i in indices if comparators[i].read is not None]
+        used = [READ_DELAYS[comparators[i].points[-1].latest] * 1e12 for i in indices
+                if comparators[i].points[-1].latest is not None]
         reach = f"{min(used):.0f} to {max(used):.0f} ps" if used else "none"
-        print(f"staircase {stair}: {len(indices)} comparators, largest correction "
-              f"{max(comparators[i].last_step for i in indices) * 1e3:.4f} mV, reads used {reach}")
+        steps = collections.Counter(comparators[i].step for i in indices)
+        print(f"staircase {stair}: {len(indices)} comparators, widest bracket "
+              f"{max(comparators[i].width for i in indices) * 1e3:.4f} mV, reads used {reach}, steps "
+              + ", ".join(f"{name} {count}" for name, count in sorted(steps.items())))
     try:
         trips = staircase.trips(comparators)
     except ValueError as error:

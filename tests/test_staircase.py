@@ -4,24 +4,28 @@ import pytest
 from calgray import staircase
 
 LSB = 0.01875
-DELAYS = np.array([0.0, 10e-12, 20e-12, 40e-12, 60e-12, 80e-12])
-GAIN = 5.0
-TAU = 15e-12
-SETTINGS = staircase.Settings(tolerance=0.01 * LSB, saturation=0.1, floor=5e-6,
-                              slopes=tuple(GAIN * np.exp(DELAYS / TAU)), spacing=0.3e-3, first_step=4e-3, stairs=8)
+TOLERANCE = 0.01 * LSB
+DELAYS = np.arange(40e-12, 301e-12, 20e-12)
+TAU = 25e-12
+GAIN = 5.0 * np.exp((DELAYS - 60e-12) / TAU)
+SETTINGS = staircase.Settings(tolerance=TOLERANCE, saturation=0.1, floor=5e-3, slopes=tuple(GAIN),
+                              first_step=4e-3, stairs=8)
 
 
-def inner_split(levels, trips, gain=GAIN, tau=TAU, swing=0.3):
-    """Drain split of a StrongARM input pair at each read time: linear, then limited, then collapsing once decided."""
-    overdrive = np.subtract(levels, trips)[:, None]
-    linear = gain * np.exp(DELAYS / tau) * overdrive
-    limited = swing * np.tanh(linear / swing)
-    size = np.maximum(np.abs(linear), 1e-30)
-    return np.where(size > 2 * swing, limited * 2 * swing / size, limited)
+def output_split(levels, zeros, tau=TAU, swing=1.8, bump=0.0):
+    """latp - latn of a StrongARM at each read time: linear, then limited at the rails.
+
+    bump adds a split of fixed sign early in evaluation, as the outputs fall
+    together, which fades as regeneration takes over.
+    """
+    overdrive = np.subtract(levels, zeros)[:, None]
+    gain = 5.0 * np.exp((DELAYS - 60e-12) / tau)
+    early = bump * np.exp(-(DELAYS - 40e-12) / 30e-12)
+    return swing * np.tanh((gain * overdrive + early) / swing)
 
 
-def search(trips, starts, settings=SETTINGS, early=0.0, noise=0.0, **latch):
-    """Early reads cross zero at trip + early, with noise; decisions switch at trip."""
+def search(trips, starts, settings=SETTINGS, early=0.0, noise=0.0, sign=1.0, **latch):
+    """Reads cross zero at trip + early, with noise; decisions switch at trip."""
     generator = np.random.default_rng(3)
     comparators = staircase.start(starts)
     stairs = 0
@@ -32,113 +36,149 @@ def search(trips, starts, settings=SETTINGS, early=0.0, noise=0.0, **latch):
         stairs += 1
         levels = np.array([comparators[i].level for i in indices])
         trip = np.asarray(trips)[indices]
-        reads = inner_split(levels, trip + early, **latch) + noise * generator.normal(size=(levels.size, DELAYS.size))
+        reads = output_split(levels, trip + early, **latch)
+        reads = sign * reads + noise * generator.normal(size=reads.shape)
         staircase.update(comparators, indices, levels, reads, levels > trip, settings)
     return comparators, stairs
+
+
+def ladder(seed, sigma=2e-3):
+    ideal = 1.0 + LSB * np.arange(1, 32)
+    return ideal, ideal + np.random.default_rng(seed).normal(0, sigma, ideal.size)
 
 
 # READ CHOICE
 
 def test_latest_read_short_of_saturation():
-    assert staircase.steering_read([1e-6, 1e-3, 0.02, 0.05, 0.2], SETTINGS) == (3, True)
-    assert staircase.steering_read([-1e-6, -1e-3, -0.02, -0.05, -0.2], SETTINGS) == (3, True)
-    assert staircase.steering_read([0.2, 0.05, 0.02], SETTINGS) == (None, True)
+    reads = [1e-3, 8e-3, 0.02, 0.05, 0.2, 0.5]
+    assert staircase.usable_reads(reads, True, SETTINGS) == ((1, 2, 3), True)
+    assert staircase.usable_reads([-value for value in reads], False, SETTINGS) == ((1, 2, 3), True)
+    assert staircase.usable_reads([0.2, 0.5], True, SETTINGS) == ((), True)
 
 
-def test_shrinking_read_ends_the_choice():
-    assert staircase.steering_read([0.01, 0.05, 0.02], SETTINGS) == (1, False)
-    assert staircase.steering_read([0.05, 0.01], SETTINGS) == (0, False)
-    assert staircase.steering_read([0.01, 0.05], SETTINGS) == (1, False)
+def test_reads_before_the_last_wrong_sign_are_dropped():
+    # an early split against the decision, then regeneration
+    assert staircase.usable_reads([0.01, 0.02, -0.006, -0.03, -0.06], False, SETTINGS) == ((2, 3, 4), False)
+    assert staircase.usable_reads([-0.01, 0.006, 0.02, 0.04], True, SETTINGS) == ((1, 2, 3), False)
+    assert staircase.usable_reads([0.01, 0.02, 0.04], False, SETTINGS) == ((), False)
 
 
-def test_reads_under_the_floor_are_ignored():
-    assert staircase.steering_read([1e-6, -3e-6, 2e-6], SETTINGS) == (None, False)
-    assert staircase.steering_read([3e-6, 1e-6, 2e-3], SETTINGS) == (2, False)
+def test_reads_under_the_floor_are_skipped():
+    assert staircase.usable_reads([1e-3, -3e-3, 2e-3], True, SETTINGS) == ((), False)
+    assert staircase.usable_reads([-3e-3, 1e-3, 0.02], True, SETTINGS) == ((2,), False)
 
 
 # STEPS
 
-def test_known_slope_lands_on_the_trip():
-    # a linear latch with the assumed slopes steps straight onto the trip,
-    # so a factor of 2 in the step or a swapped sign shows here
-    for overdrive in [-1e-3, 1e-3]:
-        comparators = staircase.start([1.3 + overdrive])
-        reads = np.array([GAIN * np.exp(DELAYS / TAU) * overdrive])
-        staircase.update(comparators, [0], [1.3 + overdrive], reads, [overdrive > 0], SETTINGS)
-        assert comparators[0].level == pytest.approx(1.3, abs=1e-9)
-        assert comparators[0].read == 3
+@pytest.mark.parametrize("overdrive", [-1.5e-3, 1.5e-3])
+def test_assumed_slope_steps_twice_the_distance(overdrive):
+    # a linear latch with the assumed slopes steps to the mirror of the
+    # trip, so a factor of 2 in the step or a swapped sign shows here
+    comparators = staircase.start([1.3 + overdrive])
+    reads = output_split([1.3 + overdrive], [1.3])
+    staircase.update(comparators, [0], [1.3 + overdrive], reads, [overdrive > 0], SETTINGS)
+    assert comparators[0].level == pytest.approx(1.3 - overdrive, abs=1e-7)
+    assert comparators[0].step == "assumed"
 
 
-def test_read_sign_sets_the_direction():
+@pytest.mark.parametrize("below, above", [(1e-3, 3e-3), (3e-3, 1e-3)])
+@pytest.mark.parametrize("low_first", [True, False])
+def test_regula_falsi_straddles_the_trip(below, above, low_first):
+    # the next level lies past the trip, away from the nearer end, in
+    # either order of the two ends
+    points = [(1.3 - below, False), (1.3 + above, True)]
+    if not low_first:
+        points.reverse()
+    comparators = staircase.start([points[0][0]])
+    for level, high in points:
+        staircase.update(comparators, [0], [level], output_split([level], [1.3]), [high], SETTINGS)
+    direction = 1 if below < above else -1
+    assert comparators[0].step == "secant"
+    assert comparators[0].level == pytest.approx(1.3 + direction * staircase.STRADDLE * TOLERANCE,
+                                                 abs=0.05 * TOLERANCE)
+
+
+def test_quiet_reads_close_the_bracket():
     comparators = staircase.start([1.3])
-    staircase.update(comparators, [0], [1.3], inner_split([1.3], [1.29]), [True], SETTINGS)
-    assert comparators[0].level < 1.3 and comparators[0].high == 1.3
-    comparators = staircase.start([1.3])
-    staircase.update(comparators, [0], [1.3], inner_split([1.3], [1.31]), [False], SETTINGS)
-    assert comparators[0].level > 1.3 and comparators[0].low == 1.3
+    staircase.update(comparators, [0], [1.3], np.full((1, DELAYS.size), 1e-3), [True], SETTINGS)
+    assert 1.3 - comparators[0].level == pytest.approx(0.9 * TOLERANCE)
+    staircase.update(comparators, [0], [comparators[0].level], np.full((1, DELAYS.size), -1e-3), [False],
+                     SETTINGS)
+    assert staircase.trips(comparators)[0] == pytest.approx(1.3 - 0.45 * TOLERANCE)
 
 
-def test_floor_reads_close_the_bracket():
-    comparators = staircase.start([1.3])
-    staircase.update(comparators, [0], [1.3], np.full((1, DELAYS.size), 1e-6), [True], SETTINGS)
-    assert 1.3 - comparators[0].level == pytest.approx(0.5 * SETTINGS.tolerance)
-    assert not comparators[0].slopes
+def test_wrong_sign_read_steps_across_then_bisects():
+    # the step across a disagreeing point doubles until it would pass the
+    # middle of the bracket
+    comparators = staircase.start([1.2995])
+    staircase.update(comparators, [0], [1.2995], output_split([1.2995], [1.3]), [False], SETTINGS)
+    staircase.update(comparators, [0], [1.31], output_split([1.31], [1.3]), [True], SETTINGS)
+    crossings = []
+    for _ in range(3):
+        level = comparators[0].level if crossings else 1.3012
+        staircase.update(comparators, [0], [level], -output_split([level], [1.3]), [True], SETTINGS)
+        crossings.append(level - comparators[0].level)
+    assert crossings[:2] == pytest.approx([0.9 * TOLERANCE, 1.8 * TOLERANCE])
+    assert comparators[0].step == "bisection"
+    assert comparators[0].level == pytest.approx(0.5 * (1.2995 + 1.3012 - 2.7 * TOLERANCE))
 
 
 # CONVERGENCE
 
 def test_offsets_converge():
-    ideal = 1.0 + LSB * np.arange(1, 32)
-    offsets = np.random.default_rng(7).normal(0, 5e-3, ideal.size)
-    comparators, stairs = search(ideal + offsets, ideal, noise=2e-6)
-    assert np.max(np.abs(staircase.trips(comparators) - (ideal + offsets))) < 0.01 * LSB
-    assert stairs <= 5
+    ideal, trips = ladder(7)
+    comparators, stairs = search(trips, ideal, noise=1e-4, bump=4e-3)
+    assert np.max(np.abs(staircase.trips(comparators) - trips)) < 0.5 * TOLERANCE
+    assert stairs <= 6
 
 
 @pytest.mark.parametrize("tau", [TAU / 2, 2 * TAU])
 def test_latch_faster_or_slower_than_assumed(tau):
-    ideal = 1.0 + LSB * np.arange(1, 32)
-    offsets = np.random.default_rng(5).normal(0, 5e-3, ideal.size)
-    comparators, _ = search(ideal + offsets, ideal, tau=tau, noise=2e-6)
-    assert np.max(np.abs(staircase.trips(comparators) - (ideal + offsets))) < 0.01 * LSB
+    ideal, trips = ladder(5)
+    comparators, stairs = search(trips, ideal, tau=tau, noise=1e-4)
+    assert np.max(np.abs(staircase.trips(comparators) - trips)) < 0.5 * TOLERANCE
+    assert stairs <= 7
 
 
-def test_collapse_without_saturation():
-    # with saturation out of reach, only the shrinking test keeps the search
-    # off reads taken after the decision
-    settings = staircase.Settings(0.01 * LSB, 10.0, 5e-6, SETTINGS.slopes, 0.3e-3, 4e-3, stairs=8)
-    comparators, _ = search([1.3123, 1.2911], [1.3, 1.3], settings)
-    assert np.allclose(staircase.trips(comparators), [1.3123, 1.2911], atol=0.01 * LSB)
+@pytest.mark.parametrize("early", [-0.15e-3, 0.15e-3])
+def test_read_zero_offset_from_the_decision(early):
+    # reads that cross zero 0.8 tolerance off the decision still end within
+    # the decisions' bracket
+    ideal, trips = ladder(11)
+    comparators, stairs = search(trips, ideal, early=early, noise=1e-4)
+    assert np.max(np.abs(staircase.trips(comparators) - trips)) < 0.5 * TOLERANCE
+    assert stairs <= 6
 
 
-def test_early_read_disagreeing_with_the_decision():
-    # reads that cross zero 0.2 mV off the decision still end inside the
-    # decisions' bracket
-    ideal = 1.0 + LSB * np.arange(1, 32)
-    offsets = np.random.default_rng(11).normal(0, 5e-3, ideal.size)
-    comparators, _ = search(ideal + offsets, ideal, early=0.2e-3, noise=2e-6)
-    assert np.max(np.abs(staircase.trips(comparators) - (ideal + offsets))) < 0.02 * LSB
-
-
-@pytest.mark.parametrize("offset", [-25e-3, 25e-3])
-def test_saturated_start_falls_back_to_bracketing(offset):
+@pytest.mark.parametrize("offset", [-60e-3, 60e-3])
+def test_saturated_start_widens_then_converges(offset):
     comparators, _ = search([1.3 + offset], [1.3])
-    assert staircase.trips(comparators)[0] == pytest.approx(1.3 + offset, abs=0.01 * LSB)
-    assert comparators[0].points[0][2] is None
+    assert staircase.trips(comparators)[0] == pytest.approx(1.3 + offset, abs=0.5 * TOLERANCE)
+    assert not comparators[0].points[0].usable
 
 
 # FAILURES
 
 def test_unconverged_search_has_no_trip():
-    settings = staircase.Settings(0.01 * LSB, 0.1, 5e-6, SETTINGS.slopes, 0.3e-3, 4e-3, stairs=2)
-    comparators, _ = search([1.3 + 0.2], [1.3], settings)
+    settings = staircase.Settings(TOLERANCE, 0.1, 5e-3, SETTINGS.slopes, 4e-3, stairs=2)
+    comparators, _ = search([1.3 + 0.02], [1.3], settings)
     with pytest.raises(ValueError, match="no trip point for comparator 1"):
+        staircase.trips(comparators)
+
+
+def test_swapped_read_sign_leaves_only_bisection():
+    # reads taken the wrong way round never steer, so five staircases of
+    # bisection cannot reach the tolerance
+    settings = staircase.Settings(TOLERANCE, 0.1, 5e-3, SETTINGS.slopes, 4e-3, stairs=5)
+    comparators, _ = search([1.3021], [1.3], settings, sign=-1.0)
+    assert all(not point.usable for point in comparators[0].points)
+    with pytest.raises(ValueError):
         staircase.trips(comparators)
 
 
 def test_garbled_reads_are_refused():
     comparators = staircase.start([1.3, 1.32])
-    reads = inner_split([1.3, 1.32], [1.31, 1.31])
+    reads = output_split([1.3, 1.32], [1.31, 1.31])
     garbled = reads.copy()
     garbled[1, 2] = np.nan
     with pytest.raises(ValueError, match="finite"):
@@ -151,18 +191,6 @@ def test_garbled_reads_are_refused():
         staircase.update(comparators, [0, 1], [1.3, 1.32], reads[:, 0], [False, True], SETTINGS)
     with pytest.raises(ValueError, match="decisions"):
         staircase.update(comparators, [0, 1], [1.3, 1.32], reads, [1.7, 0.1], SETTINGS)
-
-
-def test_swapped_read_sign_never_converges():
-    # reads taken from the wrong drain walk away from the trip point
-    comparators = staircase.start([1.3])
-    for _ in range(SETTINGS.stairs):
-        if not staircase.active(comparators):
-            break
-        level = comparators[0].level
-        staircase.update(comparators, [0], [level], -inner_split([level], [1.3021]), [level > 1.3021], SETTINGS)
-    with pytest.raises(ValueError):
-        staircase.trips(comparators)
 
 
 def test_empty_start_is_refused():
