@@ -22,28 +22,30 @@ LEVELS = [ROOT / "spice" / "slice.spice", ROOT / "spice" / "comparator_row.spice
 FIXTURE = ROOT / "benches" / "calgray_fixture.spice"
 ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
 
-# The search steers on latp - latn, which carries the whole latch, so its
-# zero is the decision's. It is read at these times after clk_b crosses
-# vdd/2 rising, and the latest read short of saturation is used, which
-# follows the corner's speed. Before about 60 ps the outputs fall together
-# and their split takes either sign (up to 20 mV at tt), and up to 140 ps a
-# few millivolts remain, hence the 5 mV floor. Above 0.1 V regeneration
-# compresses. The slopes were measured at tt_27C_1v80 on comparator 16 of
-# mismatch samples 1 and 2, and from 200 ps on they follow a 23 ps time
-# constant; they only size the first step, at the earliest usable read.
-READ_DELAYS = (40e-12, 50e-12, 60e-12, 70e-12, 80e-12, 90e-12, 100e-12, 110e-12, 120e-12, 130e-12,
-               140e-12, 160e-12, 180e-12, 200e-12, 225e-12, 250e-12, 300e-12, 350e-12, 400e-12)
-READ_SLOPES = (0.5, 1.75, 5.6, 17.5, 30.0, 44.0, 58.0, 80.0, 103.0, 150.0,
-               240.0, 480.0, 950.0, 1.9e3, 5.5e3, 1.6e4, 1.4e5, 1.2e6, 1.0e7)
-SETTLED_BEFORE = 200e-12
+# The search steers on the time after clk_b rises at which |latp - latn|
+# first reaches vdd/2, well into regeneration. Earlier the StrongARM still
+# integrates after its outputs start to split, and the split's zero can sit
+# 1 to 2 mV from the decision. At tt_27C_1v80 the crossing came 195 ps after
+# clk_b rose at 1 mV of overdrive and moved by 28 ps for each factor of e,
+# over 0.3 to 8 mV in mismatch sample 3. The run learns its own time
+# constant once its points allow.
+TAU = 28e-12
+REFERENCE = 195e-12
 
 # The decision is the sign of latp - latn 0.6 ns after clk_buf falls, before
 # the staircase moves on. A plain bisection halves four LSB either side of
 # the ideal tap down to 0.005 LSB.
 DECISION_DELAY = 0.6e-9
 BISECTION_STEPS = 13
-SETTINGS = staircase.Settings(tolerance=0.01 * 0.01875, saturation=0.1, floor=5e-3, slopes=READ_SLOPES,
-                              first_step=4e-3, stairs=8)
+LSB = 0.6 / 32
+SETTINGS = staircase.Settings(tolerance=0.01 * LSB, tau=TAU, reference=REFERENCE, first_step=4e-3, stairs=8)
+
+# At tt_27C_1v80 a comparator's trip moved by up to 0.6 mV when the cycle
+# before it came from 40 to 240 mV below, against 0.05 mV rms for the usual
+# step of about one LSB. A comparator whose cycle would follow a larger step, or a level
+# not below its own, gets a lead-in cycle one LSB under its level first.
+LEAD_IN = (0.4 * LSB, 1.6 * LSB)
+SETTLED_BEFORE = 200e-12
 
 
 def environment(name):
@@ -82,6 +84,17 @@ def staircase_pwl(levels):
     return points
 
 
+def cycles(comparators, levels):
+    """Comparator and input of every cycle after the warm-up, None for a lead-in."""
+    schedule = []
+    for comparator, level in zip(comparators, levels):
+        previous = schedule[-1][1] if schedule else None
+        if previous is None or not LEAD_IN[0] <= level - previous <= LEAD_IN[1]:
+            schedule.append((None, level - LSB))
+        schedule.append((comparator, level))
+    return schedule
+
+
 def write_deck(path, comparators, levels):
     stop = CLOCK_DELAY + (WARMUP + len(levels) - 1) * PERIOD + 0.65e-9 + DECISION_DELAY
     pwl = " ".join(f"{time:.6e} {value:.9f}" for time, value in staircase_pwl(levels))
@@ -110,8 +123,9 @@ wrdata {path.with_suffix('.txt')} v(vin) v(vin_source) v(vrefp) v(vrefn) v(xdut.
 
 
 def simulate(folder, name, comparators, levels, vdd):
+    schedule = cycles(comparators, levels)
     deck = folder / f"{name}.sp"
-    write_deck(deck, comparators, levels)
+    write_deck(deck, comparators, [level for _, level in schedule])
     log = deck.with_suffix(".log")
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
@@ -125,19 +139,21 @@ def simulate(folder, name, comparators, levels, vdd):
         names += [f"split{c}", f"clk_b{c}"]
     waves = read_wrdata(deck.with_suffix(".txt"), names)
     edges = waves.edges("clk_buf", vdd / 2, rising=False)
-    if edges.size < WARMUP + len(comparators):
-        raise SystemExit(f"{name}: {edges.size} sampling edges, expected {WARMUP + len(comparators)}")
-    edges = edges[WARMUP:WARMUP + len(comparators)]
+    if edges.size < WARMUP + len(schedule):
+        raise SystemExit(f"{name}: {edges.size} sampling edges, expected {WARMUP + len(schedule)}")
+    edges = edges[WARMUP:WARMUP + len(schedule)]
+    edges = np.array([edge for (comparator, _), edge in zip(schedule, edges) if comparator is not None])
 
-    # READS
-    reads = []
+    # CROSSINGS
+    crossings, crossed_high = [], []
     for c, edge in zip(comparators, edges):
-        starts = waves.edges(f"clk_b{c}", vdd / 2, rising=True)
-        starts = starts[(starts > edge - 0.1e-9) & (starts < edge + PERIOD / 2)]
-        if starts.size == 0:
-            raise SystemExit(f"{name}: clk_b of comparator {c} does not rise within half a period "
-                             f"of the clk_buf edge at {edge:.6g} s")
-        reads.append(waves.sample(f"split{c}", starts[0] + np.array(READ_DELAYS)))
+        try:
+            _, crossing, high = staircase.regeneration_crossing(
+                waves.time, waves[f"split{c}"], waves[f"clk_b{c}"], vdd, edge - 0.1e-9, edge + DECISION_DELAY)
+        except ValueError as error:
+            raise SystemExit(f"{name}: comparator {c} at the clk_buf edge at {edge:.6g} s: {error}") from None
+        crossings.append(crossing)
+        crossed_high.append(high)
     decisions = np.array([waves.sample(f"split{c}", [edge + DECISION_DELAY])[0] > 0
                           for c, edge in zip(comparators, edges)])
 
@@ -147,20 +163,21 @@ def simulate(folder, name, comparators, levels, vdd):
     settling = np.abs(waves.sample("vin", edges - SETTLED_BEFORE) - levels)
     kick = np.abs(waves.sample("vin", edges) - levels)
     references = waves.sample("vrefn", edges), waves.sample("vrefp", edges)
-    return levels, np.array(reads), decisions, settling, kick, references
+    return (levels, np.array(crossings), np.array(crossed_high), decisions, settling, kick, references,
+            len(schedule))
 
 
 def bisect(folder, comparator, vdd, bracket, steps):
     """Trip point of one comparator from a DC input, by halving the bracket."""
     low, high = bracket
     for step, level in enumerate([low, high]):
-        decided_high = simulate(folder, f"bisect_{comparator}_{step}", [comparator], [level], vdd)[2][0]
+        decided_high = simulate(folder, f"bisect_{comparator}_{step}", [comparator], [level], vdd)[3][0]
         if decided_high != (step == 1):
             raise SystemExit(f"comparator {comparator}: the bracket {low:.6f} V to {high:.6f} V "
                              "does not hold its trip point")
     for step in range(2, steps):
         middle = 0.5 * (low + high)
-        if simulate(folder, f"bisect_{comparator}_{step}", [comparator], [middle], vdd)[2][0]:
+        if simulate(folder, f"bisect_{comparator}_{step}", [comparator], [middle], vdd)[3][0]:
             high = middle
         else:
             low = middle
@@ -181,9 +198,8 @@ def main():
         raise SystemExit(f"comparators are numbered 1 to {COMPARATORS}")
 
     # SEARCH
-    lsb = 0.6 / 32
-    comparators = staircase.start([1.0 + c * lsb for c in chosen])
-    settling, kick, vrefn, vrefp, cycles, stairs = np.nan, np.nan, [], [], 0, 0
+    comparators = staircase.start([1.0 + c * LSB for c in chosen])
+    settling, kick, vrefn, vrefp, total, stairs = np.nan, np.nan, [], [], 0, 0
     for stair in range(1, SETTINGS.stairs + 1):
         indices = staircase.active(comparators)
         if not indices:
@@ -191,20 +207,20 @@ def main():
         stairs = stair
         numbers = [chosen[i] for i in indices]
         levels = [comparators[i].level for i in indices]
-        levels, reads, decisions, error, kick, (low, high) = simulate(folder, f"stair_{stair}", numbers,
-                                                                      levels, vdd)
-        staircase.update(comparators, indices, levels, reads, decisions, SETTINGS)
+        levels, crossings, crossed_high, decisions, error, kick, (low, high), count = simulate(
+            folder, f"stair_{stair}", numbers, levels, vdd)
+        tau = staircase.update(comparators, indices, levels, crossings, crossed_high, decisions, SETTINGS)
         settling, kick = error.max(), kick.max()
         vrefn += list(low)
         vrefp += list(high)
-        cycles += WARMUP + len(indices)
-        used = [READ_DELAYS[comparators[i].points[-1].latest] * 1e12 for i in indices
-                if comparators[i].points[-1].latest is not None]
-        reach = f"{min(used):.0f} to {max(used):.0f} ps" if used else "none"
+        total += WARMUP + count
+        finite = crossings[np.isfinite(crossings)]
+        reach = f"{finite.min() * 1e12:.0f} to {finite.max() * 1e12:.0f} ps" if finite.size else "none"
         steps = collections.Counter(comparators[i].step for i in indices)
-        print(f"staircase {stair}: {len(indices)} comparators, widest bracket "
-              f"{max(comparators[i].width for i in indices) * 1e3:.4f} mV, reads used {reach}, steps "
-              + ", ".join(f"{name} {count}" for name, count in sorted(steps.items())))
+        print(f"staircase {stair}: {len(indices)} comparators in {count} cycles, widest bracket "
+              f"{max(comparators[i].width for i in indices) * 1e3:.4f} mV, crossings {reach}, "
+              f"{np.count_nonzero(~np.isfinite(crossings))} short of vdd/2, tau {tau * 1e12:.1f} ps, steps "
+              + ", ".join(f"{name} {number}" for name, number in sorted(steps.items())))
     try:
         trips = staircase.trips(comparators)
     except ValueError as error:
@@ -216,7 +232,7 @@ def main():
     np.savetxt(folder / "trips.csv", table, fmt=["%d", "%.7f", "%.7f"], delimiter=",",
                header="comparator,trip_v,from_ideal_v", comments="")
     print(f"staircases = {stairs}")
-    print(f"cycles = {cycles}")
+    print(f"cycles = {total}")
 
     # input 0.2 ns before the edge, and its dip at the edge, in the last staircase
     print(f"vin_settling_mv = {settling * 1e3:.4f}")
@@ -234,8 +250,8 @@ def main():
     for number in options.check:
         if number not in chosen:
             raise SystemExit(f"comparator {number} was not searched by the staircase")
-        ideal = 1.0 + number * lsb
-        trip, width = bisect(folder, number, vdd, (ideal - 4 * lsb, ideal + 4 * lsb), BISECTION_STEPS)
+        ideal = 1.0 + number * LSB
+        trip, width = bisect(folder, number, vdd, (ideal - 4 * LSB, ideal + 4 * LSB), BISECTION_STEPS)
         difference = trips[chosen.index(number)] - trip
         print(f"bisection_{number}_v = {trip:.7f}")
         print(f"bisection_{number}_width_mv = {width * 1e3:.4f}")
