@@ -64,7 +64,6 @@ class Comparator:
     points: list = field(default_factory=list)
     widths: list = field(default_factory=list)  # V, bracket after each staircase
     trip: float = np.nan
-    last_step: float = np.nan
     step: str = ""                          # how the last step was chosen
 
     @property
@@ -124,18 +123,15 @@ def regeneration_crossing(time, split, clock, vdd, earliest, deadline):
         raise ValueError(f"clk_b rises at {begin:.6g} s, before {earliest:.6g} s")
 
     # CROSSING
-    window = (time > begin) & (time <= deadline)
-    candidates = np.flatnonzero(window & (np.abs(split) >= threshold))
+    magnitude = np.abs(split)
+    if magnitude[np.flatnonzero(time <= begin)[-1]] >= threshold:
+        raise ValueError(f"|split| is already above vdd/2 when clk_b rises at {begin:.6g} s")
+    candidates = np.flatnonzero((time > begin) & (time <= deadline) & (magnitude >= threshold))
     if candidates.size == 0:
         return begin, np.inf, bool(split[time <= deadline][-1] > 0)
     index = candidates[0]
-    previous = max(index - 1, 0)
-    magnitude = np.abs(split)
-    if magnitude[previous] >= threshold or time[previous] < begin:
-        crossed = time[index]
-    else:
-        crossed = time[previous] + (time[index] - time[previous]) * (threshold - magnitude[previous]) / (
-            magnitude[index] - magnitude[previous])
+    crossed = time[index - 1] + (time[index] - time[index - 1]) * (threshold - magnitude[index - 1]) / (
+        magnitude[index] - magnitude[index - 1])
     return begin, max(crossed, begin) - begin, bool(split[index] > 0)
 
 
@@ -321,7 +317,7 @@ def _open_step(comparator, point, tau, shared, settings):
     return end.level + direction * step, source
 
 
-def _take(comparator, point, settings):
+def _take(comparator, point):
     if point.high and (comparator.high is None or point.level < comparator.high.level):
         comparator.high = point
     if not point.high and (comparator.low is None or point.level > comparator.low.level):
@@ -377,7 +373,7 @@ def update(comparators, indices, levels, crossings, crossed_high, decisions, set
         if comparator.done:
             raise ValueError(f"comparator {index + 1} already has its trip point")
         point = Point(float(level), bool(high), float(crossing), bool(sign))
-        _take(comparator, point, settings)
+        _take(comparator, point)
         taken.append((comparator, point))
 
     # Latches of one corner regenerate alike, so the run's own time constant
@@ -391,7 +387,6 @@ def update(comparators, indices, levels, crossings, crossed_high, decisions, set
     # STEPS
     for comparator, point in taken:
         following, comparator.step = _next_level(comparator, point, tau, shared, settings)
-        comparator.last_step = abs(following - point.level)
         comparator.level = following
         if comparator.step == "bracket":
             comparator.trip = following

@@ -119,6 +119,8 @@ def test_garbled_waveforms_are_refused():
         staircase.regeneration_crossing(time, split, np.zeros_like(clock), 1.8, 0.5e-9, 1.6e-9)
     with pytest.raises(ValueError, match="does not rise"):
         staircase.regeneration_crossing(time, split, clock, 1.8, 0.8e-9, 1.6e-9)
+    with pytest.raises(ValueError, match="already above"):
+        staircase.regeneration_crossing(time, np.full_like(split, -1.7), clock, 1.8, 0.5e-9, 1.6e-9)
     with pytest.raises(ValueError, match="shapes"):
         staircase.regeneration_crossing(time, split[:-1], clock, 1.8, 0.5e-9, 1.6e-9)
     with pytest.raises(ValueError, match="shapes"):
