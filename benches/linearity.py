@@ -25,12 +25,16 @@ ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
 # The search steers on the time after clk_b rises at which |latp - latn|
 # first reaches vdd/2, well into regeneration. Earlier the StrongARM still
 # integrates after its outputs start to split, and the split's zero can sit
-# 1 to 2 mV from the decision. At tt_27C_1v80 the crossing came 195 ps after
-# clk_b rose at 1 mV of overdrive and moved by 28 ps for each factor of e,
-# over 0.3 to 8 mV in mismatch sample 3. The run learns its own time
-# constant once its points allow.
-TAU = 28e-12
-REFERENCE = 195e-12
+# 1 to 2 mV from the decision. The crossing moves by the time constant for
+# each factor of e in overdrive. Both figures were fitted over 0.3 to 8 mV
+# of overdrive, in mismatch sample 3 at tt_27C_1v80 and samples 1 to 3 at
+# the other corners. Another corner starts from the figures of tt_27C_1v80,
+# and every run learns its own time constant once its points allow.
+REGENERATION = {                 # s, time constant and crossing at 1 mV of overdrive
+    "tt_27C_1v80": (28e-12, 195e-12),
+    "ss_m20C_1v71": (49e-12, 240e-12),
+    "ff_85C_1v89": (19e-12, 171e-12),
+}
 
 # The decision is the sign of latp - latn 0.6 ns after clk_buf falls, before
 # the staircase moves on. A plain bisection halves four LSB either side of
@@ -38,7 +42,8 @@ REFERENCE = 195e-12
 DECISION_DELAY = 0.6e-9
 BISECTION_STEPS = 13
 LSB = 0.6 / 32
-SETTINGS = staircase.Settings(tolerance=0.01 * LSB, tau=TAU, reference=REFERENCE, first_step=4e-3, stairs=8)
+TOLERANCE = 0.01 * LSB
+STAIRS = 8
 
 # At tt_27C_1v80 a comparator's trip moved by up to 0.6 mV when the cycle
 # before it came from 40 to 240 mV below, against 0.05 mV rms for the usual
@@ -198,9 +203,15 @@ def main():
         raise SystemExit(f"comparators are numbered 1 to {COMPARATORS}")
 
     # SEARCH
+    corner = environment("SIGNOFF_CORNER")
+    tau, reference = REGENERATION.get(corner, REGENERATION["tt_27C_1v80"])
+    settings = staircase.Settings(tolerance=TOLERANCE, tau=tau, reference=reference, first_step=4e-3,
+                                  stairs=STAIRS)
+    print(f"corner {corner}: tau {tau * 1e12:.0f} ps, crossing at 1 mV {reference * 1e12:.0f} ps"
+          + ("" if corner in REGENERATION else ", the figures of tt_27C_1v80"))
     comparators = staircase.start([1.0 + c * LSB for c in chosen])
     settling, kick, vrefn, vrefp, total, stairs = np.nan, np.nan, [], [], 0, 0
-    for stair in range(1, SETTINGS.stairs + 1):
+    for stair in range(1, settings.stairs + 1):
         indices = staircase.active(comparators)
         if not indices:
             break
@@ -209,7 +220,7 @@ def main():
         levels = [comparators[i].level for i in indices]
         levels, crossings, crossed_high, decisions, error, kick, (low, high), count = simulate(
             folder, f"stair_{stair}", numbers, levels, vdd)
-        tau = staircase.update(comparators, indices, levels, crossings, crossed_high, decisions, SETTINGS)
+        learnt = staircase.update(comparators, indices, levels, crossings, crossed_high, decisions, settings)
         settling, kick = error.max(), kick.max()
         vrefn += list(low)
         vrefp += list(high)
@@ -219,7 +230,7 @@ def main():
         steps = collections.Counter(comparators[i].step for i in indices)
         print(f"staircase {stair}: {len(indices)} comparators in {count} cycles, widest bracket "
               f"{max(comparators[i].width for i in indices) * 1e3:.4f} mV, crossings {reach}, "
-              f"{np.count_nonzero(~np.isfinite(crossings))} short of vdd/2, tau {tau * 1e12:.1f} ps, steps "
+              f"{np.count_nonzero(~np.isfinite(crossings))} short of vdd/2, tau {learnt * 1e12:.1f} ps, steps "
               + ", ".join(f"{name} {number}" for name, number in sorted(steps.items())))
     try:
         trips = staircase.trips(comparators)
