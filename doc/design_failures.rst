@@ -78,9 +78,20 @@ A first attempt with a W=2 stack and a W=0.42 PMOS on here also met the mid-supp
 Linearity search at the fast corner
 -----------------------------------
 
-In the run of commit 408c146 the linearity bench gave DNL and missing codes for samples 1 and 2 at tt_27C_1v80 only. The other seven runs stopped after eight staircases with comparators still unresolved, one at tt_27C_1v80 sample 3, two or three at ss_m20C_1v71 and 13 to 17 at ff_85C_1v89. The search steers on the latch split 40 ps after clk_buf falls. At ff_85C_1v89 the latch regenerates so fast that this split moves by about 2 V per mV of overdrive near the trip point and saturates within 1 mV, so nearly every point carries only its sign and the search falls back on bisection, which needs more than eight staircases from the 10 mV offsets of the present latch.
+In the run of commit 408c146, with the first latch, the linearity bench gave DNL and missing codes for samples 1 and 2 at tt_27C_1v80 only. The other seven runs stopped after eight staircases with comparators still unresolved, 13 to 17 of them at ff_85C_1v89. The search steered on the latch split 40 ps after clk_buf fell, and at ff_85C_1v89 the latch regenerated so fast that this split saturated within 1 mV of overdrive.
 
-The fix being tried, on the git branch linearity-read-times, reads the split at 0, 10, 20 and 40 ps after the edge and steps on the latest read that is still short of saturation. It has short tests but has not yet been run through a whole staircase at ff_85C_1v89. At ff_85C_1v89 even the read at the edge moves by about 50 mV per mV, five times the slope it assumes before two points give one, so its first steps overshoot. The DNL rows are missed at tt_27C_1v80 in any case, because of the comparator offset.
+Linearity search on the StrongARM latch
+---------------------------------------
+
+Three ways of steering were tried on the StrongARM latch.
+
+- The input pair's drains, read 20 to 60 ps after clk_b rises. Their split's zero sat up to a few mV from the latch's decision, because the drains do not carry the cross pairs' offset or the rest of the regeneration. Steps fell outside the decisions' bracket and crept by half a tolerance a staircase, and 7 and 11 comparators were left unresolved after eight staircases (tt_27C_1v80, samples 1 and 2, commit cb444ee on the StrongARM latch).
+- latp − latn, read 40 to 400 ps after clk_b rises. Before about 160 ps the split's zero can still sit 1 to 2 mV from the decision, because the StrongARM keeps integrating after its outputs start to split. Comparator 13 of sample 1 read +13 mV at 100 ps at 1.253058 V, then reversed and decided low. One of three samples gave a value at tt_27C_1v80 (commit b5cc56a).
+- The time at which |latp − latn| reaches vdd/2, taken as a signed exponential in the regeneration time constant. A wrong τ only bends this measure and keeps its zero at the trip point, so steps inside the bracket still converge. This is the search now used.
+
+The replayed waveforms also showed that a trip depends on the cycle before it. Once the comparators below had finished, a comparator's cycle followed a step of 40 to 240 mV instead of about one LSB, and its trip moved by up to 0.6 mV, against 0.05 mV rms for the usual step (tt_27C_1v80, sample 3). A bracket built from both kinds of cycle need not close, so such a comparator now gets a lead-in cycle one LSB below its own level.
+
+With the starting figures of tt_27C_1v80 at every corner, the search at ss_m20C_1v71 took 8, 8 and 7 staircases and 6.7 CPU-minutes a run, with no margin left. Each corner now has its own starting τ and crossing time, fitted from the runs of samples 1 to 3 (sample 3 at tt_27C_1v80), and the nine runs take five or six staircases and 3.8 to 5.0 CPU-minutes a run (commit 10217e1). The starting figures were fitted on the samples that the bench then runs, so part of that speed may not carry over to other seeds. They only set the first steps, because every run learns its own τ.
 
 Metastable bench after the switch to tight tolerances
 -----------------------------------------------------

@@ -133,7 +133,7 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - The linearity search steered on latp − latn read 0 to 40 ps after clk_buf falls. A StrongARM's outputs stay at vdd early, so the split is near zero at any overdrive and every comparator falls back on bisection.
      - serious
      - Steer on a read timed from the latch's own evaluation start and ignore reads below a noise floor. A value in every run, at most 8 CPU-minutes, and the agreement with a plain bisection recorded at the three corners.
-     - linearity rows (locked) in 9 of 9 runs, and the staircase-against-bisection record in doc/linearity_check.txt.
+     - linearity rows, met in 9 of 9 runs on the schematic (commit 10217e1): DNL within +0.43 and −0.37 LSB and no missing code at the three corners, in five or six staircases and 3.8 to 5.0 CPU-minutes a run. The search steers on the time at which |latp − latn| reaches vdd/2, after steering on the drains and on the early output split both failed (design failure notes). doc/linearity_check.txt records the staircase within 0.005 LSB of a plain bisection at the three corners.
    * - DR20
      - model_match scored a model transition against the far end of the ramp's 0.25 LSB step, so a perfect model scores 0.125 to 0.25 LSB, while the kick-back shifts trip points in a way the model does not carry.
      - serious

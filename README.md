@@ -35,9 +35,11 @@ Outputs are not valid during power-down or for 40 cycles after it.
 
 ## Trip points and DNL
 
-The linearity testbench finds the 31 trip points of the whole converter together, under fixed-seed mismatch. Each staircase gives every comparator that is still being searched one clock cycle, in ascending order, with the input at its current estimate. The latch split 40 ps after clk_buf falls is close to linear in the overdrive for a few mV, so each estimate is moved to where the line through its latest point and the nearest earlier one at least 0.3 mV away crosses zero. The sign of the split 0.6 ns after the edge is the decision, and the decisions bracket the trip point. Where the split saturates or the line leaves the bracket, the search bisects. A comparator is done once its correction or its bracket is below 0.01 LSB, and the search fails after eight staircases. DNL and missing codes then come from calgray's own DNL function.
+The linearity testbench finds the 31 trip points of the loaded ladder and array together, under fixed-seed mismatch. It simulates the ladder, the 32 slices, the bias and the clock driver, with capacitors in place of the line decoder's load on each t line and of the decoder's and registers' load on clk_buf and clk_late (benches/linearity_array.spice), which saves about a third of the converter's devices. Each staircase gives every comparator that is still being searched one clock cycle near its own tap, in ascending order.
 
-`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 at tt_27C_1v80 the two agreed within 0.011 LSB for both comparators, against the 0.02 LSB that the search is held to. That record predates the wider line driver, which sits after the comparator outputs.
+The search steers on the time after the latch's own clock (clk_b) rises at which |latp − latn| first reaches vdd/2. That time grows by the regeneration time constant for each factor of e less overdrive, so 1 mV · exp((t_1mV − t)/τ), signed by the decision, reads as overdrive. The decision is the sign of latp − latn 0.6 ns after clk_buf falls, and the decisions bracket the trip point. Steps stay inside the bracket (regula falsi of the Illinois kind), and the search bisects when three steps have not halved the bracket. A comparator is done once its bracket is below 0.01 LSB, and the search fails after eight staircases. The starting τ and t_1mV of each corner were fitted from earlier runs of the same mismatch samples, and each run learns its own τ from its points. DNL and missing codes then come from calgray's own DNL function.
+
+`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.005 LSB at every corner (commit b97a6f5), against the 0.01 LSB that the search is held to.
 
 ## Results
 
