@@ -20,22 +20,22 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - A 30-sample sigma scatters by 13 %, so a design at 2.6 mV fails the 3 mV limit for one seed in eight.
      - serious
      - Design ceiling of 2.3 mV, preamp gain at least 6 at every corner.
-     - preamp_gain row, met at the three corners on the schematic (worst 6.19 at ff_85C_1v89, tap 1). offset rows, missed at the three corners (sigma 9.1 to 12.3 mV, 30 samples), because the latch's own offset dominates.
+     - preamp_gain row, met at the three corners on the schematic (worst 6.18 at ff_85C_1v89, tap 1). offset rows, met at the three corners with the StrongARM latch (1.71 to 1.83 mV at tap 1 and 2.03 to 2.11 mV at tap 31, 30 samples), under the 2.3 mV ceiling (CI run of commit 6f0120d). With the first latch they missed (9.1 to 12.3 mV).
    * - DR3
      - The kit's geometry factor on threshold mismatch raises a small pair to 2.0 to 2.5 mV and the total to 2.8 to 3.3 mV.
      - serious
      - Pair at L of at least 0.5 um and W.L of at least 12 um2, four common-centroid fingers.
-     - offset rows, missed (the preamp's own share is about 1.4 to 1.6 mV sigma at tt_27C_1v80). Linearity rows not yet built.
+     - offset rows, met (see DR2). The latch's own offset at its input is 4.6 to 5.8 mV sigma, so the preamp pair and loads carry about 1.6 to 1.9 mV of the offset at vin. Linearity rows, met at the three corners (DNL within +0.34 and −0.45 LSB, no missing code, CI run of commit 6f0120d).
    * - DR4
      - The input couples through the tap-side gates into the ladder. A 1 kOhm ladder moves middle taps by 1 to 2 LSB near Nyquist and the SNDR falls to 27.3 dB.
      - serious
      - Ladder of 0.15 to 0.3 kOhm, peak tap disturbance at most 0.25 LSB, dynamic tap error in the model.
-     - ladder project row. With the 0.2 kOhm ladder it missed (0.553 LSB at tt_27C_1v80), because the coupling is about 37 fF a slice, more than the review assumed. With the ladder lowered to 72 Ohm it is met on the schematic at the three corners (0.210, 0.225 and 0.207 LSB). Model SNDR rows not yet built.
+     - ladder project row. With the 0.2 kOhm ladder it missed (0.553 LSB at tt_27C_1v80), because the coupling is about 37 fF a slice, more than the review assumed. With the ladder lowered to 72 Ohm it is met on the schematic at the three corners (0.211, 0.220 and 0.205 LSB, CI run of commit 6f0120d). Model SNDR rows not yet built.
    * - DR5
      - An undecided latch for the whole half period needs a starting split far below double precision, so a row judged at the TSPC edge could never be met, and only the last bisection step was scored.
      - serious
      - The unresolved condition is taken at the falling edge of clk_late, every step within 1 uV is scored, and a separate bench sweeps a late t_16 up to past the TSPC edge.
-     - metastable bench, met at the three corners on the schematic (latch split at clk_late 6.6 to 8.4 mV, worst error 1 LSB); late_decision project row, met at the three corners on the schematic.
+     - metastable bench, met at the three corners on the schematic (deepest latch split at clk_late 0.39 to 26.8 mV, worst error 0, 0 and 1 LSB, CI run of commit 6f0120d); late_decision project row, met at the three corners.
    * - DR6
      - A TSPC output left between the rails would be resolved separately by each XOR chain, giving up to 16 LSB of error.
      - serious
@@ -55,12 +55,12 @@ The plan was read by reviewers who had no part in it. Each finding below is a fa
      - The output inverters conduct at the reset level and swing their load each cycle, and the larger pairs raise the input capacitance.
      - minor
      - 2.0 mW for the output inverters with at most 10 uA each at the reset level; input capacitance at most 1.5 pF as a delay term.
-     - slice_dc project row (at most 0.15 uA at the reset level, three corners) and power row (21.0 mW at tt_27C_1v80, calgray alone), both met on the schematic. The input capacitance is 1.66 pF, over the 1.5 pF target (see the design failure notes); the model that takes it is not built yet.
+     - slice_dc rows for the StrongARM latch (DR17): a detector draws at most 0.11 uA over the balanced sweep. Power row 20.7 mW at tt_27C_1v80, calgray alone (CI run of commit 6f0120d). The input capacitance is 1.66 pF, over the 1.5 pF target (design failure notes); the model that takes it is not built yet.
 
 Second review
 -------------
 
-A second reading of the plan and the specification found the cases below. Nothing was simulated for them, apart from the landed decoder, ROM and TSPC flip-flops driven from thermometer sources to see when q moves. Where a covering run needs gray_to_binary, the run waits for the logic, and the entry says so. Figures are from the run of .ci/run on commit 408c146.
+A second reading of the plan and the specification found the cases below. Nothing was simulated for them, apart from the landed decoder, ROM and TSPC flip-flops driven from thermometer sources to see when q moves. Where a covering run needs gray_to_binary, the run waits for the logic, and the entry says so. Figures are from the CI run of commit 6f0120d unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ A second reading of the plan and the specification found the cases below. Nothin
      - No clock was named for gray_to_binary. q settles 0.38 to 0.56 ns after clk rises, close to a routed clock tree's latency, so a Gray register on the rising edge could take some bits from one sample and some from the next (10000 reads as 31).
      - serious
      - The Gray register takes q on the falling edge of clk. The ramp bench prints the earliest and latest change of q after clk rises, and the flow uses them as the input delays of gray[4:0].
-     - q_delay project row on the ramp bench, met on the schematic at the three corners (latest 0.443 ns at tt_27C_1v80, 0.552 ns at ss_m20C_1v71 and 0.371 ns at ff_85C_1v89, against 0.7 ns). The flow's setup and hold rows wait for the logic and are not run.
+     - q_delay project row on the ramp bench, met on the schematic at the three corners (latest 0.446 ns at tt_27C_1v80, 0.554 ns at ss_m20C_1v71 and 0.373 ns at ff_85C_1v89, against 0.7 ns, CI run of commit 6f0120d). The flow's setup and hold rows wait for the logic and are not run.
    * - DR11
      - A Gray register on the falling edge and a binary register on the rising edge leave the XOR path half a period. At ss_100C_1v60 the flip-flop alone takes 0.70 to 0.83 ns, so code0 misses setup, and a Gray bit between the rails has no time to settle before the XORs fan it out.
      - serious
@@ -84,22 +84,22 @@ A second reading of the plan and the specification found the cases below. Nothin
      - The offset and preamp_ac benches measured one slice at mid-range. At ss_m20C_1v71 the bottom slice's tail loses headroom and its gain falls toward 3.5, which gives an offset sigma near 3.04 mV that no row would see.
      - serious
      - preamp_ac runs the preamplifier at taps 1, 16 and 31 and prints the worst gain and bandwidth with their taps. The offset bench searches the slices at taps 1 and 31 in the same run of each seed, and a project row holds tap 31 to the offset limit.
-     - preamp_ac: the gain at tap 1 holds at 6.60, 6.81 and 6.19 at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, so the feared loss of headroom does not occur, and the bandwidth is lowest at tap 16 (977 MHz at ss_m20C_1v71 with the 72 Ohm ladder). offset_sigma and offset_sigma_tap31 run, and both miss at every corner (9.1 to 12.3 mV) for another cause, the latch's own offset (design failure notes). Both stand in signoff/pending.
+     - preamp_ac: the gain at tap 1 holds at 6.61, 6.83 and 6.18 at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, so the feared loss of headroom does not occur, and the bandwidth is lowest at tap 16 (745 MHz at ss_m20C_1v71 with the StrongARM latch as load). offset_sigma and offset_sigma_tap31, met at every corner (see DR2), CI run of commit 6f0120d.
    * - DR13
      - The power row simulated calgray only. With calgray at 24.6 mW, the row would pass while the whole converter, with 0.7 mW of logic, draws 25.3 mW.
      - serious
      - sine.power_mw is to include gray_to_binary, simulated from a capacitance-only extraction of its routed layout. Until the logic exists, a pending row says that the figure is calgray's alone.
-     - power_logic pending row. The power row gives 24.2 mW for calgray alone at tt_27C_1v80 with the 72 Ohm ladder, which leaves 0.8 mW for the logic.
+     - power_logic pending row. The power row gives 20.7 mW for calgray alone at tt_27C_1v80 with the StrongARM latch (CI run of commit 6f0120d), which leaves 4.3 mW for the logic.
    * - DR14
      - The logic's clock runs through power-down. Ten flip-flops at 400 MHz draw about 90 uA against the 20 uA power-down row, and the Gray register samples q nodes that float while clk_buf is held low.
      - serious
      - gray_to_binary gates its clock with pd through the kit's clock-gating cell and holds its registers in reset. The TSPC flip-flops get a pd-driven NMOS on their third stage, so q4..q0 are held high in power-down. The power-down current is taken on the same supplies as the power row.
-     - powerdown project rows, met at tt_27C_1v80 on the schematic (17.5 uA, every code right from the 10th conversion after pd falls). The clock driver's input buffer is not gated by pd and draws 17.4 uA of that. The logic's share waits for the logic.
+     - powerdown project rows, met at the three corners on the schematic (0.27, 0.42 and 15.9 uA, every code right from the 10th, 12th and 8th conversion after pd falls, CI run of commit 6f0120d). The clock driver's input stage is a NAND2 with the inverse of pd. The logic's share waits for the logic.
    * - DR15
      - The CPU table left out the tap 31 runs, the model's fault and several project benches, and its stand-in was smaller than the converter. The total came to about 265 CPU-minutes, which on a 2-core machine exceeds CI's 120 minutes.
      - serious
      - Every bench and fault is in the table at 1.2 to 1.5 CPU-seconds a nanosecond, about 210 CPU-minutes in all. The two offset taps share one run a seed. The total must not grow past this.
-     - CPU time of each bench at tt_27C_1v80 in the README. The whole of .ci/run on commit 408c146 took 30.8 min on 8 cores and 191 CPU-minutes, with the linearity bench stopping early in seven of its nine runs (design failure notes), so a converging search will add to it.
+     - CPU time of each bench in the README. The CI run of commit 6f0120d took 18.4 min on 8 cores and about 133 CPU-minutes, with every linearity run converging. The first run of commit 408c146 took 30.8 min and 191 CPU-minutes.
    * - DR16
      - The Gray register's setup margin was given as 0.7 ns. With the input buffer (0.29 ns) and the register's setup time (0.39 ns) it is the clock tree's latency plus about 0.01 ns, near 0.3 ns, and less at a 45 % duty cycle.
      - minor
@@ -109,7 +109,7 @@ A second reading of the plan and the specification found the cases below. Nothin
 Third review: the StrongARM latch
 ---------------------------------
 
-The first latch's offset led to a StrongARM latch, and the plan was revised for it. One reviewer read the revised plan, the circuit and its failure notes, with no simulation. Cases DR19 and DR21 rest on how a StrongARM behaves early in its evaluation and were reasoned, not measured. No limit was eased. Figures are from `signoff sim` runs of single benches on the commits named.
+The first latch's offset led to a StrongARM latch, and the plan was revised for it. One reviewer read the revised plan, the circuit and its failure notes, with no simulation. Cases DR19 and DR21 rest on how a StrongARM behaves early in its evaluation and were reasoned, not measured. No limit was eased. Figures are from the CI run of commit 6f0120d unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -123,17 +123,17 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - The slice_dc rows held the detector's threshold 0.25 V above the latch's reset level. A StrongARM resets to vdd, so a correct circuit would fail, the planted fault could no longer be made, and a balanced latch between the rails would have no row.
      - serious
      - A balanced latch swept in common mode from vdd to 0 V must keep t above 0.9 vdd with at most 10 uA in each detector, and t must fall only once the split exceeds 0.25 V, at every common mode. The planted fault is a plain inverter on latp in place of its detector.
-     - slice_dc rows slice_balanced_t, slice_detector_current and slice_split_to_fall, met at the three corners on the schematic (commit a6e0008): t stays at vdd at every balanced level, a detector draws at most 0.11 uA, and the smallest split that pulls t down is 0.52, 0.59 and 0.46 V at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89. The fault output_inverters_plain fails slice_balanced_t and slice_split_to_fall. On the metastable bench the same fault keeps the worst error at 1 LSB and misses trip_shift by 3.9 mV (doc/fault_metastable.txt).
+     - slice_dc rows slice_balanced_t, slice_detector_current and slice_split_to_fall, met at the three corners on the schematic (CI run of commit 6f0120d): t stays at vdd at every balanced level, a detector draws at most 0.11 uA, and the smallest split that pulls t down is 0.52, 0.59 and 0.46 V at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89. The fault output_inverters_plain fails slice_balanced_t and slice_split_to_fall. On the metastable bench the same fault keeps the worst error at 1 LSB and misses trip_shift by 3.9 mV (the record of make fault-metastable).
    * - DR18
      - The metastable bench kept its bracket when it switched to tight tolerances. The switch moved the simulated trip point, every later step decided high, and the trial ran 19.7 CPU-minutes at tt_27C_1v80.
      - serious
      - After the switch the bench takes a fresh bracket, stepping out from the last midpoint by 1, 10 and 100 uV until both decisions appear, then bisects on. At most 10 CPU-minutes at each corner.
-     - metastable rows, met at the three corners on the schematic (tt_27C_1v80 on commit a3c2a4f, the others on 76e1759, with the same deck): worst error 0, 0 and 1 LSB and deepest split 0.88, 26.8 and 0.39 mV at clk_late, at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89. The switch moved the trip point by 2.7, 1.6 and 6.1 uV, and the fresh bracket held it. The runs took 10.0, 10.7 and 10.1 CPU-minutes with other simulations beside them, so the 10-minute bound is met at tt_27C_1v80 only, by a few seconds.
+     - metastable rows, met at the three corners on the schematic (CI run of commit 6f0120d): worst error 0, 0 and 1 LSB and deepest split 0.52, 26.8 and 0.39 mV at clk_late, at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89. The switch moved the trip point by 3.8, 1.6 and 6.1 uV, and the fresh bracket held it. The runs took 9.1, 8.8 and 8.3 minutes in that run, and 10.0 to 10.7 CPU-minutes in single runs with other simulations beside them (commits a3c2a4f and 76e1759).
    * - DR19
      - The linearity search steered on latp − latn read 0 to 40 ps after clk_buf falls. A StrongARM's outputs stay at vdd early, so the split is near zero at any overdrive and every comparator falls back on bisection.
      - serious
      - Steer on a read timed from the latch's own evaluation start and ignore reads below a noise floor. A value in every run, at most 8 CPU-minutes, and the agreement with a plain bisection recorded at the three corners.
-     - linearity rows, met in 9 of 9 runs on the schematic (commit 10217e1): DNL within +0.43 and −0.37 LSB and no missing code at the three corners, in five or six staircases and 3.8 to 5.0 CPU-minutes a run. The search steers on the time at which |latp − latn| reaches vdd/2, after steering on the drains and on the early output split both failed (design failure notes). doc/linearity_check.txt records the staircase within 0.005 LSB of a plain bisection at the three corners.
+     - linearity rows, met in 9 of 9 runs on the schematic (CI run of commit 6f0120d): DNL within +0.34 and −0.45 LSB and no missing code at the three corners, in five to seven staircases and 3.4 to 3.9 minutes a run. The search steers on the time at which |latp − latn| reaches vdd/2, after steering on the drains and on the early output split both failed (design failure notes). The record of make linearity-check puts the staircase within 0.005 LSB of a plain bisection at the three corners (commit b97a6f5).
    * - DR20
      - model_match scored a model transition against the far end of the ramp's 0.25 LSB step, so a perfect model scores 0.125 to 0.25 LSB, while the kick-back shifts trip points in a way the model does not carry.
      - serious
@@ -143,9 +143,9 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - The kick-back lands while the StrongARM still integrates, so it moves trip points, and no row bounded the shift in mid-ladder.
      - serious
      - A project row holds the metastable bench's mismatch-free trip point of comparator 16 within 0.1 LSB of its tap. The ladder bench holds vin still and prints the kick-back left at the next sampling edge, held to 0.1 LSB.
-     - trip_shift row, met on the schematic: 0.046 mV at tt_27C_1v80 (commit a3c2a4f), 0.167 and 0.079 mV at the crossings (doc/crossings.rst). ladder_kickback row, met: 0.0005, 0.0012 and 0.0050 LSB at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89 (commit a3c2a4f). Without mismatch the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV from their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (commit a6e0008).
+     - trip_shift row, met on the schematic: 0.045, 0.051 and 0.009 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, and 0.167 and 0.079 mV at the crossings (Crossings). ladder_kickback row, met: 0.0012, 0.0029 and 0.0057 LSB (CI run of commit 6f0120d). Without mismatch the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV from their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (commit a6e0008).
    * - DR22
      - The CPU table predated the measured times. The built project would need about 234 CPU-minutes or more, and on a slower machine of the same kind a fresh clone's CI ran out of time.
      - serious
      - The table is rebuilt from measured times, every time-out is at least three times its bench's CPU time on the slower machines, and transient decks use KLU where their figures are unchanged.
-     - CPU time of each bench in the README, and the wall and CPU time that .ci/run prints.
+     - CPU time of each bench in the README, and the wall and CPU time that .ci/run prints. The CI run of commit 6f0120d took 18.4 min on 8 cores and about 133 CPU-minutes, against the rebuilt table's 245 on the schematic. Every time-out is at least six times its bench's time in that run. KLU gave the same ramp figures as Sparse in 331 s against 515 s (commit 70afa63).

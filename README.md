@@ -18,11 +18,11 @@ The latch is a StrongARM latch. While clk is high, PMOS switches hold latp, latn
 
 The detector of t is a PMOS with its gate on latp and its source on latn. It conducts only once latp has fallen a threshold below latn, which happens only after the latch has decided that vin is below the tap. A balanced latch therefore reads as a one at any common-mode level, and so does a latch in reset. A mirror copy with its gate on latn and its source on latp loads the other node equally, and each detector drives one buffer, so t carries the decoder's load alone. The line decoder forms not(t_k) with its own inverter, so every gate that uses comparator k sees the same value.
 
-The slice_dc testbench holds latp and latn equal at every level from vdd to 0 V and reads t and the detectors' current. It then holds latn at each level from vdd down to 0.05 V and sweeps latp up to it, and reads the split at which t falls through half vdd. At tt_27C_1v80 t stays at vdd for every balanced level, each detector draws at most 0.0005 µA, and t falls only once latn is at least 0.52 V above latp (0.84 V with latn at vdd).
+The slice_dc testbench holds latp and latn equal at every level from vdd to 0 V and reads t and the detectors' current. It then holds latn at each level from vdd down to 0.05 V and sweeps latp up to it, and reads the split at which t falls through half vdd. In the CI run of commit 6f0120d at tt_27C_1v80, t stays at vdd for every balanced level, each detector draws at most 0.0005 µA, and t falls only once latn is at least 0.52 V above latp (0.84 V with latn at vdd).
 
 The late_decision testbench drives the line decoder, ROM and output register with code 16 on t1..t31 from sources, and moves the falling edge of t16 one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). At tt_27C_1v80 the code is 15 when t16 falls 27 ps before clk_late, and 16 from 23 ps after it on, once bit line 4 has discharged. With t16 held at mid-supply for a whole cycle the code is 16 at every corner, and every q sits at a rail when it is read.
 
-A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.72 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply, and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (doc/design_failures.rst).
+A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.72 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply, and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (Design failures, gross error with t16 at mid-supply).
 
 ## Power-down
 
@@ -43,70 +43,74 @@ The search steers on the time after the latch's own clock (clk_b) rises at which
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 408c146, which ran `signoff run signoff/calgray.toml` over the three corners. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 6f0120d, which ran `signoff run signoff/calgray.toml` over the three corners, unless the text names another run. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
 | figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench |
 |---|---|---|---|---|---|
 | missing codes, 400 MS/s ramp | 0 | 0 | 0 | 0 | ramp |
 | output steps that go down | 0 | 0 | 0 | 0 | ramp |
-| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 0 LSB | ramp |
-| latest q change after clk rises | ≤ 0.7 ns | 0.442 ns | 0.552 ns | 0.374 ns | ramp |
-| earliest q change after clk rises | | 0.392 ns | 0.494 ns | 0.332 ns | ramp |
+| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp |
+| latest q change after clk rises | ≤ 0.7 ns | 0.446 ns | 0.554 ns | 0.373 ns | ramp |
+| earliest q change after clk rises | | 0.394 ns | 0.495 ns | 0.332 ns | ramp |
 | missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 |
+| worst error, 500 MS/s ramp (printed, not judged) | | 1 LSB | 28 LSB | 1 LSB | ramp500 |
 | worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine |
-| total power, supply and references | ≤ 25 mW | 24.2 mW | | | sine |
-| SNDR of the 128-sample sine (printed, not judged) | | 31.7 dB | | | sine |
-| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | metastable |
-| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 14.8 mV | 8.2 mV | 12.5 mV | metastable |
+| total power, supply and references | ≤ 25 mW | 20.7 mW | | | sine |
+| SNDR of the 128-sample sine (printed, not judged) | | 31.6 dB | | | sine |
+| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | metastable |
+| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 0.52 mV | 26.8 mV | 0.39 mV | metastable |
 | word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable |
 | word lines selected, fewest in a step | ≥ 1 | 1 | 1 | 1 | metastable |
-| latest latch decision reached, after clk falls | | 0.709 ns | 1.132 ns | 0.585 ns | metastable |
-| inverter threshold above the latch reset level | ≥ 0.25 V | 0.656 V | 0.644 V | 0.696 V | slice_dc |
-| inverter threshold above the undecided latch level | ≥ 0.25 V | 0.551 V | 0.453 V | 0.614 V | slice_dc |
-| output inverter current at the reset level | ≤ 10 µA | 0.0008 µA | 0.00001 µA | 0.15 µA | slice_dc |
-| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 6.61 (tap 1) | 6.81 (tap 1) | 6.19 (tap 1) | preamp_ac |
-| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 1142 MHz (tap 16) | 977 MHz (tap 16) | 1366 MHz (tap 16) | preamp_ac |
+| mismatch-free trip point of comparator 16, from its tap | ≤ 1.875 mV | 0.045 mV | 0.051 mV | 0.009 mV | metastable |
+| latest latch decision reached, after clk falls | | 0.867 ns | 1.037 ns | 0.692 ns | metastable |
+| lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc |
+| largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc |
+| smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 6.61 (tap 1) | 6.83 (tap 1) | 6.18 (tap 1) | preamp_ac |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 864 MHz (tap 16) | 745 MHz (tap 16) | 1016 MHz (tap 16) | preamp_ac |
 | lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac |
-| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 334 µV | 285 µV | 401 µV | preamp_ac |
-| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 10.2 mV, missed | 11.8 mV, missed | 12.3 mV, missed | offset |
-| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 9.1 mV, missed | 9.9 mV, missed | 12.1 mV, missed | offset |
-| DNL, mismatch samples 1 and 2 | ±0.8 LSB | +1.29 / −1.64 and +1.37 / −1.43 LSB, missed | no value | no value | linearity |
-| missing codes from the trip points, samples 1 and 2 | 0 | 3 and 2, missed | no value | no value | linearity |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.210 LSB | 0.225 LSB | 0.207 LSB | ladder |
+| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 293 µV | 251 µV | 349 µV | preamp_ac |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.76 mV | 1.71 mV | 1.83 mV | offset |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 2.06 mV | 2.03 mV | 2.11 mV | offset |
+| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.32 / −0.43 LSB | +0.31 / −0.42 LSB | +0.34 / −0.45 LSB | linearity |
+| missing codes from the trip points, samples 1 to 3 | 0 | 0 | 0 | 0 | linearity |
+| staircases, samples 1 to 3 | at most 8 | 5, 5, 5 | 5, 5, 7 | 6, 6, 5 | linearity |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.211 LSB | 0.220 LSB | 0.205 LSB | ladder |
+| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0012 LSB | 0.0029 LSB | 0.0057 LSB | ladder |
 | worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision |
-| supply current in power-down (judged at tt) | ≤ 20 µA | 17.5 µA | 16.1 µA | 35.7 µA | powerdown |
+| supply current in power-down | ≤ 20 µA | 0.27 µA | 0.42 µA | 15.9 µA | powerdown |
 | reference current in power-down (printed, not judged) | | 7.9 mA | 7.2 mA | 8.6 mA | powerdown |
 | conversions after pd falls until every later code is right | ≤ 40 | 10 | 12 | 8 | powerdown |
 
-The linearity search gave no value in 7 of its 9 runs. It stopped after eight staircases with some comparators unresolved (one at tt_27C_1v80 sample 3, two or three at ss_m20C_1v71, 13 to 17 at ff_85C_1v89), because the split read 40 ps after the edge saturates within about 1 mV of overdrive at ff_85C_1v89 (doc/design_failures.rst). The DNL rows are missed anyway, because of the comparator offset.
+Without mismatch, the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV above their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (`signoff sim ... offset --samples 0` on commit a6e0008). This systematic shift comes from the latches' kick-back and is about a third of the offset sigma.
 
-The offset is dominated by the latch's own offset, which the preamp divides only by its gain. A StrongARM latch meets the offset limit on the schematic but is not merged yet (doc/design_failures.rst). The ladder was lowered from 201 to 72 Ohm to meet the ladder row, so the references now deliver 7.9 mA.
+The sine bench's 20.7 mW is calgray's power alone, which leaves 4.3 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). The logic is not built yet, and its power will be added to the figure once it is.
 
-The power figure is calgray's alone. The Gray-to-binary logic is not built yet, and its power will be added to the figure once it is.
+At 500 MS/s and ss_m20C_1v71, 8 conversions read code 0, although every code is seen and the stretch row holds. A comparator that decides after clk_late there leaves the shared bit line still switching at the TSPC edge (Design failures, gross errors at 500 MS/s). The 400 MS/s ramp has no such error at any corner.
+
+The ramp and metastable benches were also run at the two crossings of the corners, ss_m20C_1v71 at 85 °C and ff_85C_1v89 at −20 °C, and every row held (Crossings).
 
 Every limit that is not met yet, and every part that is not built yet, is listed in signoff/pending with its reason.
 
 ## CPU time of the benches
 
-Measured on one thread at tt_27C_1v80 with `signoff sim`.
+The CI run of commit 6f0120d on a machine of the chip kind with 8 cores took 18.4 min of wall time, and its runs added up to about 133 minutes. Each run is one ngspice thread, so its time from first to last file below is close to its CPU time on that machine. Another machine of the same kind took 1.9 times as long for the ramp (14.7 against 7.8 CPU-minutes, with Sparse). Every time-out in signoff/calgray.toml is at least six times the figure below, so it stays three times the CPU time on the slower machine. Transient decks use KLU, which gave the same figures as Sparse on the ramp (0 missing codes, 0 reversals, 1 LSB, q delays 0.392 and 0.442 ns) in 331 s against 515 s at tt_27C_1v80 (commit 70afa63, the first latch), and on the offset bench. The metastable bench made the same decisions with both solvers, with deepest splits 0.001 mV apart. preamp_ac runs .noise and stays on Sparse.
 
-| bench | simulated time | CPU time |
-|---|---|---|
-| ramp | 351 ns | 7.8 min |
-| ramp500 | 281 ns | 6.6 min (ss_m20C_1v71) |
-| sine | 331 ns | 6.6 min |
-| metastable | 23 steps of 3.4 ns | 7.9 min |
-| ladder | 93.5 ns | 2.0 min |
-| slice_dc | DC only | a few seconds |
-| preamp_ac | op, ac and .noise at three taps | 4.9 s |
-| offset | 14 steps of 1.25 ns | 5.5 s without mismatch, 4.9 s a sample |
-| late_decision | 26 conversions, 70 ns | 2.0 min |
-| powerdown | 73 ns | 1.2 min |
-| linearity | 7 staircases, 119 cycles of 2.5 ns (mismatch sample 1) | 7.3 min a sample |
+| bench | simulated | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | time-out |
+|---|---|---|---|---|---|
+| ramp | 351 ns | 7.0 min | 6.8 min | 7.0 min | 50 min |
+| ramp500 | 281 ns | 6.6 min | 6.2 min | 6.3 min | 45 min |
+| sine | 331 ns | 6.8 min | | | 45 min |
+| metastable | 23 steps of 3.4 ns, 6 of them at tight tolerances | 9.1 min | 8.8 min | 8.3 min | 60 min |
+| linearity, a run | 5 to 7 staircases on the array | 3.5 to 3.6 min | 3.4 to 3.9 min | 3.5 to 3.8 min | 30 min |
+| offset, a sample | 14 steps of 1.25 ns | 6 s | 6 s | 6 s | 2 min |
+| ladder | 93.5 ns | 1.9 min | 1.7 min | 1.8 min | 15 min |
+| late_decision | 26 conversions, 70 ns | 1.9 min | 1.8 min | 1.9 min | 20 min |
+| powerdown | 73 ns | 1.0 min | 0.9 min | 0.9 min | 10 min |
+| slice_dc | DC sweeps | 0.8 min | 0.4 min | 0.8 min | 5 min |
+| preamp_ac | op, ac and .noise at three taps | 6 s | 6 s | 6 s | 2 min |
 
-The metastable bench took 4.2 min at ss_m20C_1v71 (18 steps) and 10.4 min at ff_85C_1v89 (27 steps), where the latch regenerates fastest and the bisection has to go deepest.
-
-The whole of `.ci/run` on a fresh clone of commit 408c146 took 30.8 min of wall time on 8 cores and 191 CPU-minutes, against the plan's 210. On 2 cores that would be about 96 minutes.
+The planted fault reruns slice_dc at the three corners, which took about a minute. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. On the slower machine it would take about 250 CPU-minutes and, at the parallel gain of 7 seen here, about 35 minutes on 8 cores.
 
 ## Tools
 
@@ -121,7 +125,7 @@ On a fresh machine, two commands do all the set-up:
 | `make demo` | netlists the schematics, converts a ramp and a sine at tt_27C_1v80, and writes the codes and a PNG plot to doc/codes.png |
 | `make test` | netlists the schematics, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
-| `make linearity-check` | searches two mismatch samples at tt_27C_1v80 by staircase, bisects comparators 1 and 16 in each, and records both in doc/linearity_check.txt |
+| `make linearity-check` | searches two mismatch samples at each of the three corners by staircase, bisects comparators 1 and 16 in each, and records every run in doc/linearity_check.txt |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
@@ -135,4 +139,4 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | calgray/ | Python measurement code |
 | signoff/ | configuration, the copied limits, pending |
 | tests/ | pytest tests, their inputs, and planted faults |
-| doc/ | design review, design failures, plots |
+| doc/ | design review, design failures, crossings, plots and records of the make targets |
