@@ -28,8 +28,8 @@ A t between the rails reads as a one in both gates that use it. The NAND3 of lin
 
 With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 7.9 mA from them.
 
-- When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. A variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
-- When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls.
+- When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. With the first latch and an ungated clock driver, a variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
+- When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls at tt_27C_1v80, and from the 12th and 8th at ss_m20C_1v71 and ff_85C_1v89 (CI run of commit 6f0120d).
 
 Outputs are not valid during power-down or for 40 cycles after it.
 
