@@ -69,7 +69,8 @@ CHECK_RUNS := build/signoff/linearity_check.sim.linearity_check/spec/linearity_c
 
 linearity-check: netlist venv
 	{ echo "Written by make linearity-check: benches/linearity.py --check 1 16 on mismatch"; \
-	  echo "samples 1 and 2 at $(CHECK_CORNERS). Output as printed:"; } > $(CHECK_RECORD)
+	  echo "samples 1 and 2 at $(CHECK_CORNERS), commit $$(git rev-parse --short HEAD)."; \
+	  echo "Output as printed:"; } > $(CHECK_RECORD)
 	failed=0; for corner in $(CHECK_CORNERS); do \
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim -j 2 benches/linearity_check.toml linearity_check \
 	        --corner $$corner --samples 2 > build/linearity_check.log 2>&1; status=$$?; \
