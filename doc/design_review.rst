@@ -133,7 +133,7 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - The linearity search steered on latp − latn read 0 to 40 ps after clk_buf falls. A StrongARM's outputs stay at vdd early, so the split is near zero at any overdrive and every comparator falls back on bisection.
      - serious
      - Steer on a read timed from the latch's own evaluation start and ignore reads below a noise floor. A value in every run, at most 8 CPU-minutes, and the agreement with a plain bisection recorded at the three corners.
-     - linearity rows, met in 9 of 9 runs on the schematic (CI run of commit 6f0120d): DNL within +0.34 and −0.45 LSB and no missing code at the three corners, in five to seven staircases and 3.4 to 3.9 minutes a run. The search steers on the time at which |latp − latn| reaches vdd/2, after steering on the drains and on the early output split both failed (design failure notes). The record of make linearity-check puts the staircase within 0.005 LSB of a plain bisection at the three corners (commit b97a6f5).
+     - linearity rows, met in 9 of 9 runs on the schematic (CI run of commit 6f0120d): DNL within +0.34 and −0.45 LSB and no missing code at the three corners, in five to seven staircases and 3.4 to 3.9 minutes a run. The search steers on the time at which |latp − latn| reaches vdd/2, after steering on the drains and on the early output split both failed (design failure notes). The record of make linearity-check puts the staircase within 0.006 LSB of a plain bisection at the three corners (commit a99eac2).
    * - DR20
      - model_match scored a model transition against the far end of the ramp's 0.25 LSB step, so a perfect model scores 0.125 to 0.25 LSB, while the kick-back shifts trip points in a way the model does not carry.
      - serious

@@ -39,7 +39,7 @@ The linearity testbench finds the 31 trip points of the loaded ladder and array 
 
 The search steers on the time after the latch's own clock (clk_b) rises at which |latp − latn| first reaches vdd/2. That time grows by the regeneration time constant for each factor of e less overdrive, so 1 mV · exp((t_1mV − t)/τ), signed by the decision, reads as overdrive. The decision is the sign of latp − latn 0.6 ns after clk_buf falls, and the decisions bracket the trip point. Steps stay inside the bracket (regula falsi of the Illinois kind), and the search bisects when three steps have not halved the bracket. A comparator is done once its bracket is below 0.01 LSB, and the search fails after eight staircases. The starting τ and t_1mV of each corner were fitted from earlier runs of the same mismatch samples, and each run learns its own τ from its points. DNL and missing codes then come from calgray's own DNL function.
 
-`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.005 LSB at every corner (commit b97a6f5), against the 0.01 LSB that the search is held to. That record was made before the clock driver's input stage was gated by pd. The same samples give DNL up to 0.12 LSB apart on the two commits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly). The cause of that shift has not been found, and the record was not made again on the present circuit.
+`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.006 LSB at every corner (commit a99eac2, the present circuit), against the 0.01 LSB that the search is held to. An earlier record, made before the clock driver's input stage was gated by pd (commit b97a6f5), agreed within 0.005 LSB, but the same samples gave DNL up to 0.12 LSB apart on the two circuits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly). The cause of that shift has not been found.
 
 ## Results
 
