@@ -14,6 +14,7 @@ from calgray.wrdata import read_wrdata  # noqa: E402
 OUTPUTS = ["q4", "q3", "q2", "q1", "q0"]
 WORD_LINES = [f"wl{line}" for line in range(32)]
 SETTLED_SAMPLES = 4     # right codes in a row that close the wake-up
+LATE_LINES = (16, 22, 11)   # swept t lines, as in the late_decision deck
 
 
 def run_folder():
@@ -190,45 +191,49 @@ def late_decision():
     vdd = supply()
     timing = read_timing(folder, ("period", "clk_delay", "steps"))
     period, clk_delay, steps = timing["period"], timing["clk_delay"], int(timing["steps"])
-    names = ["clk", "clk_buf", "clk_late", "t16"] + OUTPUTS
-    expected = 16
-
-    # t16 at mid-supply, sampled at the first falling edge of clk
-    mid = read_wrdata(folder / "mid.txt", names)
-    reads = [(mid, clk_delay + period + 25e-12, "t16 at mid-supply", None)]
-
-    # cycle 0 keeps t16 high, cycle k takes step k
-    sweep = read_wrdata(folder / "sweep.txt", names)
-    falls = sweep.edges("t16", vdd / 2, rising=False)
-    if falls.size != steps:
-        raise SystemExit(f"t16 fell {falls.size} times in the sweep, not once for each of its {steps} steps")
-    late_edges = sweep.edges("clk_late", vdd / 2, rising=False)
-    capture_edges = sweep.edges("clk_buf", vdd / 2, rising=True)
-    reads.append((sweep, clk_delay + period + 25e-12, "t16 held high", None))
-    offsets = []
-    for step, fall in enumerate(falls, start=1):
-        sample = clk_delay + step * period
-        late = late_edges[late_edges > sample][0]
-        capture = capture_edges[capture_edges > sample][0]
-        offsets.append((fall - late, fall - capture))
-        reads.append((sweep, sample + period + 25e-12, f"step {step}", offsets[-1]))
-    if offsets[0][0] > 0 or offsets[-1][1] < 0:
-        raise SystemExit(f"the sweep runs from {offsets[0][0] * 1e12:.0f} ps after clk_late falls to "
-                         f"{offsets[-1][1] * 1e12:.0f} ps after the capture edge, so it does not cover the window")
+    names = ["clk", "clk_buf", "clk_late"] + [f"t{line}" for line in sorted(LATE_LINES)] + OUTPUTS
 
     errors, margins = [], []
-    for waves, instant, label, offset in reads:
-        code = int(measure.read_codes(waves, OUTPUTS, [instant], vdd)[0])
-        levels = np.array([waves.sample(name, [instant])[0] for name in OUTPUTS])
-        errors.append(abs(code - expected))
-        margins.append(np.min(np.abs(levels - vdd / 2)))
-        timing_text = "" if offset is None else (f", t16 falls {offset[0] * 1e12:+.0f} ps from clk_late "
-                                                 f"and {offset[1] * 1e12:+.0f} ps from the capture edge")
-        print(f"{label}: code {code}{timing_text}")
+    for line in LATE_LINES:
+        swept = f"t{line}"
 
-    print(f"cases = {len(reads)}")
-    print(f"first_offset_ps = {offsets[0][0] * 1e12:.1f}")
-    print(f"last_offset_ps = {offsets[-1][1] * 1e12:.1f}")
+        # swept t at mid-supply, sampled at the first falling edge of clk
+        mid = read_wrdata(folder / f"mid_{line}.txt", names)
+        reads = [(mid, clk_delay + period + 25e-12, f"{swept} at mid-supply", None)]
+
+        # cycle 0 keeps the swept t high, cycle k takes step k
+        sweep = read_wrdata(folder / f"sweep_{line}.txt", names)
+        falls = sweep.edges(swept, vdd / 2, rising=False)
+        if falls.size != steps:
+            raise SystemExit(f"{swept} fell {falls.size} times in its sweep, not once for each of its {steps} steps")
+        samples = clk_delay + period * np.arange(1, steps + 1)
+        from_late, from_capture = measure.edge_offsets(falls, sweep.edges("clk_late", vdd / 2, rising=False),
+                                                       sweep.edges("clk_buf", vdd / 2, rising=True), samples)
+        if from_late[0] > 0 or from_capture[-1] < 0:
+            raise SystemExit(f"the sweep of {swept} runs from {from_late[0] * 1e12:.0f} ps after clk_late falls to "
+                             f"{from_capture[-1] * 1e12:.0f} ps after the capture edge, so it does not cover the window")
+        reads.append((sweep, clk_delay + period + 25e-12, f"{swept} held high", None))
+        for step, sample in enumerate(samples, start=1):
+            reads.append((sweep, sample + period + 25e-12, f"{swept} step {step}",
+                          (from_late[step - 1], from_capture[step - 1])))
+
+        line_errors, line_margins = [], []
+        for waves, instant, label, offset in reads:
+            code = int(measure.read_codes(waves, OUTPUTS, [instant], vdd)[0])
+            levels = np.array([waves.sample(name, [instant])[0] for name in OUTPUTS])
+            line_errors.append(abs(code - line))
+            line_margins.append(np.min(np.abs(levels - vdd / 2)))
+            timing_text = "" if offset is None else (f", {swept} falls {offset[0] * 1e12:+.0f} ps from clk_late "
+                                                     f"and {offset[1] * 1e12:+.0f} ps from the capture edge")
+            print(f"{label}: code {code}{timing_text}")
+        print(f"first_offset_t{line}_ps = {from_late[0] * 1e12:.1f}")
+        print(f"last_offset_t{line}_ps = {from_capture[-1] * 1e12:.1f}")
+        print(f"q_margin_t{line}_v = {min(line_margins):.3f}")
+        print(f"max_error_t{line}_lsb = {max(line_errors)}")
+        errors += line_errors
+        margins += line_margins
+
+    print(f"cases = {len(errors)}")
     print(f"q_margin_v = {min(margins):.3f}")
     print(f"max_error_lsb = {max(errors)}")
 

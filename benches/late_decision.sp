@@ -1,10 +1,10 @@
-* Calgray late decision of comparator 16 through the line decoder, Gray ROM and output register
+* Calgray late decisions of comparators 16, 22 and 11 through the line decoder, Gray ROM and output register
 .include ../spice/line_decoder.spice
 .include ../spice/gray_rom.spice
 
 .param period=2.5n clk_delay=1n steps=24
 .param t_ohms=700 t_load=18f t_decide=0.3n t_reset=0.25n
-.param t16_high={vdd/2} t16_low={vdd/2} t16_first=0 t16_width=1n t16_step=0
+.param line=16 sweep_high={vdd/2} sweep_low={vdd/2} sweep_first=0 sweep_width=1n sweep_step=0
 
 * SUPPLY, CLOCK AND POWER-DOWN
 Vdd vdd 0 {vdd}
@@ -57,80 +57,114 @@ xlatch30 latch_p latch_n clk_buf latp30 latn30 vdd 0 latch
 xlatch31 latch_p latch_n clk_buf latp31 latn31 vdd 0 latch
 xlatch32 latch_p latch_n clk_buf latp32 latn32 vdd 0 latch
 
-* THERMOMETER CODE 16
+* THERMOMETER CODE
 * Each t is driven through the 700 Ohm that the slice's t buffer shows on a
 * falling edge (tt_27C_1v80) and loaded by the slice's 10f wire and 8f of
-* buffer drain. t17..t31 decide low 0.3 ns after clk falls and rise again
-* 0.25 ns after it rises, while their latches reset.
-Vt_high t_high_source 0 {vdd}
-Rt1 t_high_source t1 {t_ohms}
-Ct1 t1 0 {t_load}
-Rt2 t_high_source t2 {t_ohms}
-Ct2 t2 0 {t_load}
-Rt3 t_high_source t3 {t_ohms}
-Ct3 t3 0 {t_load}
-Rt4 t_high_source t4 {t_ohms}
-Ct4 t4 0 {t_load}
-Rt5 t_high_source t5 {t_ohms}
-Ct5 t5 0 {t_load}
-Rt6 t_high_source t6 {t_ohms}
-Ct6 t6 0 {t_load}
-Rt7 t_high_source t7 {t_ohms}
-Ct7 t7 0 {t_load}
-Rt8 t_high_source t8 {t_ohms}
-Ct8 t8 0 {t_load}
-Rt9 t_high_source t9 {t_ohms}
-Ct9 t9 0 {t_load}
-Rt10 t_high_source t10 {t_ohms}
-Ct10 t10 0 {t_load}
-Rt11 t_high_source t11 {t_ohms}
-Ct11 t11 0 {t_load}
-Rt12 t_high_source t12 {t_ohms}
-Ct12 t12 0 {t_load}
-Rt13 t_high_source t13 {t_ohms}
-Ct13 t13 0 {t_load}
-Rt14 t_high_source t14 {t_ohms}
-Ct14 t14 0 {t_load}
-Rt15 t_high_source t15 {t_ohms}
-Ct15 t15 0 {t_load}
-Vt_low t_low_source 0 pulse({vdd} 0 {clk_delay+t_decide} 50p 50p {period/2+t_reset-t_decide-50p} {period})
-Rt17 t_low_source t17 {t_ohms}
-Ct17 t17 0 {t_load}
-Rt18 t_low_source t18 {t_ohms}
-Ct18 t18 0 {t_load}
-Rt19 t_low_source t19 {t_ohms}
-Ct19 t19 0 {t_load}
-Rt20 t_low_source t20 {t_ohms}
-Ct20 t20 0 {t_load}
-Rt21 t_low_source t21 {t_ohms}
-Ct21 t21 0 {t_load}
-Rt22 t_low_source t22 {t_ohms}
-Ct22 t22 0 {t_load}
-Rt23 t_low_source t23 {t_ohms}
-Ct23 t23 0 {t_load}
-Rt24 t_low_source t24 {t_ohms}
-Ct24 t24 0 {t_load}
-Rt25 t_low_source t25 {t_ohms}
-Ct25 t25 0 {t_load}
-Rt26 t_low_source t26 {t_ohms}
-Ct26 t26 0 {t_load}
-Rt27 t_low_source t27 {t_ohms}
-Ct27 t27 0 {t_load}
-Rt28 t_low_source t28 {t_ohms}
-Ct28 t28 0 {t_load}
-Rt29 t_low_source t29 {t_ohms}
-Ct29 t29 0 {t_load}
-Rt30 t_low_source t30 {t_ohms}
-Ct30 t30 0 {t_load}
-Rt31 t_low_source t31 {t_ohms}
-Ct31 t31 0 {t_load}
+* buffer drain. Below the swept line every t stays high. Above it each t
+* decides low 0.3 ns after clk falls and rises again 0.25 ns after clk rises,
+* while its latch resets.
+.func t_from(k) {k == line ? sweep_high : vdd}
+.func t_to(k) {k < line ? vdd : (k == line ? sweep_low : 0)}
+.func t_at(k) {k == line ? sweep_first : clk_delay+t_decide}
+.func t_width(k) {k == line ? sweep_width : period/2+t_reset-t_decide-50p}
+.func t_period(k) {k == line ? period+sweep_step : period}
 
-* COMPARATOR 16
-* A pulse one step longer than the clock period moves the falling edge of t16
-* one step later in every cycle. t16 stays high through the first cycle.
-Vt16 t16_source 0 pulse({t16_high} {t16_low} {t16_first} 50p 50p {t16_width} {period+t16_step})
+* SWEPT LINE
+* A pulse one step longer than the clock period moves the falling edge of the
+* swept t one step later in every cycle. It stays high through the first cycle.
+Vt1 t1_source 0 pulse({t_from(1)} {t_to(1)} {t_at(1)} 50p 50p {t_width(1)} {t_period(1)})
+Rt1 t1_source t1 {t_ohms}
+Ct1 t1 0 {t_load}
+Vt2 t2_source 0 pulse({t_from(2)} {t_to(2)} {t_at(2)} 50p 50p {t_width(2)} {t_period(2)})
+Rt2 t2_source t2 {t_ohms}
+Ct2 t2 0 {t_load}
+Vt3 t3_source 0 pulse({t_from(3)} {t_to(3)} {t_at(3)} 50p 50p {t_width(3)} {t_period(3)})
+Rt3 t3_source t3 {t_ohms}
+Ct3 t3 0 {t_load}
+Vt4 t4_source 0 pulse({t_from(4)} {t_to(4)} {t_at(4)} 50p 50p {t_width(4)} {t_period(4)})
+Rt4 t4_source t4 {t_ohms}
+Ct4 t4 0 {t_load}
+Vt5 t5_source 0 pulse({t_from(5)} {t_to(5)} {t_at(5)} 50p 50p {t_width(5)} {t_period(5)})
+Rt5 t5_source t5 {t_ohms}
+Ct5 t5 0 {t_load}
+Vt6 t6_source 0 pulse({t_from(6)} {t_to(6)} {t_at(6)} 50p 50p {t_width(6)} {t_period(6)})
+Rt6 t6_source t6 {t_ohms}
+Ct6 t6 0 {t_load}
+Vt7 t7_source 0 pulse({t_from(7)} {t_to(7)} {t_at(7)} 50p 50p {t_width(7)} {t_period(7)})
+Rt7 t7_source t7 {t_ohms}
+Ct7 t7 0 {t_load}
+Vt8 t8_source 0 pulse({t_from(8)} {t_to(8)} {t_at(8)} 50p 50p {t_width(8)} {t_period(8)})
+Rt8 t8_source t8 {t_ohms}
+Ct8 t8 0 {t_load}
+Vt9 t9_source 0 pulse({t_from(9)} {t_to(9)} {t_at(9)} 50p 50p {t_width(9)} {t_period(9)})
+Rt9 t9_source t9 {t_ohms}
+Ct9 t9 0 {t_load}
+Vt10 t10_source 0 pulse({t_from(10)} {t_to(10)} {t_at(10)} 50p 50p {t_width(10)} {t_period(10)})
+Rt10 t10_source t10 {t_ohms}
+Ct10 t10 0 {t_load}
+Vt11 t11_source 0 pulse({t_from(11)} {t_to(11)} {t_at(11)} 50p 50p {t_width(11)} {t_period(11)})
+Rt11 t11_source t11 {t_ohms}
+Ct11 t11 0 {t_load}
+Vt12 t12_source 0 pulse({t_from(12)} {t_to(12)} {t_at(12)} 50p 50p {t_width(12)} {t_period(12)})
+Rt12 t12_source t12 {t_ohms}
+Ct12 t12 0 {t_load}
+Vt13 t13_source 0 pulse({t_from(13)} {t_to(13)} {t_at(13)} 50p 50p {t_width(13)} {t_period(13)})
+Rt13 t13_source t13 {t_ohms}
+Ct13 t13 0 {t_load}
+Vt14 t14_source 0 pulse({t_from(14)} {t_to(14)} {t_at(14)} 50p 50p {t_width(14)} {t_period(14)})
+Rt14 t14_source t14 {t_ohms}
+Ct14 t14 0 {t_load}
+Vt15 t15_source 0 pulse({t_from(15)} {t_to(15)} {t_at(15)} 50p 50p {t_width(15)} {t_period(15)})
+Rt15 t15_source t15 {t_ohms}
+Ct15 t15 0 {t_load}
+Vt16 t16_source 0 pulse({t_from(16)} {t_to(16)} {t_at(16)} 50p 50p {t_width(16)} {t_period(16)})
 Rt16 t16_source t16 {t_ohms}
 Ct16 t16 0 {t_load}
+Vt17 t17_source 0 pulse({t_from(17)} {t_to(17)} {t_at(17)} 50p 50p {t_width(17)} {t_period(17)})
+Rt17 t17_source t17 {t_ohms}
+Ct17 t17 0 {t_load}
+Vt18 t18_source 0 pulse({t_from(18)} {t_to(18)} {t_at(18)} 50p 50p {t_width(18)} {t_period(18)})
+Rt18 t18_source t18 {t_ohms}
+Ct18 t18 0 {t_load}
+Vt19 t19_source 0 pulse({t_from(19)} {t_to(19)} {t_at(19)} 50p 50p {t_width(19)} {t_period(19)})
+Rt19 t19_source t19 {t_ohms}
+Ct19 t19 0 {t_load}
+Vt20 t20_source 0 pulse({t_from(20)} {t_to(20)} {t_at(20)} 50p 50p {t_width(20)} {t_period(20)})
+Rt20 t20_source t20 {t_ohms}
+Ct20 t20 0 {t_load}
+Vt21 t21_source 0 pulse({t_from(21)} {t_to(21)} {t_at(21)} 50p 50p {t_width(21)} {t_period(21)})
+Rt21 t21_source t21 {t_ohms}
+Ct21 t21 0 {t_load}
+Vt22 t22_source 0 pulse({t_from(22)} {t_to(22)} {t_at(22)} 50p 50p {t_width(22)} {t_period(22)})
+Rt22 t22_source t22 {t_ohms}
+Ct22 t22 0 {t_load}
+Vt23 t23_source 0 pulse({t_from(23)} {t_to(23)} {t_at(23)} 50p 50p {t_width(23)} {t_period(23)})
+Rt23 t23_source t23 {t_ohms}
+Ct23 t23 0 {t_load}
+Vt24 t24_source 0 pulse({t_from(24)} {t_to(24)} {t_at(24)} 50p 50p {t_width(24)} {t_period(24)})
+Rt24 t24_source t24 {t_ohms}
+Ct24 t24 0 {t_load}
+Vt25 t25_source 0 pulse({t_from(25)} {t_to(25)} {t_at(25)} 50p 50p {t_width(25)} {t_period(25)})
+Rt25 t25_source t25 {t_ohms}
+Ct25 t25 0 {t_load}
+Vt26 t26_source 0 pulse({t_from(26)} {t_to(26)} {t_at(26)} 50p 50p {t_width(26)} {t_period(26)})
+Rt26 t26_source t26 {t_ohms}
+Ct26 t26 0 {t_load}
+Vt27 t27_source 0 pulse({t_from(27)} {t_to(27)} {t_at(27)} 50p 50p {t_width(27)} {t_period(27)})
+Rt27 t27_source t27 {t_ohms}
+Ct27 t27 0 {t_load}
+Vt28 t28_source 0 pulse({t_from(28)} {t_to(28)} {t_at(28)} 50p 50p {t_width(28)} {t_period(28)})
+Rt28 t28_source t28 {t_ohms}
+Ct28 t28 0 {t_load}
+Vt29 t29_source 0 pulse({t_from(29)} {t_to(29)} {t_at(29)} 50p 50p {t_width(29)} {t_period(29)})
+Rt29 t29_source t29 {t_ohms}
+Ct29 t29 0 {t_load}
+Vt30 t30_source 0 pulse({t_from(30)} {t_to(30)} {t_at(30)} 50p 50p {t_width(30)} {t_period(30)})
+Rt30 t30_source t30 {t_ohms}
+Ct30 t30 0 {t_load}
+Vt31 t31_source 0 pulse({t_from(31)} {t_to(31)} {t_at(31)} 50p 50p {t_width(31)} {t_period(31)})
+Rt31 t31_source t31 {t_ohms}
+Ct31 t31 0 {t_load}
 
 * DECODER, ROM AND REGISTER
 xdecoder t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -159,40 +193,50 @@ Cload_q0 q0 0 10f
 .options klu
 .control
 set num_threads=1
-save v(clk) v(clk_buf) v(clk_late) v(t16) v(q4) v(q3) v(q2) v(q1) v(q0)
-
-* T16 AT MID-SUPPLY
-* One conversion with t16 held between the rails from the start, which also
-* gives the clock edges that place the sweep.
-let t_stop = clk_delay + period + 100p
-tran 5p $&t_stop
-meas tran late_at when v(clk_late)=half_vdd fall=1
-meas tran capture_at when v(clk_buf)=half_vdd rise=1
-wrdata mid.txt v(clk) v(clk_buf) v(clk_late) v(t16) v(q4) v(q3) v(q2) v(q1) v(q0)
-
-* SWEEP
-* The first step falls 50 ps before clk_late and the last 200 ps after the
-* capture edge. Each t16 pulse ends 200 ps after its own cycle's capture edge
-* at the earliest, so t16 never rises again before the register has taken the
-* code.
-let late_delay = late_at - clk_delay
-let capture_delay = capture_at - clk_delay
-let sweep_first = late_delay - 50p
-let sweep_span = capture_delay + 200p - sweep_first
-let step = sweep_span/(steps - 1)
-let first = clk_delay + period + sweep_first - 25p
-let width = capture_delay + 200p - sweep_first - 50p
-alterparam t16_high = $&full_vdd
-alterparam t16_low = 0
-alterparam t16_first = $&first
-alterparam t16_width = $&width
-alterparam t16_step = $&step
-reset
-let t_stop = clk_delay + (steps + 1)*period + 100p
-tran 5p $&t_stop
-wrdata sweep.txt v(clk) v(clk_buf) v(clk_late) v(t16) v(q4) v(q3) v(q2) v(q1) v(q0)
+save v(clk) v(clk_buf) v(clk_late) v(t11) v(t16) v(t22) v(q4) v(q3) v(q2) v(q1) v(q0)
 echo "period $&period" > timing.txt
 echo "clk_delay $&clk_delay" >> timing.txt
 echo "steps $&steps" >> timing.txt
+
+* Lines 15 and 16 carry one and two ROM cells, lines 21 and 22 five and
+* four, and lines 10 and 11 four and three.
+foreach line 16 22 11
+  alterparam line = $line
+
+  * MID-SUPPLY
+  * One conversion with the swept t held between the rails from the start,
+  * which also gives the clock edges that place the sweep.
+  alterparam sweep_high = $&half_vdd
+  alterparam sweep_low = $&half_vdd
+  reset
+  let t_stop = clk_delay + period + 100p
+  tran 5p $&t_stop
+  meas tran late_at when v(clk_late)=half_vdd fall=1
+  meas tran capture_at when v(clk_buf)=half_vdd rise=1
+  wrdata mid_{$line}.txt v(clk) v(clk_buf) v(clk_late) v(t11) v(t16) v(t22) v(q4) v(q3) v(q2) v(q1) v(q0)
+
+  * SWEEP
+  * The first step falls 50 ps before clk_late and the last 200 ps after the
+  * capture edge. Each pulse ends 200 ps after its own cycle's capture edge
+  * at the earliest, so the swept t never rises again before the register
+  * has taken the code.
+  let late_delay = late_at - clk_delay
+  let capture_delay = capture_at - clk_delay
+  let sweep_start = late_delay - 50p
+  let sweep_span = capture_delay + 200p - sweep_start
+  let step = sweep_span/(steps - 1)
+  let first = clk_delay + period + sweep_start - 25p
+  let width = capture_delay + 200p - sweep_start - 50p
+  alterparam sweep_high = $&full_vdd
+  alterparam sweep_low = 0
+  alterparam sweep_first = $&first
+  alterparam sweep_width = $&width
+  alterparam sweep_step = $&step
+  reset
+  let t_stop = clk_delay + (steps + 1)*period + 100p
+  tran 5p $&t_stop
+  wrdata sweep_{$line}.txt v(clk) v(clk_buf) v(clk_late) v(t11) v(t16) v(t22) v(q4) v(q3) v(q2) v(q1) v(q0)
+  destroy all
+end
 .endc
 .end

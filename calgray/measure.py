@@ -102,6 +102,25 @@ def output_delays(waves, clock, outputs, vdd, start=0.0):
     return float(delays.min()), float(delays.max())
 
 
+
+def edge_offsets(events, early_edges, late_edges, starts):
+    """Time of each event from the first early edge and the first late edge after its own start."""
+    events = np.asarray(events, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if events.ndim != 1 or events.size == 0:
+        raise ValueError("no events to time")
+    if starts.shape != events.shape:
+        raise ValueError(f"{events.size} events against {starts.size} starts")
+    offsets = []
+    for edges in (early_edges, late_edges):
+        edges = np.sort(np.asarray(edges, dtype=float))
+        index = np.searchsorted(edges, starts, side="right")
+        if np.any(index >= edges.size):
+            raise ValueError(f"no edge after the start {starts[index >= edges.size][0]:.6g} s")
+        offsets.append(events - edges[index])
+    return offsets[0], offsets[1]
+
+
 # STATIC FIGURES
 
 def missing_codes(codes):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from calgray.measure import (dnl, fit_delay, gray_to_binary, ideal_code, logic, max_error, output_delays,
-                             missing_codes, reversals, sndr, wake_up)
+from calgray.measure import (dnl, edge_offsets, fit_delay, gray_to_binary, ideal_code, logic, max_error,
+                             output_delays, missing_codes, reversals, sndr, wake_up)
 from calgray.wrdata import Waveforms
 
 VREFN = 1.0
@@ -275,3 +275,31 @@ def test_output_delays_start():
     assert output_delays(waves, "clk", ["q0", "q1"], 1.8, start=5e-9) == pytest.approx((0.6e-9, 0.6e-9), abs=2e-12)
     with pytest.raises(ValueError):
         output_delays(waves, "clk", ["q0", "q1"], 1.8, start=11e-9)
+
+
+# DECISION WINDOW
+
+def test_edge_offsets():
+    starts = np.array([1.0, 3.5]) * 1e-9
+    late = np.array([1.4, 3.9, 6.4]) * 1e-9
+    capture = np.array([2.25, 4.75, 7.25]) * 1e-9
+    events = np.array([1.35, 4.95]) * 1e-9
+    from_late, from_capture = edge_offsets(events, late, capture, starts)
+    assert from_late == pytest.approx([-50e-12, 1.05e-9], abs=1e-15)
+    assert from_capture == pytest.approx([-0.9e-9, 200e-12], abs=1e-15)
+
+
+def test_edge_offsets_swapped_edges():
+    starts, events = [1e-9], [2e-9]
+    assert edge_offsets(events, [1.4e-9], [2.25e-9], starts)[0] == pytest.approx([0.6e-9], abs=1e-15)
+    assert edge_offsets(events, [2.25e-9], [1.4e-9], starts)[0] == pytest.approx([-0.25e-9], abs=1e-15)
+
+
+def test_edge_offsets_refusals():
+    with pytest.raises(ValueError, match="no edge after"):
+        edge_offsets([5e-9], [1.4e-9], [2.25e-9], [3.5e-9])
+    with pytest.raises(ValueError, match="2 events against 1 starts"):
+        edge_offsets([1e-9, 2e-9], [1.4e-9], [2.25e-9], [1e-9])
+    with pytest.raises(ValueError, match="no events"):
+        edge_offsets([], [1.4e-9], [2.25e-9], [])
+
