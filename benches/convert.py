@@ -15,6 +15,7 @@ OUTPUTS = ["q4", "q3", "q2", "q1", "q0"]
 WORD_LINES = [f"wl{line}" for line in range(32)]
 SETTLED_SAMPLES = 4     # right codes in a row that close the wake-up
 LATE_LINES = (16, 22, 11)   # swept t lines, as in the late_decision deck
+TRIP_COMPARATOR = 16        # bisected in the metastable deck
 
 
 def run_folder():
@@ -131,7 +132,10 @@ def metastable():
 
     names = (["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk", "clk_buf", "clk_late", "t16", "latp", "latn"]
              + WORD_LINES)
+    trip_lines = {f"wl{TRIP_COMPARATOR - 1}", f"wl{TRIP_COMPARATOR}"}
+    other_lines = [name for name in WORD_LINES if name not in trip_lines]
     errors, decisions, counts, spans, splits, scored_tight = [], [], [], [], [], []
+    errors_all, excursions = [], []
     for step, value, reference, phase_of_step in zip(number, vin, nearest, phase):
         waves = read_wrdata(folder / f"step_{step}.txt", names)
         sample = waves.edges("clk", vdd / 2, rising=False)[0]
@@ -157,13 +161,18 @@ def metastable():
         counts.append(len(risen))
         spans.append(max(risen) - min(risen) if risen else 0)
 
+        # highest word line away from the trip point in the same window
+        peak, line = measure.window_peak(waves, other_lines, late, capture)
+        excursions.append((peak / vdd, line, step))
+
+        code = measure.read_codes(waves, OUTPUTS, [waves.time[-1]], vdd)
+        ideal = measure.ideal_code(value, waves.sample("vrefn", [sample]), waves.sample("vrefp", [sample]))
+        errors_all.append(measure.max_error(code, ideal))
         if abs(value - reference) <= 1e-6:
             splits.append(split)
             if phase_of_step > 0:
                 scored_tight.append(step)
-            code = measure.read_codes(waves, OUTPUTS, [waves.time[-1]], vdd)
-            ideal = measure.ideal_code(value, waves.sample("vrefn", [sample]), waves.sample("vrefp", [sample]))
-            errors.append(measure.max_error(code, ideal))
+            errors.append(errors_all[-1])
 
     if not splits:
         raise SystemExit("no step came within 1 uV of the trip point")
@@ -178,12 +187,16 @@ def metastable():
     print(f"tolerance_shift_uv = {(trip - trip_default) * 1e6:.3f}")
     print(f"bracket_v = {high - low:.3e}")
     print(f"max_error_lsb = {max(errors)}")
+    print(f"max_error_all_lsb = {max(errors_all)}")
     # the most unresolved state that the bisection reached
     print(f"split_mv = {min(splits) * 1e3:.3f}")
     print(f"decision_ns = {max(decisions) * 1e9:.4f}")
     print(f"word_lines = {max(counts)}")
     print(f"word_lines_min = {min(counts)}")
     print(f"word_line_span = {max(spans)}")
+    excursion, line, step = max(excursions, key=lambda entry: entry[0])
+    print(f"largest excursion away from the trip point: {line} in step {step}")
+    print(f"word_line_excursion = {excursion:.3f}")
 
 
 def late_decision():

@@ -121,6 +121,25 @@ def edge_offsets(events, early_edges, late_edges, starts):
     return offsets[0], offsets[1]
 
 
+def window_peak(waves, names, start, stop):
+    """Highest value that any named signal reaches from start to stop, and the name that reaches it.
+
+    Among equal peaks the first name wins.
+    """
+    if not names:
+        raise ValueError("no signals to search")
+    if not stop > start:
+        raise ValueError(f"empty window from {start:.6g} s to {stop:.6g} s")
+    inside = (waves.time > start) & (waves.time < stop)
+    peak, reached = -np.inf, None
+    for name in names:
+        values = np.concatenate([waves.sample(name, [start, stop]), waves[name][inside]])
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{waves.source}: {name} is not finite from {start:.6g} s to {stop:.6g} s")
+        if values.max() > peak:
+            peak, reached = float(values.max()), name
+    return peak, reached
+
 # STATIC FIGURES
 
 def missing_codes(codes):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from calgray.measure import (dnl, edge_offsets, fit_delay, gray_to_binary, ideal_code, logic, max_error,
-                             output_delays, missing_codes, reversals, sndr, wake_up)
+                             output_delays, missing_codes, reversals, sndr, wake_up, window_peak)
 from calgray.wrdata import Waveforms
 
 VREFN = 1.0
@@ -303,3 +303,45 @@ def test_edge_offsets_refusals():
     with pytest.raises(ValueError, match="no events"):
         edge_offsets([], [1.4e-9], [2.25e-9], [])
 
+
+def word_lines(peaks, vdd=1.8):
+    """Word lines pulsing to their peaks at 2 ns, over a 3 ns run; wl9 sits at vdd after 2.8 ns."""
+    time = np.arange(0, 3e-9, 1e-12)
+    lines = {f"wl{index}": peak * np.exp(-(((time - 2e-9) / 50e-12) ** 2)) for index, peak in enumerate(peaks)}
+    lines["wl9"] = np.where(time >= 2.8e-9, vdd, 0.0)
+    return Waveforms(time, lines)
+
+
+def test_window_peak():
+    waves = word_lines([0.1, 0.79, 0.3])
+    peak, name = window_peak(waves, ["wl0", "wl1", "wl2", "wl9"], 1.5e-9, 2.5e-9)
+    assert name == "wl1"
+    assert peak == pytest.approx(0.79, abs=1e-3)
+
+
+@pytest.mark.parametrize("peaks, worst", [((0.2, 0.6), "wl1"), ((0.6, 0.2), "wl0")])
+def test_window_peak_both_orders(peaks, worst):
+    peak, name = window_peak(word_lines(peaks), ["wl0", "wl1"], 1.5e-9, 2.5e-9)
+    assert (peak, name) == (pytest.approx(0.6, abs=1e-3), worst)
+
+
+def test_window_peak_bounds():
+    waves = word_lines([0.5])
+    assert window_peak(waves, ["wl0"], 2.2e-9, 2.7e-9)[0] < 0.01
+    assert window_peak(waves, ["wl0", "wl9"], 1.5e-9, 2.79e-9)[1] == "wl0"
+    assert window_peak(waves, ["wl0", "wl9"], 1.5e-9, 2.81e-9) == (pytest.approx(1.8), "wl9")
+
+
+def test_window_peak_refusals():
+    waves = word_lines([0.5])
+    with pytest.raises(ValueError, match="no column wl5"):
+        window_peak(waves, ["wl0", "wl5"], 1.5e-9, 2.5e-9)
+    with pytest.raises(ValueError, match="empty window"):
+        window_peak(waves, ["wl0"], 2.5e-9, 1.5e-9)
+    with pytest.raises(ValueError, match="truncated"):
+        window_peak(waves, ["wl0"], 1.5e-9, 4e-9)
+    with pytest.raises(ValueError, match="no signals"):
+        window_peak(waves, [], 1.5e-9, 2.5e-9)
+    garbled = Waveforms(waves.time, {"wl0": np.where(waves.time > 2e-9, np.nan, 0.0)})
+    with pytest.raises(ValueError, match="not finite"):
+        window_peak(garbled, ["wl0"], 1.5e-9, 2.5e-9)
