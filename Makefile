@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 VENV := build/venv
 
-.PHONY: all netlist venv test demo fault-metastable linearity-check clean
+.PHONY: all netlist venv test demo fault-metastable linearity-check late-decision-margin clean
 
 all: netlist
 
@@ -79,6 +79,31 @@ linearity-check: netlist venv
 	      for run in $(CHECK_RUNS)/$${corner}_*/; do \
 	          echo; echo "$$run"; cat $$run/command.log 2>&1; done; } >> $(CHECK_RECORD); \
 	done; exit $$failed
+
+# LATE-DECISION MARGIN AT SHORTER PERIODS
+# The runs use a copy of the configuration, so that they leave the run folder
+# of the late_decision row alone. A bench miss at a shorter period is recorded
+# with its exit status and does not stop the target, but a run that printed no
+# worst error fails it.
+MARGIN_RECORD := doc/late_decision_margin.txt
+MARGIN_CORNER := ss_m20C_1v71
+MARGIN_PERIODS := 2.5e-9 2.25e-9 2.0e-9
+MARGIN_CONFIG := build/late_decision_margin.toml
+MARGIN_RUNS := build/signoff/late_decision_margin.sim.late_decision/spec/late_decision
+
+late-decision-margin: netlist venv
+	cp signoff/calgray.toml $(MARGIN_CONFIG)
+	{ echo "Written by make late-decision-margin: the late_decision bench at $(MARGIN_CORNER)"; \
+	  echo "with the clock period set to each of $(MARGIN_PERIODS) s, commit $$(git rev-parse --short HEAD)."; \
+	  echo "Output as printed:"; } > $(MARGIN_RECORD)
+	unread=0; for period in $(MARGIN_PERIODS); do \
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MARGIN_CONFIG) late_decision \
+	        --corner $(MARGIN_CORNER) --at period=$$period > build/late_decision_margin.log 2>&1; status=$$?; \
+	    post=$$(ls $(MARGIN_RUNS)/$(MARGIN_CORNER)_period_*/post.log 2>/dev/null); \
+	    grep -qs '^max_error_lsb = ' "$$post" || unread=1; \
+	    { echo; echo "period $$period s"; echo; cat build/late_decision_margin.log; echo "exit status $$status"; \
+	      echo; echo "$${post:-no post.log}"; cat "$$post" 2>&1; } >> $(MARGIN_RECORD); \
+	done; exit $$unread
 
 clean:
 	rm -rf build

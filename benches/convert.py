@@ -246,6 +246,7 @@ def late_decision():
         errors += line_errors
         margins += line_margins
 
+    print(f"period_ns = {period * 1e9:.3f}")
     print(f"cases = {len(errors)}")
     print(f"q_margin_v = {min(margins):.3f}")
     print(f"max_error_lsb = {max(errors)}")
