@@ -20,7 +20,9 @@ The detector of t is a PMOS with its gate on latp and its source on latn. It con
 
 The slice_dc testbench holds latp and latn equal at every level from vdd to 0 V and reads t and the detectors' current. It then holds latn at each level from vdd down to 0.05 V and sweeps latp up to it, and reads the split at which t falls through half vdd. In the CI run of commit 6f0120d at tt_27C_1v80, t stays at vdd for every balanced level, each detector draws at most 0.0005 µA, and t falls only once latn is at least 0.52 V above latp (0.84 V with latn at vdd).
 
-The late_decision testbench drives the line decoder, ROM and output register with code 16 on t1..t31 from sources, and moves the falling edge of t16 one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). At tt_27C_1v80 the code is 15 when t16 falls 27 ps before clk_late, and 16 from 23 ps after it on, once bit line 4 has discharged. With t16 held at mid-supply for a whole cycle the code is 16 at every corner, and every q sits at a rail when it is read.
+The late_decision testbench drives the line decoder, ROM and output register with a thermometer code on t1..t31 from sources, and moves the falling edge of the top t one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). It does this for codes 16, 22 and 11 in turn. Lines 15 and 16 carry one and two ROM cells, lines 21 and 22 carry five and four, and lines 10 and 11 carry four and three, so the heaviest lines are covered as well as the middle one. Each line also gets a conversion with its t held high and one with its t held at mid-supply for the whole cycle. At tt_27C_1v80 the code is 15 when t16 falls 27 ps before clk_late, and 16 from 23 ps after it on, once bit line 4 has discharged. Code 15 has fewer ROM cells than code 16, but codes 21 and 10 have every cell of codes 22 and 11 and one more, so a late fall of t22 or t11 still reads 21 or 10 as long as the lower line has time to discharge that extra bit line before the capture edge. It does for t22 and t11 falling up to 474 ps after clk_late at tt_27C_1v80 (428 ps before the capture edge) and up to 244 ps at ss_m20C_1v71 (544 ps before it), and on both lines the next step of 50 or 45 ps reads 22 or 11 (commit 8886a0e). With the top t held at mid-supply the code is right on every line, and every q sits at a rail when it is read. The testbench prints the worst error and the q margin of each line (max_error_t16_lsb, q_margin_t16_v and so on), and max_error_lsb is the worst of the three lines.
+
+`make late-decision-margin` runs the same testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run in doc/late_decision_margin.txt, with its exit status. A miss at a shorter period is recorded and does not stop the target.
 
 A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.72 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply, and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (Design failures, gross error with t16 at mid-supply).
 
@@ -88,6 +90,8 @@ The sine bench's 20.7 mW is calgray's power alone, which leaves 4.3 mW under the
 
 At 500 MS/s and ss_m20C_1v71, 8 conversions read code 0, although every code is seen and the stretch row holds. A comparator that decides after clk_late there leaves the shared bit line still switching at the TSPC edge (Design failures, gross errors at 500 MS/s). The 400 MS/s ramp has no such error at any corner.
 
+The metastable bench also prints two figures that no row judges yet. max_error_all_lsb is the worst code error over every step of the bisection, not only those within 1 µV of the trip point. word_line_excursion is the highest level, as a fraction of vdd, that any word line other than wl15 and wl16 reaches between the falling edge of clk_late and the capture edge, over every step, and the bench names the line and step that reach it. At tt_27C_1v80 on commit 066dc1d they are 0 LSB and 0.436, from wl31 in step 1, which is the reset state's all-ones code selecting line 31 until t30 and t31 fall.
+
 The ramp and metastable benches were also run at the two crossings of the corners, ss_m20C_1v71 at 85 °C and ff_85C_1v89 at −20 °C, and every row held (Crossings).
 
 Every limit that is not met yet, and every part that is not built yet, is listed in signoff/pending with its reason.
@@ -105,10 +109,12 @@ The CI run of commit 6f0120d on a machine of the chip kind with 8 cores took 18.
 | linearity, a run | 5 to 7 staircases on the array | 3.5 to 3.6 min | 3.4 to 3.9 min | 3.5 to 3.8 min | 30 min |
 | offset, a sample | 14 steps of 1.25 ns | 6 s | 6 s | 6 s | 2 min |
 | ladder | 93.5 ns | 1.9 min | 1.7 min | 1.8 min | 15 min |
-| late_decision | 26 conversions, 70 ns | 1.9 min | 1.8 min | 1.9 min | 20 min |
+| late_decision | 26 conversions on each of three lines, 202 ns | 4.4 min | 4.3 min | | 30 min |
 | powerdown | 73 ns | 1.0 min | 0.9 min | 0.9 min | 10 min |
 | slice_dc | DC sweeps | 0.8 min | 0.4 min | 0.8 min | 5 min |
 | preamp_ac | op, ac and .noise at three taps | 6 s | 6 s | 6 s | 2 min |
+
+The late_decision times are the CPU time of its ngspice process under `signoff sim` on commit 8886a0e, on a machine of the same kind, and it has not been timed at ff_85C_1v89 since it took three lines.
 
 The planted fault reruns slice_dc at the three corners, which took about a minute. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. On the slower machine it would take about 250 CPU-minutes and, at the parallel gain of 7 seen here, about 35 minutes on 8 cores.
 
@@ -126,6 +132,7 @@ On a fresh machine, two commands do all the set-up:
 | `make test` | netlists the schematics, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
 | `make linearity-check` | searches two mismatch samples at each of the three corners by staircase, bisects comparators 1 and 16 in each, and records every run in doc/linearity_check.txt |
+| `make late-decision-margin` | runs the late_decision testbench at ss_m20C_1v71 with clock periods of 2.5, 2.25 and 2.0 ns, and records every run in doc/late_decision_margin.txt |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
