@@ -62,16 +62,16 @@ xlatch32 latch_p latch_n clk_buf latp32 latn32 vdd 0 latch
 * falling edge (tt_27C_1v80) and loaded by the slice's 10f wire and 8f of
 * buffer drain. Below the swept line every t stays high. Above it each t
 * decides low 0.3 ns after clk falls and rises again 0.25 ns after clk rises,
-* while its latch resets.
+* while its latch resets. The swept line's own t gets a pulse one step longer
+* than the clock period, which moves its falling edge one step later in every
+* cycle, and stays high through the first cycle.
 .func t_from(k) {k == line ? sweep_high : vdd}
 .func t_to(k) {k < line ? vdd : (k == line ? sweep_low : 0)}
 .func t_at(k) {k == line ? sweep_first : clk_delay+t_decide}
 .func t_width(k) {k == line ? sweep_width : period/2+t_reset-t_decide-50p}
 .func t_period(k) {k == line ? period+sweep_step : period}
 
-* SWEPT LINE
-* A pulse one step longer than the clock period moves the falling edge of the
-* swept t one step later in every cycle. It stays high through the first cycle.
+* SOURCES
 Vt1 t1_source 0 pulse({t_from(1)} {t_to(1)} {t_at(1)} 50p 50p {t_width(1)} {t_period(1)})
 Rt1 t1_source t1 {t_ohms}
 Ct1 t1 0 {t_load}
