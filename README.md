@@ -22,7 +22,7 @@ The slice_dc testbench holds latp and latn equal at every level from vdd to 0 V 
 
 The late_decision testbench drives the line decoder, ROM and output register with a thermometer code on t1..t31 from sources, and moves the falling edge of the top t one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). It does this for codes 16, 22 and 11 in turn. Lines 15 and 16 carry one and two ROM cells, lines 21 and 22 carry five and four, and lines 10 and 11 carry four and three, so the heaviest lines are covered as well as the middle one. Each line also gets a conversion with its t held high and one with its t held at mid-supply for the whole cycle. At tt_27C_1v80 the code is 15 when t16 falls 27 ps before clk_late, and 16 from 23 ps after it on, once bit line 4 has discharged. Code 15 has fewer ROM cells than code 16, but codes 21 and 10 have every cell of codes 22 and 11 and one more, so a late fall of t22 or t11 still reads 21 or 10 as long as the lower line has time to discharge that extra bit line before the capture edge. It does for t22 and t11 falling up to 474 ps after clk_late at tt_27C_1v80 (428 ps before the capture edge) and up to 244 ps at ss_m20C_1v71 (544 ps before it), and on both lines the next step of 50 or 45 ps reads 22 or 11 (commit 8886a0e). With the top t held at mid-supply the code is right on every line, and every q sits at a rail when it is read. The testbench prints the worst error and the q margin of each line (max_error_t16_lsb, q_margin_t16_v and so on), and max_error_lsb is the worst of the three lines.
 
-`make late-decision-margin` runs the same testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run in doc/late_decision_margin.txt, with its exit status. A miss at a shorter period is recorded and does not stop the target.
+`make late-decision-margin` runs the same testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run in doc/late_decision_margin.txt, with its exit status. A miss at a shorter period is recorded and does not stop the target. On commit 085f878 every line read within 1 LSB at all three periods, with every q at least 0.85 V from mid-supply when read. The lower line's extra bit line then needs about 530 ps from the fall of t22 or t11 to the capture edge at every period, so at 2.0 ns, where capture comes 538 ps after clk_late falls, t22 and t11 read 21 and 10 only up to 7 ps after clk_late. The steps are 45, 40 and 34 ps long, so a fall between two steps that leaves a q between the rails at capture is not excluded.
 
 A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.72 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply, and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (Design failures, gross error with t16 at mid-supply).
 
