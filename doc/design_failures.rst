@@ -101,3 +101,35 @@ The metastable bench bisects at default tolerances down to a 1 µV bracket and t
 After the change the bench now takes a fresh bracket. It simulates the last midpoint again, steps out from it by 1, 10 and 100 µV until both decisions appear, and bisects on. Each step is judged against the trip point found with its own tolerances. A first version stopped once the latch split at clk_late was under 20 mV, but the StrongARM's split there grows by only about 7 mV per µV of input (tt_27C_1v80), so it stopped with a 4.5 µV bracket and no tight step within 1 µV of its trip point. The bench now also needs a bracket under 2 µV, and its script fails unless both ends of that bracket are scored. The run takes about 10 CPU-minutes at tt_27C_1v80, of which each tight step costs 50 to 63 s.
 
 The trip_shift row was at first reported as not measured, because signoff took 0.0011 mV for a figure without its unit prefix. The bench lists trip_shift_mv as printed.
+
+Preamplifier gain at the low supply
+-----------------------------------
+
+The bias sets its current with a res_high_po from vdd into the diode of the tail mirror, so the current follows vdd − Vgs. At ff_85C_1v89 and 1.71 V it is 161 µA against 189 µA at 1.89 V, 15 % lower, and preamp_ac gave a worst gain of 5.55 at tap 1 against the project row's 6 (commit 3d0d9c7, `signoff sim signoff/crossings.toml preamp_ac --corner ff_85C_1v71`). The gain grows much more slowly than the current, because the pair's transconductance per unit current falls as its overdrive rises. At the crossing, 18 % more current raised the gain by 9 %.
+
+We tried the following sizes on that commit, each one with preamp_ac at ff_85C_1v71 and ss_m20C_1v71. None of these variants was committed.
+
+=====================================  ====================  ==========================
+bias resistor and load                 gain, ff_85C_1v71     bandwidth, ss_m20C_1v71
+=====================================  ====================  ==========================
+L=24, load L=25.95                     5.86                  not run
+L=23, load L=25.95                     5.95                  not run
+L=22, load L=25.95                     6.04                  742 MHz
+L=22, load L=26.6                      6.15                  723 MHz
+L=23, load L=27.3                      6.18                  706 MHz
+L=27.3, load L=28.5                    6.00                  678 MHz
+L=27.3, load L=29.5                    6.16                  655 MHz
+=====================================  ====================  ==========================
+
+A longer load alone costs bandwidth one for one, so a gain of 6 at the crossing would leave about 680 MHz at the slow corner before extraction. More current costs power instead. We took the bias resistor at L=22 (about 180 µA a tail at tt_27C_1v80) and the loads at L=26.6, which gives the gain a margin of about 2 % at the crossing and keeps the slow corner's bandwidth above 720 MHz.
+
+The larger current also swings the preamplifier outputs further, so the tap disturbance grows (next note). A bias whose current does not follow vdd would mend the gain without either cost, and was not tried.
+
+Tap disturbance with high resistors
+-----------------------------------
+
+The ladder bench gave a peak tap disturbance of 0.260 LSB at ff_85C_1v89 with res and cap high against the project row's 0.25 LSB (commit 3d0d9c7, `signoff sim signoff/crossings.toml ladder --corner ff_85C_1v89_rhigh`). The ladder's res_generic_po is at its high corner there, while the fast devices give the most coupling.
+
+Wider segments scale the disturbance with the ladder's resistance as expected. With the first bias and loads, segments of W=62 gave 0.237 LSB. The new bias and loads of the previous note raise it, though. With them the same crossing gave 0.299 LSB with the segments of W=56 and 0.272 LSB with W=62. Each input pair couples vin into its tap partly through its gate-drain capacitance, so a larger swing at the preamplifier outputs injects more charge into the ladder.
+
+Each segment is now res_generic_po W=72 L=2.6 (1.74 Ohm, a ladder of 56 Ohm). With the new bias the crossing gives 0.237 LSB (commit 41a126a). The references then deliver more current, which the power figure includes.
