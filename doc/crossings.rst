@@ -1,10 +1,24 @@
 Crossings
 =========
 
-The three corners pair slow devices with cold and fast devices with hot. The specification's ranges also allow slow devices when hot and fast devices when cold, so the ramp and metastable benches were run once at each of those crossings with `signoff sim signoff/calgray.toml BENCH --corner CORNER --at temp=T`, outside CI. Each run is on the schematic with estimated wire loads.
+The three corners pair slow devices with cold and fast devices with hot, and each pairs its devices with one resistor and capacitor corner. The specification's ranges also allow slow devices when hot, fast devices when cold, fast devices at the low supply, and either resistor corner with either device corner. Each crossing below was run once outside CI. Every run is on the schematic with estimated wire loads.
+
+The crossings that missed a row are kept as rows in signoff/crossings.toml, which runs the failing bench only at its own crossing:
+
+================================  =====================================================================
+corner                            crossing
+================================  =====================================================================
+ff_85C_1v71                       ff, 1.71 V, 85 C, res and cap low
+ff_85C_1v89_rhigh                 ff, 1.89 V, 85 C, res and cap high
+================================  =====================================================================
+
+Slow and hot, fast and cold
+---------------------------
+
+These crossings were run with `signoff sim signoff/calgray.toml BENCH --corner CORNER --at temp=T`.
 
 Ramp
-----
+~~~~
 
 Both crossings were run on commit eb3af8d.
 
@@ -18,7 +32,7 @@ ff_85C_1v89 at -20 C          0                0          1 LSB        0.315 ns 
 Every ramp row holds at both crossings. The latest q change at ss_m20C_1v71 and 85 C is 0.578 ns, the latest of any run so far, and still under the q_delay row's 0.7 ns.
 
 Metastable
-----------
+~~~~~~~~~~
 
 Both crossings were run on commit 76e1759.
 
@@ -32,4 +46,38 @@ ff_85C_1v89 at -20 C          1 LSB        1.49 mV                      -0.079 m
 
 Every metastable row and the trip shift row hold at both crossings, and every step selected at least one word line.
 
-The crossings of passives against transistors (ss with res low, ff with res high) and the other blocks' short benches at these crossings were not run.
+Fast at the low supply, and the resistor corners
+------------------------------------------------
+
+The crossings ff_85C_1v71 and ff_85C_1v89_rhigh were run with `signoff sim signoff/crossings.toml BENCH --corner CORNER`. The slow devices with low resistors (ss_m20C_1v71_rlow: ss, 1.71 V, −20 C, res and cap low) were run from a copy of that configuration with this corner added, which is not kept.
+
+On commit 3d0d9c7 two project rows missed:
+
+=======================  =====================  =================  ==========  ========
+row                      crossing               figure             limit       CPU time
+=======================  =====================  =================  ==========  ========
+preamp_gain              ff_85C_1v71            5.55 (tap 1)       ≥ 6         6 s
+ladder_disturbance       ff_85C_1v89_rhigh      0.260 LSB (tap 15) ≤ 0.25 LSB  1.0 min
+=======================  =====================  =================  ==========  ========
+
+The preamp_ac run at ff_85C_1v71 also gave a worst bandwidth of 1011 MHz, and the ladder run at ff_85C_1v89_rhigh a kick-back of 0.0044 LSB. Both misses were mended on commit 41a126a by a larger bias current, longer preamplifier loads and a wider ladder (Design failures, preamplifier gain at the low supply and tap disturbance with high resistors). The runs of that commit are below.
+
+============================  ===============  ==================  ==================  ==================
+bench and figure              limit            ff_85C_1v71         ff_85C_1v89_rhigh   ss_m20C_1v71_rlow
+============================  ===============  ==================  ==================  ==================
+preamp_ac, worst gain         ≥ 6              6.15 (tap 31)       7.73 (tap 31)       6.95 (tap 1)
+preamp_ac, worst bandwidth    ≥ 600 MHz        991 MHz (tap 16)    730 MHz (tap 16)    995 MHz (tap 16)
+preamp_ac, CPU time                            7 s                 9 s                 5 s
+ladder, peak disturbance      ≤ 0.25 LSB       not run             0.237 LSB           0.146 LSB
+ladder, kick-back             ≤ 0.1 LSB        not run             0.0038 LSB          0.0007 LSB
+ladder, CPU time                                                   1.2 min             1.2 min
+slice_dc, lowest t over vdd   ≥ 0.9            not run             not run             1.00
+slice_dc, detector current    ≤ 10 µA          not run             not run             0.000002 µA
+slice_dc, split to fall       ≥ 0.25 V         not run             not run             0.591 V
+slice_dc, CPU time                                                                     0.5 min
+offset sigma, tap 1           ≤ 3 mV           1.75 mV             not run             1.68 mV
+offset sigma, tap 31          ≤ 3 mV           2.05 mV             not run             1.99 mV
+offset, CPU time                               2.8 min             not run             2.5 min
+============================  ===============  ==================  ==================  ==================
+
+Offsets are the sigma of 30 fixed-seed samples. Before the mend, the design review had recorded 1.77 and 2.61 mV at ff_85C_1v71 from 10 samples (DR26). The new circuit gives 1.75 and 2.05 mV there from 30 samples, under the design ceiling of 2.3 mV. An operating point of the loaded ladder and rows on commit 41a126a, which is not kept as a bench, puts the tail of the slice at tap 1 0.11 V above its saturation voltage at ss_m20C_1v71_rlow and 0.13 V above it at ss_m20C_1v71.
