@@ -80,4 +80,4 @@ offset sigma, tap 31          ≤ 3 mV           2.05 mV             not run    
 offset, CPU time                               2.8 min             not run             2.5 min
 ============================  ===============  ==================  ==================  ==================
 
-Offsets are the sigma of 30 fixed-seed samples. Before the mend, the design review had recorded 1.77 and 2.61 mV at ff_85C_1v71 from 10 samples (DR26). The new circuit gives 1.75 and 2.05 mV there from 30 samples, under the design ceiling of 2.3 mV. An operating point of the loaded ladder and rows on commit 41a126a, which is not kept as a bench, puts the tail of the slice at tap 1 0.11 V above its saturation voltage at ss_m20C_1v71_rlow and 0.13 V above it at ss_m20C_1v71.
+Offsets are the sigma of 30 fixed-seed samples. An earlier run of 10 samples at ff_85C_1v71, on the circuit before the mend, gave 1.77 and 2.61 mV. The new circuit gives 1.75 and 2.05 mV there from 30 samples, under the design ceiling of 2.3 mV. An operating point of the loaded ladder and rows on commit 41a126a, which is not kept as a bench, puts the tail of the slice at tap 1 0.11 V above its saturation voltage at ss_m20C_1v71_rlow and 0.13 V above it at ss_m20C_1v71.
