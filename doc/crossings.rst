@@ -60,7 +60,7 @@ preamp_gain              ff_85C_1v71            5.55 (tap 1)       ≥ 6        
 ladder_disturbance       ff_85C_1v89_rhigh      0.260 LSB (tap 15) ≤ 0.25 LSB  1.0 min
 =======================  =====================  =================  ==========  ========
 
-The preamp_ac run at ff_85C_1v71 also gave a worst bandwidth of 1011 MHz, and the ladder run at ff_85C_1v89_rhigh a kick-back of 0.0044 LSB. Both misses were mended on commit 41a126a by a larger bias current, longer preamplifier loads and a wider ladder (Design failures, preamplifier gain at the low supply and tap disturbance with high resistors). The runs of that commit are below.
+The preamp_ac run at ff_85C_1v71 also gave a worst bandwidth of 1011 MHz, and the ladder run at ff_85C_1v89_rhigh a kick-back of 0.0044 LSB. Both misses were mended on commit 41a126a by a larger bias current, longer preamplifier loads and a wider ladder (Design failures, preamplifier gain at the low supply and tap disturbance with high resistors). The runs of that commit are below. signoff/crossings.toml repeats the two rows that had missed, and `signoff run signoff/crossings.toml` gave SIGNOFF PASS on commit dd49e24, whose circuit is that of 41a126a (gain 6.15, disturbance 0.237 LSB, 1.3 CPU-minutes).
 
 ============================  ===============  ==================  ==================  ==================
 bench and figure              limit            ff_85C_1v71         ff_85C_1v89_rhigh   ss_m20C_1v71_rlow
@@ -68,13 +68,13 @@ bench and figure              limit            ff_85C_1v71         ff_85C_1v89_r
 preamp_ac, worst gain         ≥ 6              6.15 (tap 31)       7.73 (tap 31)       6.95 (tap 1)
 preamp_ac, worst bandwidth    ≥ 600 MHz        991 MHz (tap 16)    730 MHz (tap 16)    995 MHz (tap 16)
 preamp_ac, CPU time                            7 s                 9 s                 5 s
-ladder, peak disturbance      ≤ 0.25 LSB       not run             0.237 LSB           0.146 LSB
-ladder, kick-back             ≤ 0.1 LSB        not run             0.0038 LSB          0.0007 LSB
-ladder, CPU time                                                   1.2 min             1.2 min
-slice_dc, lowest t over vdd   ≥ 0.9            not run             not run             1.00
-slice_dc, detector current    ≤ 10 µA          not run             not run             0.000002 µA
-slice_dc, split to fall       ≥ 0.25 V         not run             not run             0.591 V
-slice_dc, CPU time                                                                     0.5 min
+ladder, peak disturbance      ≤ 0.25 LSB       0.168 LSB           0.237 LSB           0.146 LSB
+ladder, kick-back             ≤ 0.1 LSB        0.0038 LSB          0.0038 LSB          0.0007 LSB
+ladder, CPU time                               1.1 min             1.2 min             1.2 min
+slice_dc, lowest t over vdd   ≥ 0.9            1.00                1.00                1.00
+slice_dc, detector current    ≤ 10 µA          0.079 µA            0.11 µA             0.000002 µA
+slice_dc, split to fall       ≥ 0.25 V         0.427 V             0.459 V             0.591 V
+slice_dc, CPU time                             0.5 min             0.7 min             0.5 min
 offset sigma, tap 1           ≤ 3 mV           1.75 mV             not run             1.68 mV
 offset sigma, tap 31          ≤ 3 mV           2.05 mV             not run             1.99 mV
 offset, CPU time                               2.8 min             not run             2.5 min
