@@ -75,9 +75,9 @@ slice_dc, lowest t over vdd   ≥ 0.9            1.00                1.00       
 slice_dc, detector current    ≤ 10 µA          0.079 µA            0.11 µA             0.000002 µA
 slice_dc, split to fall       ≥ 0.25 V         0.427 V             0.459 V             0.591 V
 slice_dc, CPU time                             0.5 min             0.7 min             0.5 min
-offset sigma, tap 1           ≤ 3 mV           1.75 mV             not run             1.68 mV
-offset sigma, tap 31          ≤ 3 mV           2.05 mV             not run             1.99 mV
-offset, CPU time                               2.8 min             not run             2.5 min
+offset sigma, tap 1           ≤ 3 mV           1.75 mV             1.63 mV             1.68 mV
+offset sigma, tap 31          ≤ 3 mV           2.05 mV             1.96 mV             1.99 mV
+offset, CPU time                               2.8 min             3.0 min             2.5 min
 ============================  ===============  ==================  ==================  ==================
 
 Offsets are the sigma of 30 fixed-seed samples. An earlier run of 10 samples at ff_85C_1v71, on the circuit before the mend, gave 1.77 and 2.61 mV. The new circuit gives 1.75 and 2.05 mV there from 30 samples, under the design ceiling of 2.3 mV. An operating point of the loaded ladder and rows on commit 41a126a, which is not kept as a bench, puts the tail of the slice at tap 1 0.11 V above its saturation voltage at ss_m20C_1v71_rlow and 0.13 V above it at ss_m20C_1v71.
