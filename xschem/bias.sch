@@ -14,7 +14,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RREF W=1.41 L=22 model=res_h
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=ref}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 380 -200 0 1 {name=l7 lab=vss}
-T {W=1.41 L=22 sets 180 uA per tail at tt, so the gain stays at 6 at ff 85 C 1.71 V, where the current is 14 % lower} 510 -210 0 0 0.2 0.2 {}
+T {W=1.41 L=22 sets 180 uA per tail at tt, so the gain stays at 6 at ff 85 C 1.71 V, where the current is 15 % lower} 510 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 1 {name=l8 lab=pd}
 C {lab_pin.sym} 820 -230 0 0 {name=l9 lab=vbn}
