@@ -3,7 +3,7 @@
 Calgray is a 5-bit, 400 MS/s flash ADC on SKY130 for the receive path of a network-link chip. Thirty-one comparator slices compare a single-ended input of 1.0 to 1.6 V with the taps of a res_generic_po ladder. Each slice is an NMOS-pair preamplifier with res_high_po loads, a clocked regenerative latch of the StrongARM kind whose reset switches precharge both outputs to vdd, and two mirrored output inverters that read an undecided latch as a one. Three-input NAND gates then select exactly one word line of a precharged Gray ROM, and TSPC flip-flops register the five Gray bits. A comparator that decides late or never costs at most 1 LSB, never a gross code error.
 
 ```
-vrefp ── ladder (32 res_generic_po segments of 2.24 Ohm) ── vrefn
+vrefp ── ladder (32 res_generic_po segments of 1.74 Ohm) ── vrefn
 vin ──── 32 slices: preamp, latch, output inverters ── t1..t31
 t1..t31 ── line decoder (NAND3 + word-line driver) ── wl0..wl31   <── clk_buf, clk_late
 wl0..wl31 ── precharged Gray ROM ── g4..g0 ── 5 TSPC ── q4..q0    <── clk_buf
@@ -26,10 +26,10 @@ A t between the rails reads as a one in both gates that use it. The NAND3 of lin
 
 ## Power-down
 
-With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 7.9 mA from them.
+With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 10.0 mA from them at tt_27C_1v80 (powerdown bench, commit 41a126a).
 
 - When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. With the first latch and an ungated clock driver, a variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
-- When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls at tt_27C_1v80, and from the 12th and 8th at ss_m20C_1v71 and ff_85C_1v89 (CI run of commit 6f0120d).
+- When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls at tt_27C_1v80, and from the 12th and 8th at ss_m20C_1v71 and ff_85C_1v89 (CI run of commit 6f0120d). On commit 41a126a the same bench at tt_27C_1v80 finds every code right from the 9th conversion and draws 0.31 µA from the supply in power-down. The other corners have not been re-run on that commit.
 
 Outputs are not valid during power-down or for 40 cycles after it.
 
@@ -39,56 +39,60 @@ The linearity testbench finds the 31 trip points of the loaded ladder and array 
 
 The search steers on the time after the latch's own clock (clk_b) rises at which |latp − latn| first reaches vdd/2. That time grows by the regeneration time constant for each factor of e less overdrive, so 1 mV · exp((t_1mV − t)/τ), signed by the decision, reads as overdrive. The decision is the sign of latp − latn 0.6 ns after clk_buf falls, and the decisions bracket the trip point. Steps stay inside the bracket (regula falsi of the Illinois kind), and the search bisects when three steps have not halved the bracket. A comparator is done once its bracket is below 0.01 LSB, and the search fails after eight staircases. The starting τ and t_1mV of each corner were fitted from earlier runs of the same mismatch samples, and each run learns its own τ from its points. DNL and missing codes then come from calgray's own DNL function.
 
-`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.006 LSB at every corner (commit a99eac2, the present circuit), against the 0.01 LSB that the search is held to. An earlier record, made before the clock driver's input stage was gated by pd (commit b97a6f5), agreed within 0.005 LSB, but the same samples gave DNL up to 0.12 LSB apart on the two circuits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly). The cause of that shift has not been found.
+`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.006 LSB at every corner (commit a99eac2, not re-run since the bias and ladder change of commit 41a126a), against the 0.01 LSB that the search is held to. An earlier record, made before the clock driver's input stage was gated by pd (commit b97a6f5), agreed within 0.005 LSB, but the same samples gave DNL up to 0.12 LSB apart on the two circuits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly). The cause of that shift has not been found.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 6f0120d, which ran `signoff run signoff/calgray.toml` over the three corners, unless the text names another run. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Commit 41a126a raised the bias current, lengthened the preamplifier loads and widened the ladder's segments, to mend two rows that missed at the crossings (Crossings). The preamp_ac, offset, linearity, ladder and sine figures below come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on that commit, as the run column says. The other figures come from one run of `.ci/run` on a fresh clone of commit 6f0120d, which ran `signoff run signoff/calgray.toml` over the three corners. Those benches have not been re-run on the new circuit yet. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
-| figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench |
-|---|---|---|---|---|---|
-| missing codes, 400 MS/s ramp | 0 | 0 | 0 | 0 | ramp |
-| output steps that go down | 0 | 0 | 0 | 0 | ramp |
-| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp |
-| latest q change after clk rises | ≤ 0.7 ns | 0.446 ns | 0.554 ns | 0.373 ns | ramp |
-| earliest q change after clk rises | | 0.394 ns | 0.495 ns | 0.332 ns | ramp |
-| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 |
-| worst error, 500 MS/s ramp (printed, not judged) | | 1 LSB | 28 LSB | 1 LSB | ramp500 |
-| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine |
-| total power, supply and references | ≤ 25 mW | 20.7 mW | | | sine |
-| SNDR of the 128-sample sine (printed, not judged) | | 31.6 dB | | | sine |
-| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | metastable |
-| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 0.52 mV | 26.8 mV | 0.39 mV | metastable |
-| word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable |
-| word lines selected, fewest in a step | ≥ 1 | 1 | 1 | 1 | metastable |
-| mismatch-free trip point of comparator 16, from its tap | ≤ 1.875 mV | 0.045 mV | 0.051 mV | 0.009 mV | metastable |
-| latest latch decision reached, after clk falls | | 0.867 ns | 1.037 ns | 0.692 ns | metastable |
-| lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc |
-| largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc |
-| smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc |
-| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 6.61 (tap 1) | 6.83 (tap 1) | 6.18 (tap 1) | preamp_ac |
-| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 864 MHz (tap 16) | 745 MHz (tap 16) | 1016 MHz (tap 16) | preamp_ac |
-| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac |
-| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 293 µV | 251 µV | 349 µV | preamp_ac |
-| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.76 mV | 1.71 mV | 1.83 mV | offset |
-| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 2.06 mV | 2.03 mV | 2.11 mV | offset |
-| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.32 / −0.43 LSB | +0.31 / −0.42 LSB | +0.34 / −0.45 LSB | linearity |
-| missing codes from the trip points, samples 1 to 3 | 0 | 0 | 0 | 0 | linearity |
-| staircases, samples 1 to 3 | at most 8 | 5, 5, 5 | 5, 5, 7 | 6, 6, 5 | linearity |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.211 LSB | 0.220 LSB | 0.205 LSB | ladder |
-| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0012 LSB | 0.0029 LSB | 0.0057 LSB | ladder |
-| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision |
-| supply current in power-down | ≤ 20 µA | 0.27 µA | 0.42 µA | 15.9 µA | powerdown |
-| reference current in power-down (printed, not judged) | | 7.9 mA | 7.2 mA | 8.6 mA | powerdown |
-| conversions after pd falls until every later code is right | ≤ 40 | 10 | 12 | 8 | powerdown |
+| figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench | run |
+|---|---|---|---|---|---|---|
+| missing codes, 400 MS/s ramp | 0 | 0 | 0 | 0 | ramp | 6f0120d |
+| output steps that go down | 0 | 0 | 0 | 0 | ramp | 6f0120d |
+| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp | 6f0120d |
+| latest q change after clk rises | ≤ 0.7 ns | 0.446 ns | 0.554 ns | 0.373 ns | ramp | 6f0120d |
+| earliest q change after clk rises | | 0.394 ns | 0.495 ns | 0.332 ns | ramp | 6f0120d |
+| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 | 6f0120d |
+| worst error, 500 MS/s ramp (printed, not judged) | | 1 LSB | 28 LSB | 1 LSB | ramp500 | 6f0120d |
+| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine | 41a126a |
+| total power, supply and references | ≤ 25 mW | 23.5 mW | | | sine | 41a126a |
+| SNDR of the 128-sample sine (printed, not judged) | | 30.5 dB | | | sine | 41a126a |
+| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | metastable | 6f0120d |
+| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 0.52 mV | 26.8 mV | 0.39 mV | metastable | 6f0120d |
+| word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable | 6f0120d |
+| word lines selected, fewest in a step | ≥ 1 | 1 | 1 | 1 | metastable | 6f0120d |
+| mismatch-free trip point of comparator 16, from its tap | ≤ 1.875 mV | 0.045 mV | 0.051 mV | 0.009 mV | metastable | 6f0120d |
+| latest latch decision reached, after clk falls | | 0.867 ns | 1.037 ns | 0.692 ns | metastable | 6f0120d |
+| lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc | 6f0120d |
+| largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc | 6f0120d |
+| smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc | 6f0120d |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.51 (tap 31) | 7.84 (tap 1) | 6.89 (tap 31) | preamp_ac | 41a126a |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 845 MHz (tap 16) | 729 MHz (tap 16) | 997 MHz (tap 16) | preamp_ac | 41a126a |
+| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac | 41a126a |
+| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 275 µV | 235 µV | 328 µV | preamp_ac | 41a126a |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.65 mV | 1.61 mV | 1.71 mV | offset | 41a126a |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.97 mV | 1.95 mV | 2.01 mV | offset | 41a126a |
+| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.31 / −0.39 LSB | +0.30 / −0.39 LSB | +0.33 / −0.40 LSB | linearity | 41a126a |
+| missing codes from the trip points, samples 1 to 3 | 0 | 0 | 0 | 0 | linearity | 41a126a |
+| staircases, samples 1 to 3 | at most 8 | 6, 6, 5 | 6, 7, 8 | 6, 7, 6 | linearity | 41a126a |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.180 LSB | 0.184 LSB | 0.179 LSB | ladder | 41a126a |
+| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0009 LSB | 0.0020 LSB | 0.0051 LSB | ladder | 41a126a |
+| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision | 6f0120d |
+| supply current in power-down | ≤ 20 µA | 0.27 µA | 0.42 µA | 15.9 µA | powerdown | 6f0120d |
+| reference current in power-down (printed, not judged) | | 7.9 mA | 7.2 mA | 8.6 mA | powerdown | 6f0120d |
+| conversions after pd falls until every later code is right | ≤ 40 | 10 | 12 | 8 | powerdown | 6f0120d |
 
-Without mismatch, the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV above their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (`signoff sim ... offset --samples 0` on commit a6e0008). This systematic shift comes from the latches' kick-back and is about a third of the offset sigma.
+Without mismatch, the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV above their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (`signoff sim ... offset --samples 0` on commit a6e0008, not re-run on the present circuit). This systematic shift comes from the latches' kick-back and is about a third of the offset sigma.
 
-The sine bench's 20.7 mW is calgray's power alone, which leaves 4.3 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). The logic is not built yet, and its power will be added to the figure once it is.
+The sine bench's 23.5 mW is calgray's power alone, which leaves 1.5 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). It was 20.7 mW before commit 41a126a, whose larger bias current and lower ladder resistance cost 2.8 mW. The logic is not built yet, and its power will be added to the figure once it is.
+
+On commit 41a126a the linearity search at ss_m20C_1v71 needed all eight staircases for mismatch sample 3 (5, 5 and 7 before). Its starting regeneration figures were fitted on the earlier circuit, whose preamplifier gain at that corner was 6.8 against 7.8 now, and they have not been fitted again.
 
 At 500 MS/s and ss_m20C_1v71, 8 conversions read code 0, although every code is seen and the stretch row holds. A comparator that decides after clk_late there leaves the shared bit line still switching at the TSPC edge (Design failures, gross errors at 500 MS/s). The 400 MS/s ramp has no such error at any corner.
 
 The ramp and metastable benches were also run at the two crossings of the corners, ss_m20C_1v71 at 85 °C and ff_85C_1v89 at −20 °C, and every row held (Crossings).
+
+The short benches were also run at ff_85C_1v71, at ff_85C_1v89 with res and cap high, and at ss_m20C_1v71 with res and cap low. On commit 3d0d9c7 the preamp gain missed at the first (5.55) and the tap disturbance at the second (0.260 LSB). Commit 41a126a mends both, and signoff/crossings.toml holds the two rows at those crossings. `make test` runs it after calgray.toml, and on commit dd49e24, whose circuit is that of 41a126a, it gave SIGNOFF PASS with a gain of 6.15 and a disturbance of 0.237 LSB (Crossings).
 
 Every limit that is not met yet, and every part that is not built yet, is listed in signoff/pending with its reason.
 
@@ -98,19 +102,19 @@ The CI run of commit 6f0120d on a machine of the chip kind with 8 cores took 18.
 
 | bench | simulated | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | time-out |
 |---|---|---|---|---|---|
-| ramp | 351 ns | 7.0 min | 6.8 min | 7.0 min | 50 min |
-| ramp500 | 281 ns | 6.6 min | 6.2 min | 6.3 min | 45 min |
+| ramp | 351 ns | 7.0 min | 6.8 min | 7.0 min | 50 min | 6f0120d |
+| ramp500 | 281 ns | 6.6 min | 6.2 min | 6.3 min | 45 min | 6f0120d |
 | sine | 331 ns | 6.8 min | | | 45 min |
-| metastable | 23 steps of 3.4 ns, 6 of them at tight tolerances | 9.1 min | 8.8 min | 8.3 min | 60 min |
+| metastable | 23 steps of 3.4 ns, 6 of them at tight tolerances | 9.1 min | 8.8 min | 8.3 min | 60 min | 6f0120d |
 | linearity, a run | 5 to 7 staircases on the array | 3.5 to 3.6 min | 3.4 to 3.9 min | 3.5 to 3.8 min | 30 min |
 | offset, a sample | 14 steps of 1.25 ns | 6 s | 6 s | 6 s | 2 min |
 | ladder | 93.5 ns | 1.9 min | 1.7 min | 1.8 min | 15 min |
-| late_decision | 26 conversions, 70 ns | 1.9 min | 1.8 min | 1.9 min | 20 min |
-| powerdown | 73 ns | 1.0 min | 0.9 min | 0.9 min | 10 min |
-| slice_dc | DC sweeps | 0.8 min | 0.4 min | 0.8 min | 5 min |
+| late_decision | 26 conversions, 70 ns | 1.9 min | 1.8 min | 1.9 min | 20 min | 6f0120d |
+| powerdown | 73 ns | 1.0 min | 0.9 min | 0.9 min | 10 min | 6f0120d |
+| slice_dc | DC sweeps | 0.8 min | 0.4 min | 0.8 min | 5 min | 6f0120d |
 | preamp_ac | op, ac and .noise at three taps | 6 s | 6 s | 6 s | 2 min |
 
-The planted fault reruns slice_dc at the three corners, which took about a minute. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. On the slower machine it would take about 250 CPU-minutes and, at the parallel gain of 7 seen here, about 35 minutes on 8 cores.
+The planted fault reruns slice_dc at the three corners, which took about a minute. signoff/crossings.toml runs preamp_ac and ladder at one crossing each, 1.3 CPU-minutes on commit dd49e24, and keeps the time-outs of calgray.toml. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. On the slower machine it would take about 250 CPU-minutes and, at the parallel gain of 7 seen here, about 35 minutes on 8 cores.
 
 ## Tools
 
