@@ -285,7 +285,61 @@ def powerdown():
     print(f"wake_cycles = {wake}")
 
 
+def timing_window():
+    folder = run_folder()
+    vdd = supply()
+    names = ["vin", "vrefp", "vrefn"] + OUTPUTS + ["clk", "clk_buf", "clk_late", "t16", "t31", "select_n31", "wl31"]
+    waves = read_wrdata(folder / "timing.txt", names)
+
+    def after(name, start, level, rising):
+        edges = waves.edges(name, level, rising=rising)
+        edges = edges[edges > start]
+        if edges.size == 0:
+            raise SystemExit(f"{name} never crosses {level:.3f} V {'up' if rising else 'down'} after {start * 1e9:.3f} ns")
+        return edges[0]
+
+    samples = waves.edges("clk", vdd / 2, rising=False)
+    if samples.size < 4:
+        raise SystemExit(f"clk fell {samples.size} times, not the four that three conversions need")
+    samples = samples[:3]
+    codes = measure.read_codes(waves, OUTPUTS, samples + 0.98 * (samples[1] - samples[0]) + 25e-12, vdd)
+    ideal = measure.ideal_code(waves.sample("vin", samples), waves.sample("vrefn", samples),
+                               waves.sample("vrefp", samples))
+    if list(ideal) != [0, 15, 30]:
+        raise SystemExit(f"the input levels give ideal codes {list(ideal)}, not 0, 15 and 30")
+    print(f"codes: {list(codes)}, ideal {list(ideal)}")
+
+    # EDGES OF EACH CONVERSION
+    times = {}
+    for label, sample in zip(["fast", "middle", "top"], samples):
+        late = after("clk_late", sample, vdd / 2, False)
+        times[label] = {"clk_buf": after("clk_buf", sample, vdd / 2, False) - sample,
+                        "late": late - sample,
+                        "capture": after("clk_buf", late, vdd / 2, True) - sample}
+    times["fast"]["t31"] = after("t31", samples[0], vdd / 2, False) - samples[0]
+    times["fast"]["select"] = after("select_n31", samples[0], vdd / 2, True) - samples[0]
+    times["middle"]["t16"] = after("t16", samples[1], vdd / 2, False) - samples[1]
+    times["top"]["t31"] = after("t31", samples[2], vdd / 2, False) - samples[2]
+    times["top"]["select"] = after("select_n31", samples[2], vdd / 2, True) - samples[2]
+    top_peak, _ = measure.window_peak(waves, ["wl31"], samples[2] + times["top"]["late"],
+                                      samples[2] + times["top"]["capture"])
+
+    fast, middle, top = times["fast"], times["middle"], times["top"]
+    print(f"clk_buf_ns = {fast['clk_buf'] * 1e9:.4f}")
+    print(f"t_fast_ns = {fast['t31'] * 1e9:.4f}")
+    print(f"select_fast_ns = {fast['select'] * 1e9:.4f}")
+    print(f"t16_4mv_ns = {middle['t16'] * 1e9:.4f}")
+    print(f"t31_4mv_ns = {top['t31'] * 1e9:.4f}")
+    print(f"select_4mv_ns = {top['select'] * 1e9:.4f}")
+    print(f"late_ns = {top['late'] * 1e9:.4f}")
+    print(f"capture_ns = {top['capture'] * 1e9:.4f}")
+    print(f"window_ns = {(top['capture'] - top['late']) * 1e9:.4f}")
+    print(f"early_margin_ps = {(top['late'] - top['select']) * 1e12:.1f}")
+    # line 31 of the comparator at 4 mV, after clk_late falls
+    print(f"word_line_4mv = {top_peak / vdd:.3f}")
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["ramp", "sine", "metastable", "late_decision", "powerdown"])
+    parser.add_argument("bench", choices=["ramp", "sine", "metastable", "late_decision", "powerdown", "timing_window"])
     globals()[parser.parse_args().bench]()

@@ -48,9 +48,11 @@ let centre_high = 0
 let side = 0
 let reach = 0
 
-* 17 steps at default tolerances and at most 6 at tight ones, which cost
-* about four times as much, to hold the run to 10 CPU-minutes
-let last_step = 23
+* 17 steps at default tolerances and at most 13 at tight ones, which cost
+* about four times as much. clk_late falls 4 to 5 regeneration time constants
+* after a 1 uV decision would, so the fresh bracket must shrink to about 10 nV
+* before the latch is still unresolved there.
+let last_step = 30
 echo "step coarse mid fine decided phase" > steps.txt
 
 * PHASES
@@ -98,7 +100,8 @@ while step < last_step
   else
     tran 1p $&t_stop
   end
-  meas tran t16_end find v(xdut.t16) at=$&t_decided
+  meas tran latp_end find v(xdut.xrow4.xslice4.latp) at=$&t_decided
+  meas tran latn_end find v(xdut.xrow4.xslice4.latn) at=$&t_decided
   set step_name = "$&step"
   wrdata step_{$step_name}.txt v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0)
   + v(clk) v(xdut.clk_buf) v(xdut.clk_late) v(xdut.t16)
@@ -110,8 +113,10 @@ while step < last_step
   + v(xdut.wl24) v(xdut.wl25) v(xdut.wl26) v(xdut.wl27) v(xdut.wl28) v(xdut.wl29)
   + v(xdut.wl30) v(xdut.wl31)
 
-  * t16 still high at the end of the decision phase counts as above the trip
-  let decided_high = t16_end gt half_vdd
+  * The decision is the sign of the latch at the end of the decision phase.
+  * At ss_m20C_1v71 a latch that resolves near clk_late pulls t16 through
+  * mid-supply just at that instant, so t16 itself would misread it.
+  let decided_high = latp_end gt latn_end
   echo "$&step $&part_coarse $&part_mid $&part_fine $&decided_high $&phase" >> steps.txt
   if step = 1
     if decided_high eq $low_end_decision

@@ -179,7 +179,7 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vdd}
 T {gate load, tracks the corner} 1310 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M29 L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1400 0 1 {name=l113 lab=delay3}
+C {lab_pin.sym} -20 1400 0 1 {name=l113 lab=delay7}
 C {lab_pin.sym} 20 1370 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 20 1430 0 0 {name=l115 lab=late_gate}
 C {lab_pin.sym} 20 1400 0 0 {name=l116 lab=vdd}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 420 1430 0 0 {name=l119 lab=late_gate}
 C {lab_pin.sym} 420 1400 0 0 {name=l120 lab=vdd}
 T {W=6 NAND pull-up} 510 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 1400 0 1 {name=l121 lab=delay3}
+C {lab_pin.sym} 780 1400 0 1 {name=l121 lab=delay7}
 C {lab_pin.sym} 820 1370 0 0 {name=l122 lab=late_gate}
 C {lab_pin.sym} 820 1430 0 0 {name=l123 lab=late_stack}
 C {lab_pin.sym} 820 1400 0 0 {name=l124 lab=vss}
@@ -226,6 +226,78 @@ C {lab_pin.sym} 1220 1570 0 0 {name=l142 lab=clk_late}
 C {lab_pin.sym} 1220 1630 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1220 1600 0 0 {name=l144 lab=vss}
 T {drives 0.3 pF of clk_late} 1310 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 1 {name=l201 lab=delay3}
+C {lab_pin.sym} 20 1770 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 20 1830 0 0 {name=l203 lab=delay4}
+C {lab_pin.sym} 20 1800 0 0 {name=l204 lab=vdd}
+T {delay stage, equal rise and fall} 110 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1800 0 1 {name=l205 lab=delay3}
+C {lab_pin.sym} 420 1770 0 0 {name=l206 lab=delay4}
+C {lab_pin.sym} 420 1830 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 420 1800 0 0 {name=l208 lab=vss}
+T {delay stage, equal rise and fall} 510 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1800 0 1 {name=l209 lab=delay4}
+C {lab_pin.sym} 820 1770 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 820 1830 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 820 1800 0 0 {name=l212 lab=vss}
+T {gate load, tracks the corner} 910 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1800 0 1 {name=l213 lab=delay4}
+C {lab_pin.sym} 1220 1770 0 0 {name=l214 lab=vdd}
+C {lab_pin.sym} 1220 1830 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} 1220 1800 0 0 {name=l216 lab=vdd}
+T {gate load, tracks the corner} 1310 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M42 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2000 0 1 {name=l217 lab=delay4}
+C {lab_pin.sym} 20 1970 0 0 {name=l218 lab=vdd}
+C {lab_pin.sym} 20 2030 0 0 {name=l219 lab=delay5}
+C {lab_pin.sym} 20 2000 0 0 {name=l220 lab=vdd}
+T {delay stage, equal rise and fall} 110 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2000 0 1 {name=l221 lab=delay4}
+C {lab_pin.sym} 420 1970 0 0 {name=l222 lab=delay5}
+C {lab_pin.sym} 420 2030 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 420 2000 0 0 {name=l224 lab=vss}
+T {delay stage, equal rise and fall} 510 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2000 0 1 {name=l225 lab=delay5}
+C {lab_pin.sym} 820 1970 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 820 2030 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 820 2000 0 0 {name=l228 lab=vss}
+T {gate load, tracks the corner} 910 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 2000 0 1 {name=l229 lab=delay5}
+C {lab_pin.sym} 1220 1970 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} 1220 2030 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 1220 2000 0 0 {name=l232 lab=vdd}
+T {gate load, tracks the corner} 1310 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2200 0 1 {name=l261 lab=delay5}
+C {lab_pin.sym} 20 2170 0 0 {name=l262 lab=vdd}
+C {lab_pin.sym} 20 2230 0 0 {name=l263 lab=delay6}
+C {lab_pin.sym} 20 2200 0 0 {name=l264 lab=vdd}
+T {unloaded delay stage, trims clk_late to the 4 mV decision at ff} 110 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2200 0 1 {name=l265 lab=delay5}
+C {lab_pin.sym} 420 2170 0 0 {name=l266 lab=delay6}
+C {lab_pin.sym} 420 2230 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 420 2200 0 0 {name=l268 lab=vss}
+T {unloaded delay stage, trims clk_late to the 4 mV decision at ff} 510 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2400 0 1 {name=l269 lab=delay6}
+C {lab_pin.sym} 20 2370 0 0 {name=l270 lab=vdd}
+C {lab_pin.sym} 20 2430 0 0 {name=l271 lab=delay7}
+C {lab_pin.sym} 20 2400 0 0 {name=l272 lab=vdd}
+T {unloaded delay stage, trims clk_late to the 4 mV decision at ff} 110 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2400 0 1 {name=l273 lab=delay6}
+C {lab_pin.sym} 420 2370 0 0 {name=l274 lab=delay7}
+C {lab_pin.sym} 420 2430 0 0 {name=l275 lab=vss}
+C {lab_pin.sym} 420 2400 0 0 {name=l276 lab=vss}
+T {unloaded delay stage, trims clk_late to the 4 mV decision at ff} 510 2390 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=pd}
 C {opin.sym} -300 80 0 0 {name=p3 lab=clk_buf}

@@ -4,36 +4,36 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l1 lab=above}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=above_n}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {W=0.84 inverter on above, pull-up} 110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2 inverter on above, turns the line below on quickly after a late decision} 110 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 1 {name=l5 lab=above}
 C {lab_pin.sym} 420 -30 0 0 {name=l6 lab=above_n}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {W=0.84 reads mid-supply as high} 510 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1.4 keeps the threshold below mid-supply at ff} 510 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 1 {name=l9 lab=below}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=select_n}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {W=0.84 NAND3 pull-up, one per input} 910 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=2 NAND3 pull-up, turns a line off in 60 to 80 ps} 910 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 1 {name=l13 lab=here}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=select_n}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {W=0.84 NAND3 pull-up, one per input} 1310 -10 0 0 0.2 0.2 {}
+T {W=2 NAND3 pull-up, turns a line off in 60 to 80 ps} 1310 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 1 {name=l17 lab=above_n}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=select_n}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vdd}
-T {W=0.84 NAND3 pull-up, one per input} 110 190 0 0 0.2 0.2 {}
+T {W=0.84 NAND3 pull-up, switches only in reset} 110 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 200 0 1 {name=l21 lab=above_n}
 C {lab_pin.sym} 420 170 0 0 {name=l22 lab=select_n}
@@ -52,24 +52,24 @@ C {lab_pin.sym} 1220 170 0 0 {name=l30 lab=stack2}
 C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
 T {W=3 three in series, fast with here at mid-supply} 1310 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 400 0 1 {name=l33 lab=select_n}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 400 0 1 {name=l33 lab=clk_buf}
 C {lab_pin.sym} 20 370 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=pull1}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=vdd}
-T {W=4.5 stack of three drives 25 fF word line} 110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 400 0 1 {name=l37 lab=clk_buf}
+T {W=6 stack of three drives the word line and up to five ROM cells} 110 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 400 0 1 {name=l37 lab=clk_late}
 C {lab_pin.sym} 420 370 0 0 {name=l38 lab=pull1}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=pull2}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vdd}
-T {W=4.5 stack of three drives 25 fF word line} 510 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 400 0 1 {name=l41 lab=clk_late}
+T {W=6 stack of three drives the word line and up to five ROM cells} 510 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 400 0 1 {name=l41 lab=select_n}
 C {lab_pin.sym} 820 370 0 0 {name=l42 lab=pull2}
 C {lab_pin.sym} 820 430 0 0 {name=l43 lab=wl}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=vdd}
-T {W=4.5 next to wl, clk_late arrives last} 910 390 0 0 0.2 0.2 {}
+T {W=6 next to wl, so the stack charge stays off an unselected line} 910 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 1 {name=l45 lab=select_n}
 C {lab_pin.sym} 1220 370 0 0 {name=l46 lab=wl}
