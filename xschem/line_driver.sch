@@ -52,24 +52,24 @@ C {lab_pin.sym} 1220 170 0 0 {name=l30 lab=stack2}
 C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
 T {W=3 three in series, fast with here at mid-supply} 1310 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 1 {name=l33 lab=clk_buf}
 C {lab_pin.sym} 20 370 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=pull1}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=vdd}
-T {W=6 stack of three drives the word line and up to five ROM cells} 110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=10 stack of three drives the word line and up to five ROM cells} 110 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M10 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 400 0 1 {name=l37 lab=clk_late}
 C {lab_pin.sym} 420 370 0 0 {name=l38 lab=pull1}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=pull2}
 C {lab_pin.sym} 420 400 0 0 {name=l40 lab=vdd}
-T {W=6 stack of three drives the word line and up to five ROM cells} 510 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=10 stack of three drives the word line and up to five ROM cells} 510 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=M11 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 400 0 1 {name=l41 lab=select_n}
 C {lab_pin.sym} 820 370 0 0 {name=l42 lab=pull2}
 C {lab_pin.sym} 820 430 0 0 {name=l43 lab=wl}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=vdd}
-T {W=6 next to wl, so the stack charge stays off an unselected line} 910 390 0 0 0.2 0.2 {}
+T {W=10 next to wl, so the stack charge stays off an unselected line} 910 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 1 {name=l45 lab=select_n}
 C {lab_pin.sym} 1220 370 0 0 {name=l46 lab=wl}
