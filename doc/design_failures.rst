@@ -133,3 +133,34 @@ The ladder bench gave a peak tap disturbance of 0.260 LSB at ff_85C_1v89 with re
 Wider segments scale the disturbance with the ladder's resistance as expected. With the first bias and loads, segments of W=62 gave 0.237 LSB. The new bias and loads of the previous note raise it, though. With them the same crossing gave 0.299 LSB with the segments of W=56 and 0.272 LSB with W=62. Each input pair couples vin into its tap partly through its gate-drain capacitance, so a larger swing at the preamplifier outputs injects more charge into the ladder.
 
 Each segment is now res_generic_po W=72 L=2.6 (1.74 Ohm, a ladder of 56 Ohm). With the new bias the crossing gives 0.237 LSB (commit 41a126a). The references then deliver more current, which the power figure includes.
+
+Word line 31 in every conversion
+--------------------------------
+
+The latches' reset state reads as all ones, and line 31, whose upper input is tied low, is the one line that all ones select. Line 31 stays selected until t30 or t31 falls, and clk_late fell before that. At tt_27C_1v80 clk_late fell 0.615 ns after clk, t31 fell at 0.572 ns even at its largest overdrive, and select_n of line 31 rose only at 0.667 ns, so wl31 rose to 0.78 V in every conversion below code 29. The metastable bench saw it as word_line_excursion 0.436 at tt_27C_1v80 (commit 066dc1d). Code 31 is Gray 10000, so a longer pulse would discharge bit line 4 and add 16 LSB to any code from 0 to 15.
+
+Three changes mend it. The conversion figures below come from a deck like timing_window run on uncommitted variants, with vin held for one conversion each at code 0, 4 mV below tap 16 and near tap 16.
+
+- The NAND3 pull-ups on below and here went from W=0.84 to W=2, so select_n rises 53 to 71 ps after t falls (tt_27C_1v80 to ss_m20C_1v71) instead of 95 to 125 ps. The pull-up on above_n stays at W=0.84, because it switches only in reset.
+- With clk_late still early, wl31 then peaked at 0.31 V at tt_27C_1v80, and at 0.20 V once clk_late was 90 ps later, although select_n had risen 70 ps before clk_late fell. The word-line driver's PMOS stack had select_n at vdd and clk_late next to the word line. While line 31 was selected, its inner nodes charged to vdd, and when clk_late fell they shared that charge with the word line. The stack now has clk_buf at vdd, then clk_late, and select_n next to the word line, so an unselected line is cut off from the charged nodes. Every unselected line then stayed at 0.01 V at the three corners and at ff_85C_1v89 with 1.71 V.
+- The delay line from clk_buf to clk_late has four more inverters (two loaded like the first three, two unloaded), so clk_late falls after a comparator with 4 mV of overdrive has turned its line off. The timing_window bench holds comparator 31 4 mV below its trip point and finds clk_late 53, 95 and 28 ps after select_n of line 31 has risen at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, and 25 ps at ff_85C_1v71, with wl31 at most 0.007 of vdd (commit 3b4c283).
+
+The delay line does not track the comparators across corners. From clk_buf, the 4 mV decision and its select take 1.44 times as long at ss_m20C_1v71 as at ff_85C_1v89, while the delay line takes 1.62 times as long, so the fast corner at 1.71 V sets the delay and the slow corner has 95 ps to spare. That spare comes out of the late side of the window (next note).
+
+The late side after the mend
+----------------------------
+
+At ss_m20C_1v71 clk_late now falls 0.999 ns after clk, 0.21 ns later than before, and the capture edge follows it by 0.58 ns instead of 0.79 ns. A decision just after clk_late must then turn its own line off, turn the line below on and discharge the bit lines that the two codes share before capture.
+
+We took time back inside that path. In a scratch conversion at ss_m20C_1v71 with comparator 16 deciding 0.13 ns after clk_late, the line below took 152 ps from t16 to its select_n falling and another 103 ps to its word line, because the inverter on above (W=0.84) drove the NAND3's above_n input slowly. With that inverter's PMOS at W=2 and the word-line stack at W=6, the same case takes 92 and 84 ps. The inverter's NMOS went to W=1.4 to keep its threshold below mid-supply at ff_85C_1v89 (0.915 V against 0.945 V), and above the NAND3's turn-on level at every corner (0.785 V against 0.747 V at ss_m20C_1v71), so no level of t leaves every line off.
+
+The path from a decision to t is the longest part left. At ss_m20C_1v71 a saturated decision takes 0.17 ns from clk_buf to a latch split of vdd/2 and then 0.19 ns to t, most of it in the detector, which draws its current from the latch node that is still recovering. A larger t buffer (W=6) made it slower, because the detector's node carries its gate, and a larger detector (W=5) gained 7 ps at full overdrive and lost 4 ps at 4 mV, because it loads the latch. Neither was kept.
+
+The 500 MS/s stretch is lost at the slow corner. ramp500 at ss_m20C_1v71 missed 16 codes with 11 reversals (an uncommitted variant with the present clock driver, before the line driver's inverter and stack were sized). Its window from clk_late to capture is 0.33 ns there, shorter than the path after a late decision. The 400 MS/s ramp at the same corner gave 0 missing codes, 0 reversals and 1 LSB.
+
+Metastable bench with the later clk_late
+----------------------------------------
+
+With clk_late later, the metastable bench's bisection to a 1 µV bracket left the latch split at clk_late at 261, 544 and 407 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, against the 200 mV of the locked unresolved row. The bench now allows 13 steps at tight tolerances instead of 6, so the fresh bracket shrinks to tens of nanovolts.
+
+At ss_m20C_1v71 that did not help at first. The bench judged each step by t16 at 30 ps before the capture edge, and a latch that resolves near clk_late there pulls t16 through mid-supply at that instant, because the detector and t buffer take about 0.19 ns. Steps whose latch had decided low were read as high, and the bisection converged where every step decided low. It now takes the decision from the sign of latp − latn at the same instant, when the split is over 1 V. The deepest split at clk_late is then 7.0, 2.7 and 12.0 mV at the three corners and 0.56 mV at ff_85C_1v71, with the deepest latch still undecided 1.39 ns after clk at ss_m20C_1v71 (uncommitted variant with the present clock driver and the earlier bias).

@@ -24,7 +24,33 @@ The late_decision testbench drives the line decoder, ROM and output register wit
 
 `make late-decision-margin` runs the same testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run in doc/late_decision_margin.txt, with its exit status. A miss at a shorter period is recorded and does not stop the target. On commit 085f878 every line read within 1 LSB at all three periods, with every q at least 0.85 V from mid-supply when read. The lower line's extra bit line then needs about 530 ps from the fall of t22 or t11 to the capture edge at every period, so at 2.0 ns, where capture comes 538 ps after clk_late falls, t22 and t11 read 21 and 10 only up to 7 ps after clk_late. The steps are 45, 40 and 34 ps long, so a fall between two steps that leaves a q between the rails at capture is not excluded.
 
-A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.72 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply, and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (Design failures, gross error with t16 at mid-supply).
+A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.75 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply at every corner (0.83 and 0.92 V at ff_85C_1v89), and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (Design failures, gross error with t16 at mid-supply).
+
+## Timing window
+
+The word lines may rise only while clk_buf and clk_late are both low. Two bounds set the window.
+
+- **Early side.** The latches' reset state reads as all ones, which selects line 31, and a comparator that decides low turns its own line off only after its t has fallen and its NAND3 has raised select_n. clk_late must therefore fall after the select of a comparator with 4 mV of overdrive has risen. Until then a stale selection, line 31 above all, could discharge bit lines (Gray 10000 adds 16 LSB to codes 0 to 15).
+- **Late side.** A comparator that decides just after clk_late turns its line off and the line below on, and the line below must discharge the bit lines that the two codes share before clk_buf rises and the TSPC flip-flops capture.
+
+The word-line driver's PMOS stack has clk_buf at vdd, clk_late in the middle and select_n next to the word line, so an unselected line never shares charge with the stack's inner nodes when clk_late falls.
+
+The timing_window testbench converts code 0, then an input 4 mV below tap 16, then one 4 mV below tap 31, and times each edge from the falling edge of clk (commit 3b4c283):
+
+| time after clk falls | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | ff_85C_1v71 |
+|---|---|---|---|---|
+| clk_buf falls | 0.307 ns | 0.380 ns | 0.263 ns | 0.297 ns |
+| t31 falls, code 0 | 0.584 ns | 0.733 ns | 0.495 ns | 0.568 ns |
+| select_n of line 31 rises, code 0 | 0.637 ns | 0.804 ns | 0.536 ns | 0.615 ns |
+| t16 falls, 4 mV | 0.658 ns | 0.806 ns | 0.567 ns | 0.649 ns |
+| t31 falls, 4 mV | 0.645 ns | 0.801 ns | 0.553 ns | 0.633 ns |
+| select_n of line 31 rises, 4 mV | 0.721 ns | 0.904 ns | 0.615 ns | 0.703 ns |
+| clk_late falls | 0.774 ns | 0.999 ns | 0.643 ns | 0.728 ns |
+| capture (clk_buf rises) | 1.522 ns | 1.580 ns | 1.484 ns | 1.514 ns |
+| early margin, clk_late after the 4 mV select | 53 ps | 95 ps | 28 ps | 25 ps |
+| window, clk_late to capture | 0.749 ns | 0.582 ns | 0.841 ns | 0.786 ns |
+
+wl31 stays below 0.007 of vdd after clk_late in the 4 mV conversion at every corner, and the rows select_before_late (early margin at least 0) and word_line_4mv (at most 0.1 of vdd) hold the early side. clk_late comes from a chain of inverters after clk_buf, which slows more than the comparators do at the slow corner, so the fast corner at 1.71 V sets its length and ss_m20C_1v71 has 95 ps of early margin that the late side would rather have. The late side after a decision at clk_late needs about 0.5 ns at ss_m20C_1v71 (the late_decision records below), so the window holds at 400 MS/s and not at 500 MS/s there.
 
 ## Power-down
 
