@@ -1,7 +1,7 @@
 .subckt calgray_array vin vrefp vrefn clk pd vdd vss
 
 * BIAS AND CLOCK
-xbias pd vbn vdd vss bias
+xbias pd vrefp vbn vdd vss bias
 xclock clk pd clk_buf clk_late vdd vss clock_driver
 
 * COMPARATOR ROWS

@@ -19,7 +19,9 @@ Vhigh1 high1_source 0 {1.0 + 4*lsb}
 Rhigh1 high1_source high1 0.1
 Vpd1 pd1_source 0 0
 Rpd1 pd1_source pd1 1k
-xbias1 pd1 vbn1 vdd 0 bias
+Vref1 ref1_source 0 1.6
+Rref1 ref1_source ref1 2
+xbias1 pd1 ref1 vbn1 vdd 0 bias
 Vclk1 clk1_source 0 pulse({vdd} 0 {clk_fall} 50p 50p 1n 2.5n)
 Rclk1 clk1_source clk1 50
 Vin1_base vin1_base 0 {1.0 + lsb}
@@ -39,7 +41,9 @@ Vhigh8 high8_source 0 1.6
 Rhigh8 high8_source high8 0.1
 Vpd8 pd8_source 0 0
 Rpd8 pd8_source pd8 1k
-xbias8 pd8 vbn8 vdd 0 bias
+Vref8 ref8_source 0 1.6
+Rref8 ref8_source ref8 2
+xbias8 pd8 ref8 vbn8 vdd 0 bias
 Vclk8 clk8_source 0 pulse({vdd} 0 {clk_fall} 50p 50p 1n 2.5n)
 Rclk8 clk8_source clk8 50
 Vin8_base vin8_base 0 {1.0 + 31*lsb}

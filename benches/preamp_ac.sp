@@ -14,7 +14,7 @@ Rrefn_source vrefn_source vrefn 2
 * does while the preamp tracks.
 Vpd pd_source 0 0
 Rpd pd_source pd 1k
-xbias pd vbn vdd 0 bias
+xbias pd vrefp vbn vdd 0 bias
 Vclk clk_source 0 {vdd}
 Rclk clk_source clk 50
 

@@ -10,7 +10,9 @@ Rtap tap_source tap 10
 Vclk clk_source 0 {vdd}
 Rclk clk_source clk 50
 Vpd pd 0 0
-xbias pd vbn vdd 0 bias
+Vref ref_source 0 1.6
+Rref ref_source ref 2
+xbias pd ref vbn vdd 0 bias
 xslice vin tap clk vbn t vdd 0 slice
 Vdd vdd 0 {vdd}
 

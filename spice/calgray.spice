@@ -1,7 +1,7 @@
 .subckt calgray vin vrefp vrefn clk pd q4 q3 q2 q1 q0 vdd vss
 
 * BIAS AND CLOCK
-xbias pd vbn vdd vss bias
+xbias pd vrefp vbn vdd vss bias
 xclock clk pd clk_buf clk_late vdd vss clock_driver
 
 * COMPARATOR ROWS

@@ -14,6 +14,9 @@ L 4 -80 120 -80 -120 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=pd dir=in}
 L 4 -100 -100 -80 -100 {}
 T {pd} -75 -106 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vref dir=inout}
+L 4 -100 0 -80 0 {}
+T {vref} -75 -6 0 0 0.15 0.15 {}
 B 5 97.5 -102.5 102.5 -97.5 {name=vbn dir=out}
 L 4 100 -100 80 -100 {}
 T {vbn} 75 -106 0 1 0.15 0.15 {}
