@@ -123,7 +123,7 @@ L=27.3, load L=29.5                    6.16                  655 MHz
 
 A longer load alone costs bandwidth one for one, so a gain of 6 at the crossing would leave about 680 MHz at the slow corner before extraction. More current costs power instead. We took the bias resistor at L=22 (about 180 µA a tail at tt_27C_1v80) and the loads at L=26.6, which gives the gain a margin of about 2 % at the crossing and keeps the slow corner's bandwidth above 720 MHz.
 
-The larger current also swings the preamplifier outputs further, so the tap disturbance grows (next note). A bias whose current does not follow vdd would mend the gain without either cost, and was not tried.
+The larger current also swings the preamplifier outputs further, so the tap disturbance grows (next note). Commit 4b685ab replaces this mend with a bias from the reference (Bias from the reference top, below).
 
 Tap disturbance with high resistors
 -----------------------------------
@@ -133,3 +133,30 @@ The ladder bench gave a peak tap disturbance of 0.260 LSB at ff_85C_1v89 with re
 Wider segments scale the disturbance with the ladder's resistance as expected. With the first bias and loads, segments of W=62 gave 0.237 LSB. The new bias and loads of the previous note raise it, though. With them the same crossing gave 0.299 LSB with the segments of W=56 and 0.272 LSB with W=62. Each input pair couples vin into its tap partly through its gate-drain capacitance, so a larger swing at the preamplifier outputs injects more charge into the ladder.
 
 Each segment is now res_generic_po W=72 L=2.6 (1.74 Ohm, a ladder of 56 Ohm). With the new bias the crossing gives 0.237 LSB (commit 41a126a). The references then deliver more current, which the power figure includes.
+
+On commit 4b685ab, with the bias from vrefp, segments of W=64 (1.96 Ohm, a ladder of 63 Ohm) give 0.235 LSB at ff_85C_1v89_rhigh. With the same bias, W=56, 62 and 72 gave 0.266, 0.242 and 0.211 LSB there.
+
+Bias from the reference top
+---------------------------
+
+The bias of commit 41a126a still drew its current from vdd, so its current at tt_27C_1v80 carried about 10 % more than the gain at ff_85C_1v71 needed. The sine bench gave 23.5 mW at tt_27C_1v80 against 20.7 mW before that commit, which leaves 1.5 mW for gray_to_binary under the 25 mW limit.
+
+The bias resistor and its pd switch now hang from vrefp, the 1.6 V reference top, in place of vdd. The cell has a vref port (pd vref vbn vdd vss), and every instance ties it to vrefp, or in the slice testbenches to a 1.6 V source through 2 Ohm. The switch's body stays on vdd, so it is off in power-down while pd is at vdd. The current then no longer follows vdd (a scratch operating point with the tail at vdd gave 179.4 and 179.6 µA a tail at ff 85 C, 1.71 V and 1.89 V, with RREF L=22). The headroom across the resistor falls from about 1.0 V to 0.8 V, so the resistor is shorter for the same current. A bias from vrefn (1.0 V) was also probed, and the PMOS switch with its source at 1.0 V and its body at vdd passed under 10 µA, so it was dropped.
+
+A tail current that does not follow vdd does not make the gain at ff 85 C equal to that at tt. With RREF L=18 a tail carries 15 % more current at ff_85C_1v89 than at tt_27C_1v80 and the gain is still 11 % lower (6.31 against 7.09). What the new bias removes is the current that the old one added at 1.8 and 1.89 V over what the crossing at 1.71 V needs. We swept the bias resistor and the loads with preamp_ac (worst of taps 1, 16 and 31), all from vrefp and with the ladder segments at W=72:
+
+=====================  =====================  =====================  =========================
+RREF L and load L      gain, ff_85C_1v71      gain, ff_85C_1v89      bandwidth, ss_m20C_1v71
+=====================  =====================  =====================  =========================
+22, 26.6               5.75                   not run                732 MHz
+20, 25.95              5.84                   5.89                   750 MHz
+20, 26.6               5.95                   6.02                   731 MHz
+19, 25.95              5.94                   6.02                   749 MHz
+19, 26.6               6.05                   6.16                   731 MHz
+19, 27.3               6.17                   6.30                   712 MHz
+18.5, 26.6             6.10                   6.23                   730 MHz
+18, 26.6               6.15                   6.30                   730 MHz
+=====================  =====================  =====================  =========================
+
+On commit 4b685ab (segments of W=64) the last row gives 6.15, 6.31 and 727 MHz. We took RREF L=18 and kept the loads at L=26.6, which gives the crossing the same gain as commit 41a126a (6.15) and the slow corner the same bandwidth. A tail then carries 181 µA at tt_27C_1v80 against 195 µA on commit 41a126a, and 208 µA at ff_85C_1v71 against 203 µA (scratch operating point, tail at vdd). The gain at ff_85C_1v89 with high resistors falls from 7.73 to 7.21, because the resistor that sets the current now tracks the loads, so the tap disturbance falls too and the ladder can be narrower (previous note). On commit 4b685ab the sine bench gives 21.9 mW and an SNDR of 31.2 dB at tt_27C_1v80, against 23.5 mW and 30.5 dB on commit 41a126a.
+
