@@ -3,7 +3,7 @@
 Calgray is a 5-bit, 400 MS/s flash ADC on SKY130 for the receive path of a network-link chip. Thirty-one comparator slices compare a single-ended input of 1.0 to 1.6 V with the taps of a res_generic_po ladder. Each slice is an NMOS-pair preamplifier with res_high_po loads, a clocked regenerative latch of the StrongARM kind whose reset switches precharge both outputs to vdd, and two mirrored output inverters that read an undecided latch as a one. Three-input NAND gates then select exactly one word line of a precharged Gray ROM, and TSPC flip-flops register the five Gray bits. A comparator that decides late or never costs at most 1 LSB, never a gross code error.
 
 ```
-vrefp ── ladder (32 res_generic_po segments of 1.74 Ohm) ── vrefn
+vrefp ── ladder (32 res_generic_po segments of 1.96 Ohm) ── vrefn
 vin ──── 32 slices: preamp, latch, output inverters ── t1..t31
 t1..t31 ── line decoder (NAND3 + word-line driver) ── wl0..wl31   <── clk_buf, clk_late
 wl0..wl31 ── precharged Gray ROM ── g4..g0 ── 5 TSPC ── q4..q0    <── clk_buf
@@ -28,10 +28,10 @@ A t between the rails reads as a one in both gates that use it. The NAND3 of lin
 
 ## Power-down
 
-With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 10.0 mA from them at tt_27C_1v80 (powerdown bench, commit 41a126a).
+With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 9.0 mA from them at tt_27C_1v80 (powerdown bench, commit 4b685ab). The bias takes its current from vrefp through a PMOS switch whose gate is pd, so in power-down that switch is off and the bias draws only leakage from the references.
 
 - When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. With the first latch and an ungated clock driver, a variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
-- When pd falls, vbn recovers through the bias resistor in about 45 ns. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls at tt_27C_1v80, and from the 12th and 8th at ss_m20C_1v71 and ff_85C_1v89 (CI run of commit 6f0120d). On commit 41a126a the same bench at tt_27C_1v80 finds every code right from the 9th conversion and draws 0.31 µA from the supply in power-down. The other corners have not been re-run on that commit.
+- When pd falls, vbn recovers through the bias resistor from vrefp. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls at tt_27C_1v80, and from the 12th and 8th at ss_m20C_1v71 and ff_85C_1v89 (CI run of commit 6f0120d). On commit 4b685ab the same bench finds every code right from the 9th, 10th and 8th conversion at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89.
 
 Outputs are not valid during power-down or for 40 cycles after it.
 
@@ -45,7 +45,7 @@ The search steers on the time after the latch's own clock (clk_b) rises at which
 
 ## Results
 
-Commit 41a126a raised the bias current, lengthened the preamplifier loads and widened the ladder's segments, to mend two rows that missed at the crossings (Crossings). The preamp_ac, offset, linearity, ladder and sine figures below come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on that commit, as the run column says. The other figures come from one run of `.ci/run` on a fresh clone of commit 6f0120d, which ran `signoff run signoff/calgray.toml` over the three corners. Those benches have not been re-run on the new circuit yet. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Commit 41a126a raised the bias current, lengthened the preamplifier loads and widened the ladder's segments, to mend two rows that missed at the crossings (Crossings). Commit 4b685ab then took the bias resistor from vrefp, so the tail current no longer follows vdd, and narrowed the ladder's segments again (Design failures, bias from the reference top). The figures whose run column names either commit come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on it. The other figures come from one run of `.ci/run` on a fresh clone of commit 6f0120d, which ran `signoff run signoff/calgray.toml` over the three corners. Those benches have not been re-run on the new circuit yet. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
 | figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench | run |
 |---|---|---|---|---|---|---|
@@ -56,9 +56,9 @@ Commit 41a126a raised the bias current, lengthened the preamplifier loads and wi
 | earliest q change after clk rises | | 0.394 ns | 0.495 ns | 0.332 ns | ramp | 6f0120d |
 | missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 | 6f0120d |
 | worst error, 500 MS/s ramp (printed, not judged) | | 1 LSB | 28 LSB | 1 LSB | ramp500 | 6f0120d |
-| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine | 41a126a |
-| total power, supply and references | ≤ 25 mW | 23.5 mW | | | sine | 41a126a |
-| SNDR of the 128-sample sine (printed, not judged) | | 30.5 dB | | | sine | 41a126a |
+| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine | 4b685ab |
+| total power, supply and references | ≤ 25 mW | 21.9 mW | | | sine | 4b685ab |
+| SNDR of the 128-sample sine (printed, not judged) | | 31.2 dB | | | sine | 4b685ab |
 | worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | metastable | 6f0120d |
 | smallest latch split at the falling edge of clk_late | ≤ 200 mV | 0.52 mV | 26.8 mV | 0.39 mV | metastable | 6f0120d |
 | word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable | 6f0120d |
@@ -68,25 +68,25 @@ Commit 41a126a raised the bias current, lengthened the preamplifier loads and wi
 | lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc | 6f0120d |
 | largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc | 6f0120d |
 | smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc | 6f0120d |
-| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.51 (tap 31) | 7.84 (tap 1) | 6.89 (tap 31) | preamp_ac | 41a126a |
-| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 845 MHz (tap 16) | 729 MHz (tap 16) | 997 MHz (tap 16) | preamp_ac | 41a126a |
-| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac | 41a126a |
-| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 275 µV | 235 µV | 328 µV | preamp_ac | 41a126a |
-| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.65 mV | 1.61 mV | 1.71 mV | offset | 41a126a |
-| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.97 mV | 1.95 mV | 2.01 mV | offset | 41a126a |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.09 (tap 1) | 7.79 (tap 1) | 6.31 (tap 1) | preamp_ac | 4b685ab |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 845 MHz (tap 16) | 727 MHz (tap 16) | 997 MHz (tap 16) | preamp_ac | 4b685ab |
+| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac | 4b685ab |
+| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 283 µV | 236 µV | 345 µV | preamp_ac | 4b685ab |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.68 mV | 1.60 mV | 1.79 mV | offset | 4b685ab |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.99 mV | 1.95 mV | 2.07 mV | offset | 4b685ab |
 | DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.31 / −0.39 LSB | +0.30 / −0.39 LSB | +0.33 / −0.40 LSB | linearity | 41a126a |
 | missing codes from the trip points, samples 1 to 3 | 0 | 0 | 0 | 0 | linearity | 41a126a |
 | staircases, samples 1 to 3 | at most 8 | 6, 6, 5 | 6, 7, 8 | 6, 7, 6 | linearity | 41a126a |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.180 LSB | 0.184 LSB | 0.179 LSB | ladder | 41a126a |
-| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0009 LSB | 0.0020 LSB | 0.0051 LSB | ladder | 41a126a |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.192 LSB | 0.204 LSB | 0.183 LSB | ladder | 4b685ab |
+| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0010 LSB | 0.0020 LSB | 0.0053 LSB | ladder | 4b685ab |
 | worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision | 6f0120d |
-| supply current in power-down | ≤ 20 µA | 0.27 µA | 0.42 µA | 15.9 µA | powerdown | 6f0120d |
-| reference current in power-down (printed, not judged) | | 7.9 mA | 7.2 mA | 8.6 mA | powerdown | 6f0120d |
-| conversions after pd falls until every later code is right | ≤ 40 | 10 | 12 | 8 | powerdown | 6f0120d |
+| supply current in power-down | ≤ 20 µA | 0.26 µA | 0.42 µA | 16.0 µA | powerdown | 4b685ab |
+| reference current in power-down (printed, not judged) | | 9.0 mA | 8.2 mA | 9.7 mA | powerdown | 4b685ab |
+| conversions after pd falls until every later code is right | ≤ 40 | 9 | 10 | 8 | powerdown | 4b685ab |
 
 Without mismatch, the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV above their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (`signoff sim ... offset --samples 0` on commit a6e0008, not re-run on the present circuit). This systematic shift comes from the latches' kick-back and is about a third of the offset sigma.
 
-The sine bench's 23.5 mW is calgray's power alone, which leaves 1.5 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). It was 20.7 mW before commit 41a126a, whose larger bias current and lower ladder resistance cost 2.8 mW. The logic is not built yet, and its power will be added to the figure once it is.
+The sine bench's 21.9 mW is calgray's power alone, which leaves 3.1 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). It was 20.7 mW before commit 41a126a, 23.5 mW on it, and commit 4b685ab took 1.6 mW of that back with a bias that does not follow vdd and a ladder of 63 Ohm. The logic is not built yet, and its power will be added to the figure once it is.
 
 On commit 41a126a the linearity search at ss_m20C_1v71 needed all eight staircases for mismatch sample 3 (5, 5 and 7 before). Its starting regeneration figures were fitted on the earlier circuit, whose preamplifier gain at that corner was 6.8 against 7.8 now, and they have not been fitted again.
 
