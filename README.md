@@ -88,7 +88,7 @@ Without mismatch, the offset bench puts the trip points of the slices at taps 1 
 
 The sine bench's 21.9 mW is calgray's power alone, which leaves 3.1 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). It was 20.7 mW before commit 41a126a, 23.5 mW on it, and commit 4b685ab took 1.6 mW of that back with a bias that does not follow vdd and a ladder of 63 Ohm. The logic is not built yet, and its power will be added to the figure once it is.
 
-On commit 41a126a the linearity search at ss_m20C_1v71 needed all eight staircases for mismatch sample 3 (5, 5 and 7 before). Its starting regeneration figures were fitted on the earlier circuit, whose preamplifier gain at that corner was 6.8 against 7.8 now, and they have not been fitted again.
+On commit 41a126a the linearity search at ss_m20C_1v71 needed all eight staircases for mismatch sample 3 (5, 5 and 7 before). Its starting regeneration figures were fitted on an earlier circuit, whose preamplifier gain at that corner was 6.8 against 7.8 now, and they have not been fitted again. On commit 4b685ab the same corner took 7, 7 and 6 staircases and gave DNL within +0.29 and −0.39 LSB with no missing code (7.3 CPU-minutes for the three samples). The linearity rows at tt_27C_1v80 and ff_85C_1v89 have not been re-run on that commit.
 
 At 500 MS/s and ss_m20C_1v71, 8 conversions read code 0, although every code is seen and the stretch row holds. A comparator that decides after clk_late there leaves the shared bit line still switching at the TSPC edge (Design failures, gross errors at 500 MS/s). The 400 MS/s ramp has no such error at any corner.
 
