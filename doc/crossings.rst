@@ -60,24 +60,24 @@ preamp_gain              ff_85C_1v71            5.55 (tap 1)       ≥ 6        
 ladder_disturbance       ff_85C_1v89_rhigh      0.260 LSB (tap 15) ≤ 0.25 LSB  1.0 min
 =======================  =====================  =================  ==========  ========
 
-The preamp_ac run at ff_85C_1v71 also gave a worst bandwidth of 1011 MHz, and the ladder run at ff_85C_1v89_rhigh a kick-back of 0.0044 LSB. Both misses were mended on commit 41a126a by a larger bias current, longer preamplifier loads and a wider ladder (Design failures, preamplifier gain at the low supply and tap disturbance with high resistors). The runs of that commit are below. signoff/crossings.toml repeats the two rows that had missed, and `signoff run signoff/crossings.toml` gave SIGNOFF PASS on commit dd49e24, whose circuit is that of 41a126a (gain 6.15, disturbance 0.237 LSB, 1.3 CPU-minutes).
+The preamp_ac run at ff_85C_1v71 also gave a worst bandwidth of 1011 MHz, and the ladder run at ff_85C_1v89_rhigh a kick-back of 0.0044 LSB. Both misses were mended on commit 41a126a by a larger bias current, longer preamplifier loads and a wider ladder (Design failures, preamplifier gain at the low supply and tap disturbance with high resistors). Commit 4b685ab then took the bias resistor from vrefp, so the tail current no longer follows vdd, with a lower current at tt_27C_1v80 and a ladder of 63 Ohm (Design failures, bias from the reference top). The runs of commit 4b685ab are below. signoff/crossings.toml repeats the two rows that had missed, and `signoff run signoff/crossings.toml` gave SIGNOFF PASS on commit 3818a63, whose circuit is that of 4b685ab (gain 6.15, disturbance 0.235 LSB, 1.1 CPU-minutes). On commit dd49e24, with the circuit of 41a126a, it gave 6.15 and 0.237 LSB.
 
 ============================  ===============  ==================  ==================  ==================
 bench and figure              limit            ff_85C_1v71         ff_85C_1v89_rhigh   ss_m20C_1v71_rlow
 ============================  ===============  ==================  ==================  ==================
-preamp_ac, worst gain         ≥ 6              6.15 (tap 31)       7.73 (tap 31)       6.95 (tap 1)
-preamp_ac, worst bandwidth    ≥ 600 MHz        991 MHz (tap 16)    730 MHz (tap 16)    995 MHz (tap 16)
-preamp_ac, CPU time                            7 s                 9 s                 5 s
-ladder, peak disturbance      ≤ 0.25 LSB       0.168 LSB           0.237 LSB           0.146 LSB
-ladder, kick-back             ≤ 0.1 LSB        0.0038 LSB          0.0038 LSB          0.0007 LSB
-ladder, CPU time                               1.1 min             1.2 min             1.2 min
+preamp_ac, worst gain         ≥ 6              6.15 (tap 31)       7.21 (tap 1)        6.78 (tap 1)
+preamp_ac, worst bandwidth    ≥ 600 MHz        986 MHz (tap 16)    729 MHz (tap 16)    993 MHz (tap 16)
+preamp_ac, CPU time                            6 s                 7 s                 7 s
+ladder, peak disturbance      ≤ 0.25 LSB       0.187 LSB           0.235 LSB           0.160 LSB
+ladder, kick-back             ≤ 0.1 LSB        0.0027 LSB          0.0040 LSB          0.0002 LSB
+ladder, CPU time                               1.0 min             1.2 min             1.0 min
 slice_dc, lowest t over vdd   ≥ 0.9            1.00                1.00                1.00
 slice_dc, detector current    ≤ 10 µA          0.079 µA            0.11 µA             0.000002 µA
 slice_dc, split to fall       ≥ 0.25 V         0.427 V             0.459 V             0.591 V
-slice_dc, CPU time                             0.5 min             0.7 min             0.5 min
-offset sigma, tap 1           ≤ 3 mV           1.75 mV             1.63 mV             1.68 mV
-offset sigma, tap 31          ≤ 3 mV           2.05 mV             1.96 mV             1.99 mV
-offset, CPU time                               2.8 min             3.0 min             2.5 min
+slice_dc, CPU time                             0.6 min             0.7 min             0.5 min
+offset sigma, tap 1           ≤ 3 mV           1.73 mV             1.68 mV             1.69 mV
+offset sigma, tap 31          ≤ 3 mV           2.05 mV             2.00 mV             2.00 mV
+offset, CPU time                               3.0 min             3.1 min             2.6 min
 ============================  ===============  ==================  ==================  ==================
 
-Offsets are the sigma of 30 fixed-seed samples. An earlier run of 10 samples at ff_85C_1v71, on the circuit before the mend, gave 1.77 and 2.61 mV. The new circuit gives 1.75 and 2.05 mV there from 30 samples, under the design ceiling of 2.3 mV. An operating point of the loaded ladder and rows on commit 41a126a, which is not kept as a bench, puts the tail of the slice at tap 1 0.11 V above its saturation voltage at ss_m20C_1v71_rlow and 0.13 V above it at ss_m20C_1v71.
+Offsets are the sigma of 30 fixed-seed samples. The run at ff_85C_1v71 is `signoff sim signoff/calgray.toml offset --corner ff_85C_1v89 --at vdd=1.71 --samples 30`. An earlier run of 10 samples there, on the circuit before the mend, gave 1.77 and 2.61 mV, and commit 41a126a gave 1.75 and 2.05 mV from 30 samples, under the design ceiling of 2.3 mV like the figures above. An operating point of the loaded ladder and rows on commit 4b685ab, which is not kept as a bench, puts the tail of the slice at tap 1 0.113 V above its saturation voltage at ss_m20C_1v71_rlow and 0.129 V above it at ss_m20C_1v71 (0.11 and 0.13 V on commit 41a126a).
