@@ -9,7 +9,7 @@ C {lab_pin.sym} -20 -200 0 1 {name=l1 lab=pd}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=vref}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=ref}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {W=12 L=0.3 switch, source on vref, 0.08 V drop, L=0.3 for low leakage hot} 110 -210 0 0 0.2 0.2 {}
+T {W=12 L=0.3 switch, source on vref, 0.13 V drop with its body on vdd, L=0.3 for low leakage hot} 110 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RREF W=1.41 L=18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=ref}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=vbn}
