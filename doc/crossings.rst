@@ -53,12 +53,12 @@ The crossings ff_85C_1v71 and ff_85C_1v89_rhigh were run with `signoff sim signo
 
 On commit 3d0d9c7 two project rows missed:
 
-=======================  =====================  =================  ==========  ========
-row                      crossing               figure             limit       CPU time
-=======================  =====================  =================  ==========  ========
-preamp_gain              ff_85C_1v71            5.55 (tap 1)       ≥ 6         6 s
-ladder_disturbance       ff_85C_1v89_rhigh      0.260 LSB (tap 15) ≤ 0.25 LSB  1.0 min
-=======================  =====================  =================  ==========  ========
+=======================  =====================  ===================  ==========  ========
+row                      crossing               figure               limit       CPU time
+=======================  =====================  ===================  ==========  ========
+preamp_gain              ff_85C_1v71            5.55 (tap 1)         ≥ 6         6 s
+ladder_disturbance       ff_85C_1v89_rhigh      0.260 LSB (tap 15)   ≤ 0.25 LSB  1.0 min
+=======================  =====================  ===================  ==========  ========
 
 The preamp_ac run at ff_85C_1v71 also gave a worst bandwidth of 1011 MHz, and the ladder run at ff_85C_1v89_rhigh a kick-back of 0.0044 LSB. Both misses were mended on commit 41a126a by a larger bias current, longer preamplifier loads and a wider ladder (Design failures, preamplifier gain at the low supply and tap disturbance with high resistors). Commit 4b685ab then took the bias resistor from vrefp, so the tail current no longer follows vdd, with a lower current at tt_27C_1v80 and a ladder of 63 Ohm (Design failures, bias from the reference top). The runs of commit 4b685ab are below. signoff/crossings.toml repeats the two rows that had missed, and `signoff run signoff/crossings.toml` gave SIGNOFF PASS on commit 3818a63, whose circuit is that of 4b685ab (gain 6.15, disturbance 0.235 LSB, 1.1 CPU-minutes). On commit dd49e24, with the circuit of 41a126a, it gave 6.15 and 0.237 LSB.
 
@@ -81,3 +81,35 @@ offset, CPU time                               3.0 min             3.1 min      
 ============================  ===============  ==================  ==================  ==================
 
 Offsets are the sigma of 30 fixed-seed samples. The run at ff_85C_1v71 is `signoff sim signoff/calgray.toml offset --corner ff_85C_1v89 --at vdd=1.71 --samples 30`. An earlier run of 10 samples there, on the circuit before the mend, gave 1.77 and 2.61 mV, and commit 41a126a gave 1.75 and 2.05 mV from 30 samples, under the design ceiling of 2.3 mV like the figures above. An operating point of the loaded ladder and rows on commit 4b685ab, which is not kept as a bench, puts the tail of the slice at tap 1 0.113 V above its saturation voltage at ss_m20C_1v71_rlow and 0.129 V above it at ss_m20C_1v71 (0.11 and 0.13 V on commit 41a126a).
+
+The converter at the five crossings
+-----------------------------------
+
+The clock driver's later clk_late (Design failures, word line 31 in every conversion) changes the timing window at every corner, so the converter's benches were run again at all five crossings on commit 5729d47, with the bias from vrefp and the ladder of 63 Ohm. ss_m20C_1v71 at 85 C and ff_85C_1v89 at −20 C used `signoff sim signoff/calgray.toml BENCH --corner CORNER --at temp=T`. The other three used a copy of signoff/crossings.toml with ss_m20C_1v71_rlow added and the ramp and late_decision benches listed, which is not kept. The CPU time is the wall time of each single-thread run, seven at a time on 8 cores.
+
+=====================================  ===============  ==============  ==============  ==============  ==============  ==============
+bench and figure                       limit            ss, 85 C        ff, −20 C       ss, res low     ff, res high    ff, 1.71 V
+=====================================  ===============  ==============  ==============  ==============  ==============  ==============
+ramp, missing codes                    0                0               0               0               0               0
+ramp, reversals                        0                0               0               0               0               0
+ramp, worst error                      ≤ 1 LSB          1 LSB           1 LSB           1 LSB           1 LSB           1 LSB
+ramp, latest q change                  ≤ 0.7 ns         0.594 ns        0.357 ns        0.574 ns        0.386 ns        0.436 ns
+ramp, CPU time                                          3.3 min         4.3 min         3.7 min         3.9 min         4.0 min
+metastable, worst error within 1 µV    ≤ 1 LSB          0 LSB           1 LSB           0 LSB           1 LSB           
+metastable, worst error, every step    ≤ 1 LSB          1 LSB           1 LSB           1 LSB           1 LSB           
+metastable, split at clk_late          ≤ 200 mV         2.07 mV         14.4 mV         9.62 mV         16.3 mV         
+metastable, word lines after clk_late  ≤ 2, adjacent    2, adjacent     2, adjacent     2, adjacent     2, adjacent     
+metastable, word-line excursion        ≤ 0.1 of vdd     0.005           0.005           0.004           0.005           
+metastable, trip of comparator 16      ≤ 1.875 mV       0.572 mV        −0.265 mV       0.483 mV        −0.201 mV       
+metastable, steps (tight)                               23 (6)          25 (8)          20 (3)          28 (11)         
+metastable, CPU time                                    5.3 min         6.7 min         4.2 min         7.7 min         
+late_decision, worst of t16, t22, t11  ≤ 1 LSB          1 LSB           1 LSB           1 LSB           1 LSB           1 LSB
+late_decision, q margin                                 0.854 V         0.945 V         0.855 V         0.915 V         0.855 V
+late_decision, CPU time                                 4.5 min         4.5 min         4.5 min         4.4 min         4.3 min
+timing_window, early margin            ≥ 0 ps           85 ps           29 ps           90 ps           36 ps           24 ps
+timing_window, wl31 at 4 mV            ≤ 0.1 of vdd     0.005           0.005           0.004           0.007           0.011
+timing_window, clk_late to capture                      0.598 ns        0.848 ns        0.577 ns        0.833 ns        0.779 ns
+timing_window, CPU time                                 0.6 min         0.5 min         0.5 min         0.5 min         0.5 min
+=====================================  ===============  ==============  ==============  ==============  ==============  ==============
+
+Every row holds at every crossing. The metastable bench at ff_85C_1v71 is part of signoff/crossings.toml, and its figures are in the README's results with those of CI. The mismatch-free trip point of comparator 16 moves furthest from its tap at ss with 85 C (0.572 mV), a third of the trip_shift row's 1.875 mV.

@@ -87,7 +87,7 @@ Three ways of steering were tried on the StrongARM latch.
 
 - The input pair's drains, read 20 to 60 ps after clk_b rises. Their split's zero sat up to a few mV from the latch's decision, because the drains do not carry the cross pairs' offset or the rest of the regeneration. Steps fell outside the decisions' bracket and crept by half a tolerance a staircase, and 7 and 11 comparators were left unresolved after eight staircases (tt_27C_1v80, samples 1 and 2, commit cb444ee on the StrongARM latch).
 - latp − latn, read 40 to 400 ps after clk_b rises. Before about 160 ps the split's zero can still sit 1 to 2 mV from the decision, because the StrongARM keeps integrating after its outputs start to split. Comparator 13 of sample 1 read +13 mV at 100 ps at 1.253058 V, then reversed and decided low. One of three samples gave a value at tt_27C_1v80 (commit b5cc56a).
-- The time at which |latp − latn| reaches vdd/2, taken as a signed exponential in the regeneration time constant. A wrong τ only bends this measure and keeps its zero at the trip point, so steps inside the bracket still converge. This is the search now used.
+- The time at which \|latp − latn\| reaches vdd/2, taken as a signed exponential in the regeneration time constant. A wrong τ only bends this measure and keeps its zero at the trip point, so steps inside the bracket still converge. This is the search now used.
 
 The replayed waveforms also showed that a trip depends on the cycle before it. Once the comparators below had finished, a comparator's cycle followed a step of 40 to 240 mV instead of about one LSB, and its trip moved by up to 0.6 mV, against 0.05 mV rms for the usual step (tt_27C_1v80, sample 3). A bracket built from both kinds of cycle need not close, so such a comparator now gets a lead-in cycle one LSB below its own level.
 
@@ -182,11 +182,13 @@ We took time back inside that path. In a scratch conversion at ss_m20C_1v71 with
 
 The path from a decision to t is the longest part left. At ss_m20C_1v71 a saturated decision takes 0.17 ns from clk_buf to a latch split of vdd/2 and then 0.19 ns to t, most of it in the detector, which draws its current from the latch node that is still recovering. A larger t buffer (W=6) made it slower, because the detector's node carries its gate, and a larger detector (W=5) gained 7 ps at full overdrive and lost 4 ps at 4 mV, because it loads the latch. Neither was kept.
 
-The 500 MS/s stretch is lost at the slow corner. ramp500 at ss_m20C_1v71 missed 16 codes with 11 reversals (an uncommitted variant with the present clock driver, before the line driver's inverter and stack were sized). Its window from clk_late to capture is 0.33 ns there, shorter than the path after a late decision. The 400 MS/s ramp at the same corner gave 0 missing codes, 0 reversals and 1 LSB.
+The heavy lines needed more. The late_decision testbench at ss_m20C_1v71 with a 2.25 ns period read code 0 when t22 fell 64 to 126 ps after clk_late (commit 3b4c283, recorded by make late-decision-margin). A scratch copy of the testbench that saved the line decoder and ROM nodes showed line 21 (five ROM cells) reaching mid-supply 115 ps after its select_n fell, its bit lines 141 ps later and the sense outputs 74 ps after that, so the sense outputs were still low at capture. A sense inverter with a PMOS of W=3 gained 7 ps, and ROM cells of W=3 made the word line rise 20 ps later because they load it. A word-line stack of W=8 gained 33 ps and W=10 gained 50 ps, and W=10 was kept (commit b275f58). The same run then reads within 1 LSB on every line, and the record of commit 5729d47 reads within 1 LSB at 2.5 and 2.25 ns and code 0 at 2.0 ns.
+
+At 500 MS/s the slow corner is at its edge. ramp500 at ss_m20C_1v71 missed 16 codes with 11 reversals on an uncommitted variant with the present clock driver, before the line driver's inverter and stack were sized. With them (CI run of commit 5729d47) it sees every code, so the stretch row holds, but one conversion reads 22 LSB off. Its window from clk_late to capture is 0.33 ns there, shorter than the path after a late decision. The 400 MS/s ramp at the same corner gave 0 missing codes, 0 reversals and 1 LSB.
 
 Metastable bench with the later clk_late
 ----------------------------------------
 
 With clk_late later, the metastable bench's bisection to a 1 µV bracket left the latch split at clk_late at 261, 544 and 407 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, against the 200 mV of the locked unresolved row. The bench now allows 13 steps at tight tolerances instead of 6, so the fresh bracket shrinks to tens of nanovolts.
 
-At ss_m20C_1v71 that did not help at first. The bench judged each step by t16 at 30 ps before the capture edge, and a latch that resolves near clk_late there pulls t16 through mid-supply at that instant, because the detector and t buffer take about 0.19 ns. Steps whose latch had decided low were read as high, and the bisection converged where every step decided low. It now takes the decision from the sign of latp − latn at the same instant, when the split is over 1 V. The deepest split at clk_late is then 7.0, 2.7 and 12.0 mV at the three corners and 0.56 mV at ff_85C_1v71, with the deepest latch still undecided 1.39 ns after clk at ss_m20C_1v71 (uncommitted variant with the present clock driver and the earlier bias).
+At ss_m20C_1v71 that did not help at first. The bench judged each step by t16 at 30 ps before the capture edge, and a latch that resolves near clk_late there pulls t16 through mid-supply at that instant, because the detector and t buffer take about 0.19 ns. Steps whose latch had decided low were read as high, and the bisection converged where every step decided low. It now takes the decision from the sign of latp − latn at the same instant, when the split is over 1 V. The deepest split at clk_late is then 13.0, 3.8 and 7.3 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89 and 0.83 mV at ff_85C_1v71, with the deepest latch still undecided 1.38 ns after clk at ss_m20C_1v71 (CI run of commit 5729d47).

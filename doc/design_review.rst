@@ -133,7 +133,7 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - The linearity search steered on latp − latn read 0 to 40 ps after clk_buf falls. A StrongARM's outputs stay at vdd early, so the split is near zero at any overdrive and every comparator falls back on bisection.
      - serious
      - Steer on a read timed from the latch's own evaluation start and ignore reads below a noise floor. A value in every run, at most 8 CPU-minutes, and the agreement with a plain bisection recorded at the three corners.
-     - linearity rows, met in 9 of 9 runs on the schematic (CI run of commit 6f0120d): DNL within +0.34 and −0.45 LSB and no missing code at the three corners, in five to seven staircases and 3.4 to 3.9 minutes a run. The search steers on the time at which |latp − latn| reaches vdd/2, after steering on the drains and on the early output split both failed (design failure notes). The record of make linearity-check puts the staircase within 0.006 LSB of a plain bisection at the three corners (commit a99eac2).
+     - linearity rows, met in 9 of 9 runs on the schematic (CI run of commit 6f0120d): DNL within +0.34 and −0.45 LSB and no missing code at the three corners, in five to seven staircases and 3.4 to 3.9 minutes a run. The search steers on the time at which \|latp − latn\| reaches vdd/2, after steering on the drains and on the early output split both failed (design failure notes). The record of make linearity-check puts the staircase within 0.006 LSB of a plain bisection at the three corners (commit a99eac2).
    * - DR20
      - model_match scored a model transition against the far end of the ramp's 0.25 LSB step, so a perfect model scores 0.125 to 0.25 LSB, while the kick-back shifts trip points in a way the model does not carry.
      - serious
@@ -149,3 +149,62 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - serious
      - The table is rebuilt from measured times, every time-out is at least three times its bench's CPU time on the slower machines, and transient decks use KLU where their figures are unchanged.
      - CPU time of each bench in the README, and the wall and CPU time that .ci/run prints. The CI run of commit 6f0120d took 18.4 min on 8 cores and about 133 CPU-minutes, against the rebuilt table's 245 on the schematic. Every time-out is at least six times its bench's time in that run. KLU gave the same ramp figures as Sparse in 331 s against 515 s (commit 70afa63).
+
+Fourth review: the converter at the crossings
+---------------------------------------------
+
+The converter of the third review was run outside CI at the crossings that the plan names, its metastable bench was read step by step, and its circuits were read. One reviewer then read the revised timing window by reading only. No limit was eased. Figures are from the CI run of commit 5729d47 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR23
+     - The latches' reset state reads as all ones and selects line 31. clk_late fell before t30 and t31, so wl31 rose in every step of the metastable bench (0.60 to 0.94 V), and at ff_85C_1v89 with 1.71 V three word lines rose after clk_late. A longer pulse on line 31 (Gray 10000) adds 16 LSB to any code from 0 to 15.
+     - serious
+     - clk_late falls after the select of a comparator with 4 mV of overdrive has risen: four more inverters in the delay line, NAND3 pull-ups of W=2 on below and here. The word-line stack has select_n next to the word line, so the charge of its inner nodes stays off a line that is not selected.
+     - word_line_excursion row (metastable, at most 0.1 of vdd, every corner and at ff_85C_1v71 in crossings.toml), select_before_late and word_line_4mv rows (timing_window, every corner and at ff_85C_1v71). Met: word_line_excursion 0.005, 0.004 and 0.005 at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89 and 0.005 at ff_85C_1v71, against 0.436 at tt_27C_1v80 on commit 066dc1d before the mend. wl31 with comparator 31 at 4 mV stays at most 0.008 of vdd (0.011 at ff_85C_1v71).
+   * - DR24
+     - A decision just after clk_late turns one line off before the bit lines that two codes share have discharged, and the next line must discharge them before capture. At 500 MS/s and ss_m20C_1v71 the ramp read code 0. DR23's mend takes time from the same window.
+     - serious
+     - The window is budgeted on both sides from measured times (README, timing window), the line-below path is made faster, and the metastable bench scores every step.
+     - metastable_every_step row (every corner). The late-decision margin record at 2.5, 2.25 and 2.0 ns at ss_m20C_1v71. Met: 1 LSB at the three corners, at ff_85C_1v71, and at the other four crossings outside CI (Crossings).
+   * - DR25
+     - The tap disturbance grows with the ladder's resistance, and ff_85C_1v89 with res and cap high gave 0.260 LSB against the project row's 0.25.
+     - minor
+     - Ladder segments of res_generic_po W=64 L=2.6 (63 Ohm in all) with the bias taken from vrefp.
+     - ladder_disturbance_res_high row in crossings.toml at ff_85C_1v89_rhigh. Met: 0.235 LSB.
+   * - DR26
+     - The bias current came from a resistor to vdd and fell about 14 % at 1.71 V, so the preamp gain at ff_85C_1v71 was 5.55 against the project row's 6.
+     - minor
+     - The bias resistor runs from vrefp, a bench-supplied reference that does not follow vdd, and is shorter (L=18), so the tails carry 181 µA at tt_27C_1v80.
+     - preamp_gain_low_supply row in crossings.toml at ff_85C_1v71. Met: 6.15 (tap 31).
+   * - DR27
+     - A replica that releases clk_late when its own t falls would fire before line 31's select has risen, because select_n rose 0.23 ns after its input at ss_m20C_1v71 with the first NAND3 pull-ups.
+     - serious
+     - No replica is used. The early bound is measured through the line driver: the timing_window bench times select_n of line 31, not t31, against clk_late.
+     - select_before_late row (timing_window): met at 53, 91 and 31 ps at the three corners and 24 ps at ff_85C_1v71. The NAND3 now raises select_n 45 to 76 ps after t31 falls at code 0.
+   * - DR28
+     - A threshold of a few LSB leaves out a neighbour with 1 LSB of overdrive less its offset, whose late line gives three lines in turn (2 LSB).
+     - serious
+     - The budget's rule is kept: clk_late falls after the select of a comparator with 4 mV of overdrive.
+     - timing_window drives comparator 31 4 mV below its trip point. word_lines_late and word_lines_adjacent rows (metastable, every corner and at ff_85C_1v71).
+   * - DR29
+     - With DR23's mend the early side moves later, and the late side had less than 0.25 ns to spare at ss_m20C_1v71. The capture edge cannot move later, because the latch reset drives every t to one within 0.13 ns at ff_85C_1v89.
+     - serious
+     - Time was bought in the path after a late decision: the inverter on above at W=2 and W=1.4, and the word-line stack at W=10. Attempts on the detector and t buffer were slower and were not kept (Design failures). The clock's duty-cycle range is stated in the README.
+     - late-decision margin record (make late-decision-margin). On commit 5729d47 the slow corner reads within 1 LSB at 2.5 and 2.25 ns and not at 2.0 ns, where it passed before the mend (commit 085f878), so the late side's spare at 400 MS/s fell from at least 0.25 ns to between 0.12 and 0.25 ns. ramp500 at ss_m20C_1v71 still sees every code (stretch row held) but reads one conversion 22 LSB off.
+   * - DR30
+     - A replica comparator held near its trip point, with its own offset and noise, can stop clk_late or make it fall late at random in some dies.
+     - serious
+     - Not applicable: clk_late comes from a fixed chain of inverters after clk_buf, with no comparator in its path.
+     - timing_window at the three corners and five crossings (Crossings).
+   * - DR31
+     - The late side was measured only on comparator 16, whose lines carry one and two ROM cells. Line 21 carries five.
+     - serious
+     - late_decision also sweeps t22 (lines 22 and 21) and t11 (lines 11 and 10). One word-line driver serves every line, sized for line 21 (stack W=10).
+     - late_decision row on the worst of the three lines, every corner. Met: 1 LSB on every line at the three corners, and at the five crossings outside CI (Crossings).

@@ -18,11 +18,9 @@ The latch is a StrongARM latch. While clk is high, PMOS switches hold latp, latn
 
 The detector of t is a PMOS with its gate on latp and its source on latn. It conducts only once latp has fallen a threshold below latn, which happens only after the latch has decided that vin is below the tap. A balanced latch therefore reads as a one at any common-mode level, and so does a latch in reset. A mirror copy with its gate on latn and its source on latp loads the other node equally, and each detector drives one buffer, so t carries the decoder's load alone. The line decoder forms not(t_k) with its own inverter, so every gate that uses comparator k sees the same value.
 
-The slice_dc testbench holds latp and latn equal at every level from vdd to 0 V and reads t and the detectors' current. It then holds latn at each level from vdd down to 0.05 V and sweeps latp up to it, and reads the split at which t falls through half vdd. In the CI run of commit 6f0120d at tt_27C_1v80, t stays at vdd for every balanced level, each detector draws at most 0.0005 µA, and t falls only once latn is at least 0.52 V above latp (0.84 V with latn at vdd).
+The slice_dc testbench holds latp and latn equal at every level from vdd to 0 V and reads t and the detectors' current. It then holds latn at each level from vdd down to 0.05 V and sweeps latp up to it, and reads the split at which t falls through half vdd. In the CI run of commit 5729d47 at tt_27C_1v80, t stays at vdd for every balanced level, each detector draws at most 0.0005 µA, and t falls only once latn is at least 0.52 V above latp (0.84 V with latn at vdd).
 
-The late_decision testbench drives the line decoder, ROM and output register with a thermometer code on t1..t31 from sources, and moves the falling edge of the top t one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (50 ps at tt_27C_1v80). It does this for codes 16, 22 and 11 in turn. Lines 15 and 16 carry one and two ROM cells, lines 21 and 22 carry five and four, and lines 10 and 11 carry four and three, so the heaviest lines are covered as well as the middle one. Each line also gets a conversion with its t held high and one with its t held at mid-supply for the whole cycle. At tt_27C_1v80 the code is 15 when t16 falls 27 ps before clk_late, and 16 from 23 ps after it on, once bit line 4 has discharged. Code 15 has fewer ROM cells than code 16, but codes 21 and 10 have every cell of codes 22 and 11 and one more, so a late fall of t22 or t11 still reads 21 or 10 as long as the lower line has time to discharge that extra bit line before the capture edge. It does for t22 and t11 falling up to 474 ps after clk_late at tt_27C_1v80 (428 ps before the capture edge) and up to 244 ps at ss_m20C_1v71 (544 ps before it), and on both lines the next step of 50 or 45 ps reads 22 or 11 (commit 8886a0e). With the top t held at mid-supply the code is right on every line, and every q sits at a rail when it is read. The testbench prints the worst error and the q margin of each line (max_error_t16_lsb, q_margin_t16_v and so on), and max_error_lsb is the worst of the three lines.
-
-`make late-decision-margin` runs the same testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run in doc/late_decision_margin.txt, with its exit status. A miss at a shorter period is recorded and does not stop the target. On commit 085f878 every line read within 1 LSB at all three periods, with every q at least 0.85 V from mid-supply when read. The lower line's extra bit line then needs about 530 ps from the fall of t22 or t11 to the capture edge at every period, so at 2.0 ns, where capture comes 538 ps after clk_late falls, t22 and t11 read 21 and 10 only up to 7 ps after clk_late. The steps are 45, 40 and 34 ps long, so a fall between two steps that leaves a q between the rails at capture is not excluded.
+The late_decision testbench drives the line decoder, ROM and output register with a thermometer code on t1..t31 from sources, and moves the falling edge of the top t one step a cycle, from 30 ps before the falling edge of clk_late to 220 ps after the capture edge in 24 equal steps (about 43 ps at tt_27C_1v80). It does this for codes 16, 22 and 11 in turn. Lines 15 and 16 carry one and two ROM cells, lines 21 and 22 carry five and four, and lines 10 and 11 carry four and three, so the heaviest lines are covered as well as the middle one. Each line also gets a conversion with its t held high and one with its t held at mid-supply for the whole cycle. In the CI run of commit 5729d47 every line reads within 1 LSB at the three corners, with every q at least 0.85 V from mid-supply when it is read. The testbench prints the worst error and the q margin of each line (max_error_t16_lsb, q_margin_t16_v and so on), and max_error_lsb is the worst of the three lines.
 
 A t between the rails reads as a one in both gates that use it. The NAND3 of line k turns its word line on once t_k is above about 0.75 V, and the inverter on above turns line k−1 off once t_k is above about 0.79 V (DC, ss_m20C_1v71). Both levels lie below mid-supply at every corner (0.83 and 0.92 V at ff_85C_1v89), and between them both lines are on, so no level of t_k leaves every line off. The NAND3 stack is W=3 so that it pulls select_n down in time with its here input at mid-supply at ss_m20C_1v71 (Design failures, gross error with t16 at mid-supply).
 
@@ -35,29 +33,33 @@ The word lines may rise only while clk_buf and clk_late are both low. Two bounds
 
 The word-line driver's PMOS stack has clk_buf at vdd, clk_late in the middle and select_n next to the word line, so an unselected line never shares charge with the stack's inner nodes when clk_late falls.
 
-The timing_window testbench converts code 0, then an input 4 mV below tap 16, then one 4 mV below tap 31, and times each edge from the falling edge of clk (commit 3b4c283):
+The timing_window testbench converts code 0, then an input 4 mV below tap 16, then one 4 mV below tap 31, and times each edge from the falling edge of clk. The figures are from the CI run of commit 5729d47 (ff_85C_1v71 from signoff/crossings.toml in the same run):
 
 | time after clk falls | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | ff_85C_1v71 |
 |---|---|---|---|---|
-| clk_buf falls | 0.307 ns | 0.380 ns | 0.263 ns | 0.297 ns |
-| t31 falls, code 0 | 0.584 ns | 0.733 ns | 0.495 ns | 0.568 ns |
-| select_n of line 31 rises, code 0 | 0.637 ns | 0.804 ns | 0.536 ns | 0.615 ns |
-| t16 falls, 4 mV | 0.658 ns | 0.806 ns | 0.567 ns | 0.649 ns |
-| t31 falls, 4 mV | 0.645 ns | 0.801 ns | 0.553 ns | 0.633 ns |
-| select_n of line 31 rises, 4 mV | 0.721 ns | 0.904 ns | 0.615 ns | 0.703 ns |
-| clk_late falls | 0.774 ns | 0.999 ns | 0.643 ns | 0.728 ns |
-| capture (clk_buf rises) | 1.522 ns | 1.580 ns | 1.484 ns | 1.514 ns |
-| early margin, clk_late after the 4 mV select | 53 ps | 95 ps | 28 ps | 25 ps |
-| window, clk_late to capture | 0.749 ns | 0.582 ns | 0.841 ns | 0.786 ns |
+| clk_buf falls | 0.311 ns | 0.383 ns | 0.266 ns | 0.301 ns |
+| t31 falls, code 0 | 0.591 ns | 0.740 ns | 0.501 ns | 0.574 ns |
+| select_n of line 31 rises, code 0 | 0.647 ns | 0.816 ns | 0.546 ns | 0.625 ns |
+| t16 falls, 4 mV | 0.657 ns | 0.812 ns | 0.565 ns | 0.655 ns |
+| t31 falls, 4 mV | 0.648 ns | 0.806 ns | 0.556 ns | 0.639 ns |
+| select_n of line 31 rises, 4 mV | 0.732 ns | 0.919 ns | 0.624 ns | 0.716 ns |
+| clk_late falls | 0.785 ns | 1.010 ns | 0.655 ns | 0.740 ns |
+| capture (clk_buf rises) | 1.528 ns | 1.587 ns | 1.488 ns | 1.519 ns |
+| early margin, clk_late after the 4 mV select | 53 ps | 91 ps | 31 ps | 24 ps |
+| window, clk_late to capture | 0.743 ns | 0.577 ns | 0.833 ns | 0.779 ns |
 
-wl31 stays below 0.007 of vdd after clk_late in the 4 mV conversion at every corner, and the rows select_before_late (early margin at least 0) and word_line_4mv (at most 0.1 of vdd) hold the early side. clk_late comes from a chain of inverters after clk_buf, which slows more than the comparators do at the slow corner, so the fast corner at 1.71 V sets its length and ss_m20C_1v71 has 95 ps of early margin that the late side would rather have. The late side after a decision at clk_late needs about 0.5 ns at ss_m20C_1v71 (the late_decision records below), so the window holds at 400 MS/s and not at 500 MS/s there.
+wl31 stays below 0.011 of vdd after clk_late in the 4 mV conversion at every corner, and the rows select_before_late (early margin at least 0) and word_line_4mv (at most 0.1 of vdd) hold the early side. clk_late comes from a chain of inverters after clk_buf, which slows more than the comparators do at the slow corner, so the fast corner at 1.71 V sets its length and ss_m20C_1v71 keeps 91 ps of early margin that the late side would rather have.
+
+The late side was measured with `make late-decision-margin`, which runs the late_decision testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run, failures too, in doc/late_decision_margin.txt. On commit 5729d47 every line reads within 1 LSB at 2.5 and 2.25 ns. At 2.0 ns, where capture comes 0.33 ns after clk_late, t16, t22 and t11 falling from 5 ps before to 96 ps after clk_late read code 0 (up to 22 LSB), because neither line has discharged the shared bit lines when the register captures. The fastest clock tried at which the slow corner still reads within 1 LSB is therefore 444 MHz (2.25 ns), and a decision at clk_late needs between 0.33 and 0.45 ns before capture there. Before the mend the same record passed at 2.0 ns (commit 085f878), so the later clk_late took between 0.12 and 0.25 ns of spare time from the late side at ss_m20C_1v71, after the line driver had bought back about 0.1 ns. The late_decision testbench drives t from sources, so a real comparator's slower t edge has less spare than this.
+
+At 400 MS/s the window allows a clk duty cycle from 45 to 55 %. Each half of clk then lasts at least 1.125 ns, which the run at 2.25 ns covers for the decoder, ROM and registers at ss_m20C_1v71. The latch reset in a high half of 1.0 ns works in the ramp500 bench at tt_27C_1v80 and ff_85C_1v89. At ss_m20C_1v71 ramp500's one gross error comes from the low half (Results), and a short high half was not run alone there.
 
 ## Power-down
 
-With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 9.0 mA from them at tt_27C_1v80 (powerdown bench, commit 4b685ab). The bias takes its current from vrefp through a PMOS switch whose gate is pd, so in power-down that switch is off and the bias draws only leakage from the references.
+With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NMOS on the third stage of each TSPC flip-flop then pulls that stage low, so q4..q0 are held high (Gray 11111, code 21). clk keeps running into the clock driver, whose first gate is a NAND2 of clk and the inverse of pd, so a running clk draws no switching current in power-down. Every latch then rests decided with its tail on and no static current. The ladder stays across the reference pins and draws 9.0 mA from them at tt_27C_1v80 (powerdown bench, CI run of commit 5729d47). The bias takes its current from vrefp through a PMOS switch whose gate is pd, so in power-down that switch is off and the bias draws only leakage from the references.
 
 - When pd rises, vbn discharges through the bias's pull-down in about 30 ns, and the supply current reaches its floor only after that. With the first latch and an ungated clock driver, a variant of the powerdown testbench that raised pd after two conversions still drew 20.5 µA from 43 to 53 ns after pd rose.
-- When pd falls, vbn recovers through the bias resistor from vrefp. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 10th conversion after pd falls at tt_27C_1v80, and from the 12th and 8th at ss_m20C_1v71 and ff_85C_1v89 (CI run of commit 6f0120d). On commit 4b685ab the same bench finds every code right from the 9th, 10th and 8th conversion at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89.
+- When pd falls, vbn recovers through the bias resistor from vrefp. Until then the preamplifiers have too little gain, and the codes are wrong, up to code 31 for an input at code 16. The powerdown testbench finds every code right from the 9th conversion after pd falls at tt_27C_1v80, and from the 10th and 8th at ss_m20C_1v71 and ff_85C_1v89 (CI run of commit 5729d47).
 
 Outputs are not valid during power-down or for 40 cycles after it.
 
@@ -67,86 +69,95 @@ The linearity testbench finds the 31 trip points of the loaded ladder and array 
 
 The search steers on the time after the latch's own clock (clk_b) rises at which |latp − latn| first reaches vdd/2. That time grows by the regeneration time constant for each factor of e less overdrive, so 1 mV · exp((t_1mV − t)/τ), signed by the decision, reads as overdrive. The decision is the sign of latp − latn 0.6 ns after clk_buf falls, and the decisions bracket the trip point. Steps stay inside the bracket (regula falsi of the Illinois kind), and the search bisects when three steps have not halved the bracket. A comparator is done once its bracket is below 0.01 LSB, and the search fails after eight staircases. The starting τ and t_1mV of each corner were fitted from earlier runs of the same mismatch samples, and each run learns its own τ from its points. DNL and missing codes then come from calgray's own DNL function.
 
-`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.006 LSB at every corner (commit a99eac2, not re-run since the bias and ladder change of commit 41a126a), against the 0.01 LSB that the search is held to. An earlier record, made before the clock driver's input stage was gated by pd (commit b97a6f5), agreed within 0.005 LSB, but the same samples gave DNL up to 0.12 LSB apart on the two circuits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly). The cause of that shift has not been found.
+`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.006 LSB at every corner (commit a99eac2, not re-run on the present circuit), against the 0.01 LSB that the search is held to. An earlier record, made before the clock driver's input stage was gated by pd (commit b97a6f5), agreed within 0.005 LSB, but the same samples gave DNL up to 0.12 LSB apart on the two circuits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly). The cause of that shift has not been found.
 
 ## Results
 
-Commit 41a126a raised the bias current, lengthened the preamplifier loads and widened the ladder's segments, to mend two rows that missed at the crossings (Crossings). Commit 4b685ab then took the bias resistor from vrefp, so the tail current no longer follows vdd, and narrowed the ladder's segments again (Design failures, bias from the reference top). The figures whose run column names either commit come from `signoff sim signoff/calgray.toml BENCH --corner CORNER` on it. The other figures come from one run of `.ci/run` on a fresh clone of commit 6f0120d, which ran `signoff run signoff/calgray.toml` over the three corners. Those benches have not been re-run on the new circuit yet. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5729d47, which ran `signoff run` on signoff/calgray.toml over the three corners and on signoff/crossings.toml at its two crossings, unless the text names another run. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
-| figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench | run |
-|---|---|---|---|---|---|---|
-| missing codes, 400 MS/s ramp | 0 | 0 | 0 | 0 | ramp | 6f0120d |
-| output steps that go down | 0 | 0 | 0 | 0 | ramp | 6f0120d |
-| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp | 6f0120d |
-| latest q change after clk rises | ≤ 0.7 ns | 0.446 ns | 0.554 ns | 0.373 ns | ramp | 6f0120d |
-| earliest q change after clk rises | | 0.394 ns | 0.495 ns | 0.332 ns | ramp | 6f0120d |
-| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 | 6f0120d |
-| worst error, 500 MS/s ramp (printed, not judged) | | 1 LSB | 28 LSB | 1 LSB | ramp500 | 6f0120d |
-| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine | 4b685ab |
-| total power, supply and references | ≤ 25 mW | 21.9 mW | | | sine | 4b685ab |
-| SNDR of the 128-sample sine (printed, not judged) | | 31.2 dB | | | sine | 4b685ab |
-| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 LSB | 0 LSB | 1 LSB | metastable | 6f0120d |
-| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 0.52 mV | 26.8 mV | 0.39 mV | metastable | 6f0120d |
-| word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable | 6f0120d |
-| word lines selected, fewest in a step | ≥ 1 | 1 | 1 | 1 | metastable | 6f0120d |
-| mismatch-free trip point of comparator 16, from its tap | ≤ 1.875 mV | 0.045 mV | 0.051 mV | 0.009 mV | metastable | 6f0120d |
-| latest latch decision reached, after clk falls | | 0.867 ns | 1.037 ns | 0.692 ns | metastable | 6f0120d |
-| lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc | 6f0120d |
-| largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc | 6f0120d |
-| smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc | 6f0120d |
-| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.09 (tap 1) | 7.79 (tap 1) | 6.31 (tap 1) | preamp_ac | 4b685ab |
-| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 845 MHz (tap 16) | 727 MHz (tap 16) | 997 MHz (tap 16) | preamp_ac | 4b685ab |
-| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac | 4b685ab |
-| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 283 µV | 236 µV | 345 µV | preamp_ac | 4b685ab |
-| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.68 mV | 1.60 mV | 1.79 mV | offset | 4b685ab |
-| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.99 mV | 1.95 mV | 2.07 mV | offset | 4b685ab |
-| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.31 / −0.39 LSB | +0.30 / −0.39 LSB | +0.33 / −0.40 LSB | linearity | 41a126a |
-| missing codes from the trip points, samples 1 to 3 | 0 | 0 | 0 | 0 | linearity | 41a126a |
-| staircases, samples 1 to 3 | at most 8 | 6, 6, 5 | 6, 7, 8 | 6, 7, 6 | linearity | 41a126a |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.192 LSB | 0.204 LSB | 0.183 LSB | ladder | 4b685ab |
-| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0010 LSB | 0.0020 LSB | 0.0053 LSB | ladder | 4b685ab |
-| worst error, t16 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision | 6f0120d |
-| supply current in power-down | ≤ 20 µA | 0.26 µA | 0.42 µA | 16.0 µA | powerdown | 4b685ab |
-| reference current in power-down (printed, not judged) | | 9.0 mA | 8.2 mA | 9.7 mA | powerdown | 4b685ab |
-| conversions after pd falls until every later code is right | ≤ 40 | 9 | 10 | 8 | powerdown | 4b685ab |
+| figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench |
+|---|---|---|---|---|---|
+| missing codes, 400 MS/s ramp | 0 | 0 | 0 | 0 | ramp |
+| output steps that go down | 0 | 0 | 0 | 0 | ramp |
+| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp |
+| latest q change after clk rises | ≤ 0.7 ns | 0.459 ns | 0.574 ns | 0.387 ns | ramp |
+| earliest q change after clk rises | | 0.407 ns | 0.510 ns | 0.343 ns | ramp |
+| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 |
+| worst error, 500 MS/s ramp (printed, not judged) | | 1 LSB | 22 LSB | 1 LSB | ramp500 |
+| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine |
+| total power, supply and references | ≤ 25 mW | 22.9 mW | | | sine |
+| SNDR of the 128-sample sine (printed, not judged) | | 31.3 dB | | | sine |
+| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | metastable |
+| worst error over every bisection step | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | metastable |
+| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 13.0 mV | 3.79 mV | 7.34 mV | metastable |
+| word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable |
+| word lines selected, fewest in a step | ≥ 1 | 1 | 1 | 1 | metastable |
+| highest other word line after clk_late, over vdd | ≤ 0.1 | 0.005 | 0.004 | 0.005 | metastable |
+| mismatch-free trip point of comparator 16, from its tap | ≤ 1.875 mV | 0.147 mV | 0.330 mV | 0.087 mV | metastable |
+| latest latch decision reached, after clk falls | | 0.912 ns | 1.379 ns | 0.767 ns | metastable |
+| clk_late after the select of a 4 mV comparator | ≥ 0 ps | 53 ps | 91 ps | 31 ps | timing_window |
+| wl31 after clk_late with comparator 31 at 4 mV, over vdd | ≤ 0.1 | 0.005 | 0.004 | 0.008 | timing_window |
+| lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc |
+| largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc |
+| smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.09 (tap 1) | 7.79 (tap 1) | 6.31 (tap 1) | preamp_ac |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 845 MHz (tap 16) | 727 MHz (tap 16) | 997 MHz (tap 16) | preamp_ac |
+| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac |
+| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 283 µV | 236 µV | 345 µV | preamp_ac |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.68 mV | 1.60 mV | 1.79 mV | offset |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.99 mV | 1.95 mV | 2.07 mV | offset |
+| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.32 / −0.28 LSB | +0.31 / −0.27 LSB | +0.33 / −0.29 LSB | linearity |
+| missing codes from the trip points, samples 1 to 3 | 0 | 0 | 0 | 0 | linearity |
+| staircases, samples 1 to 3 | at most 8 | 6, 6, 6 | 6, 6, 6 | 6, 7, 6 | linearity |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.191 LSB | 0.205 LSB | 0.183 LSB | ladder |
+| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0005 LSB | 0.0014 LSB | 0.0048 LSB | ladder |
+| worst error, t16, t22 and t11 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision |
+| supply current in power-down | ≤ 20 µA | 0.37 µA | 0.25 µA | 16.9 µA | powerdown |
+| reference current in power-down (printed, not judged) | | 9.0 mA | 8.2 mA | 9.7 mA | powerdown |
+| conversions after pd falls until every later code is right | ≤ 40 | 9 | 10 | 8 | powerdown |
 
-Without mismatch, the offset bench puts the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV above their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (`signoff sim ... offset --samples 0` on commit a6e0008, not re-run on the present circuit). This systematic shift comes from the latches' kick-back and is about a third of the offset sigma.
+signoff/crossings.toml holds the rows that missed at a crossing, each at its own crossing, and passed in the same run:
 
-The sine bench's 21.9 mW is calgray's power alone, which leaves 3.1 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). It was 20.7 mW before commit 41a126a, 23.5 mW on it, and commit 4b685ab took 1.6 mW of that back with a bias that does not follow vdd and a ladder of 63 Ohm. The logic is not built yet, and its power will be added to the figure once it is.
+| figure | limit | crossing | value | bench |
+|---|---|---|---|---|
+| preamp gain, worst tap | ≥ 6 | ff_85C_1v71 | 6.15 | preamp_ac |
+| peak tap disturbance | ≤ 0.25 LSB | ff_85C_1v89_rhigh | 0.235 LSB | ladder |
+| word lines rising after clk_late, worst step | ≤ 2, adjacent | ff_85C_1v71 | 2, adjacent | metastable |
+| highest other word line after clk_late, over vdd | ≤ 0.1 | ff_85C_1v71 | 0.005 | metastable |
+| clk_late after the select of a 4 mV comparator | ≥ 0 ps | ff_85C_1v71 | 24 ps | timing_window |
 
-On commit 41a126a the linearity search at ss_m20C_1v71 needed all eight staircases for mismatch sample 3 (5, 5 and 7 before). Its starting regeneration figures were fitted on an earlier circuit, whose preamplifier gain at that corner was 6.8 against 7.8 now, and they have not been fitted again. On commit 4b685ab the same corner took 7, 7 and 6 staircases and gave DNL within +0.29 and −0.39 LSB with no missing code (7.3 CPU-minutes for the three samples). The linearity rows at tt_27C_1v80 and ff_85C_1v89 have not been re-run on that commit.
+The metastable bench at ff_85C_1v71 also gave a worst error of 0 LSB within 1 µV and 1 LSB over every step, and a deepest split of 0.83 mV at clk_late. The ramp, metastable, late_decision and timing_window benches were also run once at all five crossings, outside CI, and every row held (Crossings).
 
-At 500 MS/s and ss_m20C_1v71, 8 conversions read code 0, although every code is seen and the stretch row holds. A comparator that decides after clk_late there leaves the shared bit line still switching at the TSPC edge (Design failures, gross errors at 500 MS/s). The 400 MS/s ramp has no such error at any corner.
+The sine bench's 22.9 mW is calgray's power alone, which leaves 2.1 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). The bias from vrefp brought the figure from 23.5 to 21.9 mW (commit 4b685ab, before the word-line stack went to W=10), and the line driver's wider gates and the longer clk_late chain, which that commit did not have, add about 1 mW. The logic is not built yet, and its power will be added to the figure once it is.
 
-The metastable bench also prints two figures that no row judges yet. max_error_all_lsb is the worst code error over every step of the bisection, not only those within 1 µV of the trip point. word_line_excursion is the highest level, as a fraction of vdd, that any word line other than wl15 and wl16 reaches between the falling edge of clk_late and the capture edge, over every step, and the bench names the line and step that reach it. At tt_27C_1v80 on commit 066dc1d they are 0 LSB and 0.436, from wl31 in step 1, which is the reset state's all-ones code selecting line 31 until t30 and t31 fall.
+Without mismatch, the offset bench put the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV above their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (`signoff sim ... offset --samples 0` on commit a6e0008, not re-run on the present circuit). This systematic shift comes from the latches' kick-back and is about a third of the offset sigma.
 
-The ramp and metastable benches were also run at the two crossings of the corners, ss_m20C_1v71 at 85 °C and ff_85C_1v89 at −20 °C, and every row held (Crossings).
+The DNL of the same mismatch samples moved again, from +0.33 / −0.40 LSB on commit 41a126a to +0.33 / −0.29 LSB here. Between those commits the bias cell and the clock driver gained devices ahead of the rows, and the mismatch draws are handed out in the order in which devices are expanded, so sample N of the two netlists is not the same set of offsets. The shift was not traced further.
 
-The short benches were also run at ff_85C_1v71, at ff_85C_1v89 with res and cap high, and at ss_m20C_1v71 with res and cap low. On commit 3d0d9c7 the preamp gain missed at the first (5.55) and the tap disturbance at the second (0.260 LSB). Commit 41a126a mends both, and signoff/crossings.toml holds the two rows at those crossings. `make test` runs it after calgray.toml, and on commit dd49e24, whose circuit is that of 41a126a, it gave SIGNOFF PASS with a gain of 6.15 and a disturbance of 0.237 LSB (Crossings).
+At 500 MS/s and ss_m20C_1v71 every code is seen, so the stretch row all_codes_500 holds, but one conversion reads 22 LSB off and gives a reversal. clk_late now falls 0.33 ns before capture there, less than a decision at clk_late needs (Timing window). The 400 MS/s ramp has no such error at any corner or crossing.
 
 Every limit that is not met yet, and every part that is not built yet, is listed in signoff/pending with its reason.
 
 ## CPU time of the benches
 
-The CI run of commit 6f0120d on a machine of the chip kind with 8 cores took 18.4 min of wall time, and its runs added up to about 133 minutes. Each run is one ngspice thread, so its time from first to last file below is close to its CPU time on that machine. Another machine of the same kind took 1.9 times as long for the ramp (14.7 against 7.8 CPU-minutes, with Sparse). Every time-out in signoff/calgray.toml is at least six times the figure below, so it stays three times the CPU time on the slower machine. Transient decks use KLU, which gave the same figures as Sparse on the ramp (0 missing codes, 0 reversals, 1 LSB, q delays 0.392 and 0.442 ns) in 331 s against 515 s at tt_27C_1v80 (commit 70afa63, the first latch), and on the offset bench. The metastable bench made the same decisions with both solvers, with deepest splits 0.001 mV apart. preamp_ac runs .noise and stays on Sparse.
+The CI run of commit 5729d47 on a machine of the chip kind with 8 cores took 25.3 min of wall time, and its commands used 128.7 CPU-minutes. Each run is one ngspice thread, so its time from first to last file below is close to its CPU time on that machine. Another machine of the same kind took 1.9 times as long for the ramp (14.7 against 7.8 CPU-minutes, with Sparse, on an earlier commit). Every time-out in signoff/calgray.toml and signoff/crossings.toml is at least six times the figure below, so it stays three times the CPU time on the slower machine. Transient decks use KLU, which gave the same figures as Sparse on the ramp (0 missing codes, 0 reversals, 1 LSB, q delays 0.392 and 0.442 ns) in 331 s against 515 s at tt_27C_1v80 (commit 70afa63, the first latch), and on the offset bench. The metastable bench made the same decisions with both solvers, with deepest splits 0.001 mV apart. preamp_ac runs .noise and stays on Sparse.
 
 | bench | simulated | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | time-out |
 |---|---|---|---|---|---|
-| ramp | 351 ns | 7.0 min | 6.8 min | 7.0 min | 50 min | 6f0120d |
-| ramp500 | 281 ns | 6.6 min | 6.2 min | 6.3 min | 45 min | 6f0120d |
-| sine | 331 ns | 6.8 min | | | 45 min |
-| metastable | 23 steps of 3.4 ns, 6 of them at tight tolerances | 9.1 min | 8.8 min | 8.3 min | 60 min | 6f0120d |
-| linearity, a run | 5 to 7 staircases on the array | 3.5 to 3.6 min | 3.4 to 3.9 min | 3.5 to 3.8 min | 30 min |
+| ramp | 351 ns | 5.4 min | 4.9 min | 5.3 min | 50 min |
+| ramp500 | 281 ns | 4.9 min | 4.6 min | 5.0 min | 45 min |
+| sine | 331 ns | 5.3 min | | | 45 min |
+| metastable | 20 to 29 steps of 3.4 ns, 3 to 12 of them at tight tolerances | 10.2 min | 5.1 min | 10.8 min | 90 min |
+| timing_window | a reference run and three conversions | 0.7 min | 0.7 min | 0.7 min | 6 min |
+| linearity, a run | 6 or 7 staircases on the array | 3.5 to 3.6 min | 3.3 to 3.4 min | 3.2 to 3.9 min | 30 min |
 | offset, a sample | 14 steps of 1.25 ns | 6 s | 6 s | 6 s | 2 min |
-| ladder | 93.5 ns | 1.9 min | 1.7 min | 1.8 min | 15 min |
-| late_decision | 26 conversions on each of three lines, 202 ns | 4.4 min | 4.3 min | | 30 min |
-| powerdown | 73 ns | 1.0 min | 0.9 min | 0.9 min | 10 min |
-| slice_dc | DC sweeps | 0.8 min | 0.4 min | 0.8 min | 5 min |
-| preamp_ac | op, ac and .noise at three taps | 6 s | 6 s | 6 s | 2 min |
+| ladder | 93.5 ns | 1.4 min | 1.4 min | 1.5 min | 15 min |
+| late_decision | 26 conversions on each of three lines, 202 ns | 5.5 min | 5.5 min | 5.5 min | 40 min |
+| powerdown | 73 ns | 1.1 min | 1.0 min | 1.0 min | 10 min |
+| slice_dc | DC sweeps | 0.9 min | 0.6 min | 0.8 min | 8 min |
+| preamp_ac | op, ac and .noise at three taps | 9 s | 6 s | 10 s | 2 min |
 
-The late_decision times are the CPU time of its ngspice process under `signoff sim` on commit 8886a0e, on a machine of the same kind, and it has not been timed at ff_85C_1v89 since it took three lines.
-
-The planted fault reruns slice_dc at the three corners, which took about a minute. signoff/crossings.toml runs preamp_ac and ladder at one crossing each, 1.3 CPU-minutes on commit dd49e24, and keeps the time-outs of calgray.toml. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. On the slower machine it would take about 250 CPU-minutes and, at the parallel gain of 7 seen here, about 35 minutes on 8 cores.
+The metastable bench stops once its fresh bracket is under 2 µV and the split at clk_late under 20 mV, so its length follows the corner. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 4.6 min, timing_window there in 0.5 min, preamp_ac in 6 s and the ladder at ff_85C_1v89_rhigh in 1.5 min. The planted fault reruns slice_dc at the three corners, which took 1.2 min. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. On the slower machine it would take about 260 CPU-minutes and, at the parallel gain of 5.1 seen here, about 50 minutes on 8 cores.
 
 ## Tools
 
