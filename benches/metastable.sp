@@ -49,9 +49,9 @@ let side = 0
 let reach = 0
 
 * 17 steps at default tolerances and at most 13 at tight ones, which cost
-* about four times as much. clk_late falls 4 to 5 regeneration time constants
-* after a 1 uV decision would, so the fresh bracket must shrink to about 10 nV
-* before the latch is still unresolved there.
+* about four times as much. A latch 1 uV from its trip point decides 4 to 5
+* regeneration time constants before clk_late falls, so the fresh bracket must
+* shrink to tens of nanovolts before the latch is still unresolved there.
 let last_step = 30
 echo "step coarse mid fine decided phase" > steps.txt
 

@@ -21,13 +21,13 @@ C {lab_pin.sym} 780 0 0 1 {name=l9 lab=below}
 C {lab_pin.sym} 820 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=select_n}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {W=2 NAND3 pull-up, turns a line off in 60 to 80 ps} 910 -10 0 0 0.2 0.2 {}
+T {W=2 NAND3 pull-up, turns a line off within 80 ps of t} 910 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 1 {name=l13 lab=here}
 C {lab_pin.sym} 1220 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=select_n}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {W=2 NAND3 pull-up, turns a line off in 60 to 80 ps} 1310 -10 0 0 0.2 0.2 {}
+T {W=2 NAND3 pull-up, turns a line off within 80 ps of t} 1310 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 1 {name=l17 lab=above_n}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=vdd}
