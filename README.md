@@ -157,7 +157,7 @@ The CI run of commit 5729d47 on a machine of the chip kind with 8 cores took 25.
 | slice_dc | DC sweeps | 0.9 min | 0.6 min | 0.8 min | 8 min |
 | preamp_ac | op, ac and .noise at three taps | 9 s | 6 s | 10 s | 2 min |
 
-The metastable bench stops once its fresh bracket is under 2 µV and the split at clk_late under 20 mV, so its length follows the corner. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 4.6 min, timing_window there in 0.5 min, preamp_ac in 6 s and the ladder at ff_85C_1v89_rhigh in 1.5 min. The planted fault reruns slice_dc at the three corners, which took 1.2 min. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. On the slower machine it would take about 260 CPU-minutes and, at the parallel gain of 5.1 seen here, about 50 minutes on 8 cores.
+The metastable bench stops once its fresh bracket is under 2 µV and the split at clk_late under 20 mV, so its length follows the corner. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 4.6 min, timing_window there in 0.5 min, preamp_ac in 6 s and the ladder at ff_85C_1v89_rhigh in 1.5 min. The planted fault reruns slice_dc at the three corners, which took 1.2 min. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. A second run of `.ci/run`, on a fresh clone of commit 2407c6b with the same circuits and benches, gave the same figures in 30.2 min of wall time and 162 CPU-minutes, so runs on one machine vary by about a quarter. The ramp took 0.92 CPU-seconds a simulated nanosecond at tt_27C_1v80 here, and the slowest machines of this kind take about 1.9 times as long with KLU, so a whole run there would take 48 to 57 minutes on 8 cores, close to the 60-minute bound.
 
 ## Tools
 
