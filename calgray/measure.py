@@ -102,7 +102,6 @@ def output_delays(waves, clock, outputs, vdd, start=0.0):
     return float(delays.min()), float(delays.max())
 
 
-
 def edge_offsets(events, early_edges, late_edges, starts):
     """Time of each event from the first early edge and the first late edge after its own start."""
     events = np.asarray(events, dtype=float)
@@ -139,6 +138,7 @@ def window_peak(waves, names, start, stop):
         if values.max() > peak:
             peak, reached = float(values.max()), name
     return peak, reached
+
 
 # STATIC FIGURES
 
