@@ -1,6 +1,7 @@
 * Calgray ladder taps under a near-Nyquist sine at 400 MS/s
 .include ../spice/slice.spice
 .include ../spice/comparator_row.spice
+.include ../spice/comparator_array.spice
 .include ../spice/line_decoder.spice
 .include ../spice/gray_rom.spice
 .include ../spice/calgray.spice
@@ -30,20 +31,24 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vin) v(vrefp) v(vrefn) v(clk) v(xdut.clk_buf)
-+ v(xdut.xrow1.tap1) v(xdut.xrow1.tap2) v(xdut.xrow1.tap3) v(xdut.tap4) v(xdut.xrow2.tap1) v(xdut.xrow2.tap2)
-+ v(xdut.xrow2.tap3) v(xdut.tap8) v(xdut.xrow3.tap1) v(xdut.xrow3.tap2) v(xdut.xrow3.tap3) v(xdut.tap12)
-+ v(xdut.xrow4.tap1) v(xdut.xrow4.tap2) v(xdut.xrow4.tap3) v(xdut.tap16) v(xdut.xrow5.tap1) v(xdut.xrow5.tap2)
-+ v(xdut.xrow5.tap3) v(xdut.tap20) v(xdut.xrow6.tap1) v(xdut.xrow6.tap2) v(xdut.xrow6.tap3) v(xdut.tap24)
-+ v(xdut.xrow7.tap1) v(xdut.xrow7.tap2) v(xdut.xrow7.tap3) v(xdut.tap28) v(xdut.xrow8.tap1) v(xdut.xrow8.tap2)
-+ v(xdut.xrow8.tap3)
++ v(xdut.xarray.xrow1.tap1) v(xdut.xarray.xrow1.tap2) v(xdut.xarray.xrow1.tap3) v(xdut.xarray.tap4)
++ v(xdut.xarray.xrow2.tap1) v(xdut.xarray.xrow2.tap2) v(xdut.xarray.xrow2.tap3) v(xdut.xarray.tap8)
++ v(xdut.xarray.xrow3.tap1) v(xdut.xarray.xrow3.tap2) v(xdut.xarray.xrow3.tap3) v(xdut.xarray.tap12)
++ v(xdut.xarray.xrow4.tap1) v(xdut.xarray.xrow4.tap2) v(xdut.xarray.xrow4.tap3) v(xdut.xarray.tap16)
++ v(xdut.xarray.xrow5.tap1) v(xdut.xarray.xrow5.tap2) v(xdut.xarray.xrow5.tap3) v(xdut.xarray.tap20)
++ v(xdut.xarray.xrow6.tap1) v(xdut.xarray.xrow6.tap2) v(xdut.xarray.xrow6.tap3) v(xdut.xarray.tap24)
++ v(xdut.xarray.xrow7.tap1) v(xdut.xarray.xrow7.tap2) v(xdut.xarray.xrow7.tap3) v(xdut.xarray.tap28)
++ v(xdut.xarray.xrow8.tap1) v(xdut.xarray.xrow8.tap2) v(xdut.xarray.xrow8.tap3)
 tran 10p $&t_stop 0 50p
 wrdata ladder.txt v(vin) v(vrefp) v(vrefn) v(clk) v(xdut.clk_buf)
-+ v(xdut.xrow1.tap1) v(xdut.xrow1.tap2) v(xdut.xrow1.tap3) v(xdut.tap4) v(xdut.xrow2.tap1) v(xdut.xrow2.tap2)
-+ v(xdut.xrow2.tap3) v(xdut.tap8) v(xdut.xrow3.tap1) v(xdut.xrow3.tap2) v(xdut.xrow3.tap3) v(xdut.tap12)
-+ v(xdut.xrow4.tap1) v(xdut.xrow4.tap2) v(xdut.xrow4.tap3) v(xdut.tap16) v(xdut.xrow5.tap1) v(xdut.xrow5.tap2)
-+ v(xdut.xrow5.tap3) v(xdut.tap20) v(xdut.xrow6.tap1) v(xdut.xrow6.tap2) v(xdut.xrow6.tap3) v(xdut.tap24)
-+ v(xdut.xrow7.tap1) v(xdut.xrow7.tap2) v(xdut.xrow7.tap3) v(xdut.tap28) v(xdut.xrow8.tap1) v(xdut.xrow8.tap2)
-+ v(xdut.xrow8.tap3)
++ v(xdut.xarray.xrow1.tap1) v(xdut.xarray.xrow1.tap2) v(xdut.xarray.xrow1.tap3) v(xdut.xarray.tap4)
++ v(xdut.xarray.xrow2.tap1) v(xdut.xarray.xrow2.tap2) v(xdut.xarray.xrow2.tap3) v(xdut.xarray.tap8)
++ v(xdut.xarray.xrow3.tap1) v(xdut.xarray.xrow3.tap2) v(xdut.xarray.xrow3.tap3) v(xdut.xarray.tap12)
++ v(xdut.xarray.xrow4.tap1) v(xdut.xarray.xrow4.tap2) v(xdut.xarray.xrow4.tap3) v(xdut.xarray.tap16)
++ v(xdut.xarray.xrow5.tap1) v(xdut.xarray.xrow5.tap2) v(xdut.xarray.xrow5.tap3) v(xdut.xarray.tap20)
++ v(xdut.xarray.xrow6.tap1) v(xdut.xarray.xrow6.tap2) v(xdut.xarray.xrow6.tap3) v(xdut.xarray.tap24)
++ v(xdut.xarray.xrow7.tap1) v(xdut.xarray.xrow7.tap2) v(xdut.xarray.xrow7.tap3) v(xdut.xarray.tap28)
++ v(xdut.xarray.xrow8.tap1) v(xdut.xarray.xrow8.tap2) v(xdut.xarray.xrow8.tap3)
 echo "period $&period" > timing.txt
 echo "t_sine $&t_sine" >> timing.txt
 echo "held $&held" >> timing.txt

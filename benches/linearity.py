@@ -18,6 +18,7 @@ PERIOD = 2.5e-9
 CLOCK_DELAY = 1e-9
 WARMUP = 2
 LEVELS = [ROOT / "spice" / "slice.spice", ROOT / "spice" / "comparator_row.spice",
+          ROOT / "spice" / "comparator_array.spice",
           ROOT / "benches" / "linearity_array.spice"]
 FIXTURE = ROOT / "benches" / "calgray_fixture.spice"
 ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
@@ -62,7 +63,7 @@ def environment(name):
 
 def latch_nodes(comparator):
     row, slice_ = (comparator - 1) // 4 + 1, (comparator - 1) % 4 + 1
-    slice_ = f"xdut.xrow{row}.xslice{slice_}"
+    slice_ = f"xdut.xarray.xrow{row}.xslice{slice_}"
     return {"latp": f"{slice_}.latp", "latn": f"{slice_}.latn", "clk_b": f"{slice_}.xlatch.clk_b"}
 
 

@@ -1,6 +1,7 @@
 * Calgray power-down current and wake-up
 .include ../spice/slice.spice
 .include ../spice/comparator_row.spice
+.include ../spice/comparator_array.spice
 .include ../spice/line_decoder.spice
 .include ../spice/gray_rom.spice
 .include ../spice/calgray.spice

@@ -1,5 +1,6 @@
 .include ../spice/slice.spice
 .include ../spice/comparator_row.spice
+.include ../spice/comparator_array.spice
 .include ../spice/line_decoder.spice
 .include ../spice/gray_rom.spice
 .include ../spice/calgray.spice

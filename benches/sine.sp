@@ -1,6 +1,7 @@
 * Calgray near-Nyquist sine at 400 MS/s
 .include ../spice/slice.spice
 .include ../spice/comparator_row.spice
+.include ../spice/comparator_array.spice
 .include ../spice/line_decoder.spice
 .include ../spice/gray_rom.spice
 .include ../spice/calgray.spice

@@ -1,6 +1,7 @@
 * Calgray decision timing against the falling edge of clk_late
 .include ../spice/slice.spice
 .include ../spice/comparator_row.spice
+.include ../spice/comparator_array.spice
 .include ../spice/line_decoder.spice
 .include ../spice/gray_rom.spice
 .include ../spice/calgray.spice

@@ -27,14 +27,14 @@ class Ladder(NamedTuple):
 
 
 def tap_nodes():
-    """Tap k of the converter: the rows' own taps 1..3, and the row ends at calgray level."""
+    """Tap k of the converter: the rows' own taps 1..3, and the row ends at array level."""
     nodes = []
     for tap in range(1, SEGMENTS):
         row, position = divmod(tap - 1, 4)
         if position == 3:
-            nodes.append(f"xdut.tap{tap}")
+            nodes.append(f"xdut.xarray.tap{tap}")
         else:
-            nodes.append(f"xdut.xrow{row + 1}.tap{position + 1}")
+            nodes.append(f"xdut.xarray.xrow{row + 1}.tap{position + 1}")
     return nodes
 
 

@@ -62,11 +62,11 @@ def around(edge, width=300e-12):
 def test_tap_nodes():
     nodes = tap_nodes()
     assert len(nodes) == 31
-    assert nodes[0] == "xdut.xrow1.tap1"
-    assert nodes[3] == "xdut.tap4"
-    assert nodes[4] == "xdut.xrow2.tap1"
-    assert nodes[27] == "xdut.tap28"
-    assert nodes[30] == "xdut.xrow8.tap3"
+    assert nodes[0] == "xdut.xarray.xrow1.tap1"
+    assert nodes[3] == "xdut.xarray.tap4"
+    assert nodes[4] == "xdut.xarray.xrow2.tap1"
+    assert nodes[27] == "xdut.xarray.tap28"
+    assert nodes[30] == "xdut.xarray.xrow8.tap3"
 
 
 @pytest.mark.parametrize("first, second", [(0.30, -0.20), (0.20, -0.30)])
@@ -179,7 +179,7 @@ def test_missing_tap(tmp_path):
     path = tmp_path / "ladder.txt"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises(ValueError, match="no column xdut.xrow8.tap3"):
+    with pytest.raises(ValueError, match="no column xdut.xarray.xrow8.tap3"):
         measure(tmp_path, VDD)
 
 
