@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from calgray.ladder import measure  # noqa: E402
+from calgray.ladder import measure, reference_pins  # noqa: E402
 
 
 def main():
@@ -16,6 +16,7 @@ def main():
         raise SystemExit("SIGNOFF_VDD is not set")
     try:
         ladder = measure(folder, float(vdd))
+        pins = reference_pins(folder)
     except (OSError, ValueError) as error:
         raise SystemExit(f"ladder: {error}") from None
 
@@ -37,6 +38,12 @@ def main():
     print(f"kickback_tap = {ladder.kickback.tap}")
     print(f"kickback_edge = {ladder.kickback.edge}")
     print(f"kickback_peak_lsb = {ladder.excursion:.4f}")
+
+    # reference pins at the operating point, vin held
+    print(f"reference_resistance_ohm = {pins.resistance:.3f}")
+    print(f"reference_current_ma = {pins.current * 1e3:.3f}")
+    print(f"vrefp_v = {pins.vrefp:.4f}")
+    print(f"vrefn_v = {pins.vrefn:.4f}")
 
 
 if __name__ == "__main__":

@@ -38,7 +38,7 @@ save v(vin) v(vrefp) v(vrefn) v(clk) v(xdut.clk_buf)
 + v(xdut.xarray.xrow5.tap1) v(xdut.xarray.xrow5.tap2) v(xdut.xarray.xrow5.tap3) v(xdut.xarray.tap20)
 + v(xdut.xarray.xrow6.tap1) v(xdut.xarray.xrow6.tap2) v(xdut.xarray.xrow6.tap3) v(xdut.xarray.tap24)
 + v(xdut.xarray.xrow7.tap1) v(xdut.xarray.xrow7.tap2) v(xdut.xarray.xrow7.tap3) v(xdut.xarray.tap28)
-+ v(xdut.xarray.xrow8.tap1) v(xdut.xarray.xrow8.tap2) v(xdut.xarray.xrow8.tap3)
++ v(xdut.xarray.xrow8.tap1) v(xdut.xarray.xrow8.tap2) v(xdut.xarray.xrow8.tap3) i(vrefp_source) i(vrefn_source)
 tran 10p $&t_stop 0 50p
 wrdata ladder.txt v(vin) v(vrefp) v(vrefn) v(clk) v(xdut.clk_buf)
 + v(xdut.xarray.xrow1.tap1) v(xdut.xarray.xrow1.tap2) v(xdut.xarray.xrow1.tap3) v(xdut.xarray.tap4)
@@ -54,5 +54,16 @@ echo "t_sine $&t_sine" >> timing.txt
 echo "held $&held" >> timing.txt
 echo "settle $&settle" >> timing.txt
 echo "edges $&edges" >> timing.txt
+
+* REFERENCE PINS
+* Point 0 is the operating point, with vin held at mid-scale and clk high.
+let vrefp_pin = v(vrefp)[0]
+let vrefn_pin = v(vrefn)[0]
+let vrefp_current = -i(vrefp_source)[0]
+let vrefn_current = i(vrefn_source)[0]
+echo "vrefp $&vrefp_pin" > reference.txt
+echo "vrefn $&vrefn_pin" >> reference.txt
+echo "vrefp_current $&vrefp_current" >> reference.txt
+echo "vrefn_current $&vrefn_current" >> reference.txt
 .endc
 .end

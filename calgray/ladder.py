@@ -9,12 +9,20 @@ SEGMENTS = 32
 TAPS = SEGMENTS - 1
 CLOCK = "xdut.clk_buf"
 TIMING = ("period", "t_sine", "held", "settle", "edges")
+REFERENCE = ("vrefp", "vrefn", "vrefp_current", "vrefn_current")
 
 
 class Peak(NamedTuple):
     value: float        # LSB, signed
     edge: int           # index into the instants
     tap: int            # 1..31
+
+
+class Reference(NamedTuple):
+    vrefp: float        # V, at the pins
+    vrefn: float
+    current: float      # A, drawn from vrefp
+    resistance: float   # Ohm, between the pins
 
 
 class Ladder(NamedTuple):
@@ -105,3 +113,16 @@ def measure(folder, vdd):
         excursions.append(np.max(np.abs(deviations(waves, taps, waves.time[window]) - reference)))
 
     return Ladder(disturbance, float(sampling[disturbance.edge]), static, dc, kickback, max(excursions))
+
+
+def reference_pins(folder):
+    """The reference pins at the operating point, from the deck's reference file."""
+    path = Path(folder) / "reference.txt"
+    pins = read_timing(path, REFERENCE)
+    span = pins["vrefp"] - pins["vrefn"]
+    if span <= 0 or pins["vrefn_current"] <= 0:
+        raise ValueError(f"{path}: no current through the ladder ({span:.6g} V, {pins['vrefn_current']:.6g} A)")
+
+    # The bias draws from vrefp alone, so the ladder's resistance takes the
+    # current that returns at vrefn.
+    return Reference(pins["vrefp"], pins["vrefn"], pins["vrefp_current"], span / pins["vrefn_current"])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from calgray.ladder import CLOCK, measure, tap_nodes, worst
+from calgray.ladder import CLOCK, measure, reference_pins, tap_nodes, worst
 
 VDD = 1.8
 PERIOD = 2.5e-9
@@ -196,3 +196,21 @@ def test_missing_timing(tmp_path):
     (tmp_path / "timing.txt").write_text(f"period {PERIOD}\n")
     with pytest.raises(ValueError, match="no t_sine"):
         measure(tmp_path, VDD)
+
+
+# REFERENCE PINS
+
+def test_reference_pins(tmp_path):
+    (tmp_path / "reference.txt").write_text(
+        "vrefp 1.584\nvrefn 1.016\nvrefp_current 0.00805\nvrefn_current 0.008\n")
+    pins = reference_pins(tmp_path)
+    assert pins.vrefp == pytest.approx(1.584)
+    assert pins.vrefn == pytest.approx(1.016)
+    assert pins.current == pytest.approx(0.00805)
+    assert pins.resistance == pytest.approx(0.568 / 0.008)
+
+
+def test_reference_pins_without_current(tmp_path):
+    (tmp_path / "reference.txt").write_text("vrefp 1.6\nvrefn 1.0\nvrefp_current 0\nvrefn_current 0\n")
+    with pytest.raises(ValueError, match="no current through the ladder"):
+        reference_pins(tmp_path)
