@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 TMPDIR ?= /tmp
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -104,6 +105,11 @@ late-decision-margin: netlist venv
 	    { echo; echo "period $$period s"; echo; cat build/late_decision_margin.log; echo "exit status $$status"; \
 	      echo; echo "$${post:-no post.log}"; cat "$$post" 2>&1; } >> $(MARGIN_RECORD); \
 	done; exit $$unread
+
+# PLOT OF THE DRAWN ROW
+# The plot needs the klayout Python module, which $(PYTHON_EXE) has.
+doc/comparator_row.png: build/layout/comparator_row.gds layout/plot_row.py
+	$(PYTHON_EXE) layout/plot_row.py $< $@
 
 clean:
 	rm -rf build
