@@ -63,13 +63,26 @@ With pd high, the bias grounds vbn, clk_buf is held low and clk_late high. An NM
 
 Outputs are not valid during power-down or for 40 cycles after it.
 
+## Reference pins
+
+The ladder and the bias draw their current through the benches' 2 Ohm reference sources, so the pins sit inside 1.0 and 1.6 V. Every ideal code is taken from the pins, and full scale is therefore set at the reference pins, not at the sources. The ladder bench prints the pins at its operating point, with vin held at mid-scale and the latches in reset. The figures below are from `signoff sim` of the ladder bench on commit bb86afd. The resistance is the pin-to-pin voltage over the current that returns at vrefn, and the current is the one drawn from vrefp, which also feeds the bias.
+
+| figure | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 |
+|---|---|---|---|
+| reference input resistance (reference_resistance_ohm) | 62.71 Ohm | 69.47 Ohm | 57.75 Ohm |
+| reference current (reference_current_ma) | 9.15 mA | 8.31 mA | 9.90 mA |
+| vrefp at the pin (vrefp_v) | 1.5817 V | 1.5834 V | 1.5802 V |
+| vrefn at the pin (vrefn_v) | 1.0180 V | 1.0163 V | 1.0194 V |
+
 ## Trip points and DNL
 
-The linearity testbench finds the 31 trip points of the loaded ladder and array together, under fixed-seed mismatch. It simulates the ladder, the 32 slices, the bias and the clock driver, with capacitors in place of the line decoder's load on each t line and of the decoder's and registers' load on clk_buf and clk_late (benches/linearity_array.spice), which saves about a third of the converter's devices. Each staircase gives every comparator that is still being searched one clock cycle near its own tap, in ascending order.
+The linearity testbench finds the 31 trip points of the loaded ladder and array together, under fixed-seed mismatch. It simulates the converter's own comparator array (the ladder, the 32 slices and the reference decoupling), the bias and the clock driver, with capacitors in place of the line decoder's load on each t line and of the decoder's and registers' load on clk_buf and clk_late (benches/linearity_array.spice), which saves about a third of the converter's devices. Each staircase gives every comparator that is still being searched one clock cycle near its own tap, in ascending order.
 
 The search steers on the time after the latch's own clock (clk_b) rises at which |latp − latn| first reaches vdd/2. That time grows by the regeneration time constant for each factor of e less overdrive, so 1 mV · exp((t_1mV − t)/τ), signed by the decision, reads as overdrive. The decision is the sign of latp − latn 0.6 ns after clk_buf falls, and the decisions bracket the trip point. Steps stay inside the bracket (regula falsi of the Illinois kind), and the search bisects when three steps have not halved the bracket. A comparator is done once its bracket is below 0.01 LSB, and the search fails after eight staircases. The starting τ and t_1mV of each corner were fitted from earlier runs of the same mismatch samples, and each run learns its own τ from its points. DNL and missing codes then come from calgray's own DNL function.
 
-`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.006 LSB at every corner (commit a99eac2, not re-run on the present circuit), against the 0.01 LSB that the search is held to. An earlier record, made before the clock driver's input stage was gated by pd (commit b97a6f5), agreed within 0.005 LSB, but the same samples gave DNL up to 0.12 LSB apart on the two circuits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly). The cause of that shift has not been found.
+`make linearity-check` compares the staircase with a plain bisection of comparators 1 and 16 on a DC input, in the same mismatch sample, at the three corners, and writes doc/linearity_check.txt. On mismatch samples 1 and 2 the two agreed within 0.006 LSB at every corner (commit a99eac2, not re-run on the present circuit), against the 0.01 LSB that the search is held to. An earlier record, made before the clock driver's input stage was gated by pd (commit b97a6f5), agreed within 0.005 LSB, but the same samples gave DNL up to 0.12 LSB apart on the two circuits (tt_27C_1v80 sample 1: +0.41 / −0.36 LSB on commit 10217e1, +0.29 / −0.25 LSB in the CI run of 6f0120d, which `signoff sim` on that commit repeats exactly).
+
+Mismatch draws are handed out in the order in which devices are expanded, so a fixed seed gives a new set of offsets whenever the netlist gains or loses devices ahead of the slices. The clock driver gained devices ahead of the rows between those two commits. In the same samples the bisected trip points of comparators 1 and 16 moved by 3.4 to 3.8 mV, which is two offset sigmas and the size of a new draw. A run outside CI showed the effect. With one more bias cell placed ahead of the slices in the offset deck, the tap-1 offsets of samples 1 and 2 at tt_27C_1v80 moved from −0.09 and 2.18 mV to 1.61 and 3.20 mV, while the slices were unchanged. A sample number therefore names a draw of one netlist, not of the design, and an extraction renumbers every device.
 
 ## Results
 
@@ -182,7 +195,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | path | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
-| spice/ | hand-written SPICE levels (slice, comparator_row, line_decoder, gray_rom, calgray) |
+| spice/ | hand-written SPICE levels (slice, comparator_row, comparator_array, line_decoder, gray_rom, calgray) |
+| layout/ | scripts for the drawn cells, such as the plot of the comparator row |
 | benches/ | ngspice decks and their post scripts |
 | calgray/ | Python measurement code |
 | signoff/ | configuration, the copied limits, pending |
