@@ -8,9 +8,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 VENV := build/venv
 
-.PHONY: all netlist venv test demo fault-metastable linearity-check late-decision-margin clean
+.PHONY: all netlist layout venv test demo fault-metastable linearity-check late-decision-margin clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    --netlist_path build/xschem -o build/xschem $<
 	@test -s $@
 
+# DRAWN COMPARATOR ROW
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/comparator_row.gds
+
+build/layout/comparator_row.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_row.tcl < /dev/null
+	@test -s $@
+
 venv: $(VENV)/bin/activate
 
 $(VENV)/bin/activate: pyproject.toml
@@ -30,7 +41,7 @@ $(VENV)/bin/activate: pyproject.toml
 	touch $@
 
 # TESTS AND SIGN-OFF
-test: netlist venv
+test: netlist layout venv
 	$(VENV)/bin/python -m pytest -q tests
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \

@@ -3,6 +3,7 @@ import argparse
 import collections
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -61,10 +62,18 @@ def environment(name):
     return value
 
 
-def latch_nodes(comparator):
+def drawn_row():
+    """True where signoff's netlist carries the extracted comparator_row, whose nets are flat."""
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text().lower()
+    return re.search(r"^\.subckt\s+comparator_row\b", netlist, re.MULTILINE) is not None
+
+
+def latch_nodes(comparator, flat):
     row, slice_ = (comparator - 1) // 4 + 1, (comparator - 1) % 4 + 1
-    slice_ = f"xdut.xarray.xrow{row}.xslice{slice_}"
-    return {"latp": f"{slice_}.latp", "latn": f"{slice_}.latn", "clk_b": f"{slice_}.xlatch.clk_b"}
+    prefix = f"xdut.xarray.xrow{row}.xslice{slice_}"
+    join = "_" if flat else "."
+    return {"latp": f"{prefix}{join}latp", "latn": f"{prefix}{join}latn",
+            "clk_b": f"{prefix}{join}xlatch{join}clk_b"}
 
 
 def fixture():
@@ -104,10 +113,13 @@ def cycles(comparators, levels):
 def write_deck(path, comparators, levels):
     stop = CLOCK_DELAY + (WARMUP + len(levels) - 1) * PERIOD + 0.65e-9 + DECISION_DELAY
     pwl = " ".join(f"{time:.6e} {value:.9f}" for time, value in staircase_pwl(levels))
-    nodes = [latch_nodes(comparator) for comparator in comparators]
+    # The drawn row comes in signoff's netlist, so its schematic levels are left out
+    flat = drawn_row()
+    levels_used = LEVELS[2:] if flat else LEVELS
+    nodes = [latch_nodes(comparator, flat) for comparator in comparators]
     saved = " ".join(f"v({node})" for latch in nodes for node in latch.values())
     columns = " ".join(f"v({latch['latp']},{latch['latn']}) v({latch['clk_b']})" for latch in nodes)
-    includes = "\n".join(f".include {level}" for level in LEVELS)
+    includes = "\n".join(f".include {level}" for level in levels_used)
     path.write_text(f"""* Calgray linearity staircase on the comparator array
 .include {environment('SIGNOFF_HEADER')}
 .include {environment('SIGNOFF_NETLIST')}

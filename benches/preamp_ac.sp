@@ -59,7 +59,6 @@ let tap1_v = 0
 let tap16_v = 0
 let tap31_v = 0
 let output_uv = 0
-let load_noise_share_pct = 0
 let resistor_ohm = 0
 let thermal_density = 0
 
@@ -142,16 +141,10 @@ end
 alter vin dc = $&tap1_v
 noise v(xrow1.xslice1.outp, xrow1.xslice1.outn) vin dec 20 1meg 20g 1
 let const.output_uv = onoise_total*1e6
-let load_power = onoise_total_r.xrow1.xslice1.xpreamp.xrp.rbody^2
-+ + onoise_total_r.xrow1.xslice1.xpreamp.xrp.rhead^2
-+ + onoise_total_r.xrow1.xslice1.xpreamp.xrn.rbody^2
-+ + onoise_total_r.xrow1.xslice1.xpreamp.xrn.rhead^2
-let const.load_noise_share_pct = 100*load_power/onoise_total^2
 setplot previous
 let noise_gain = onoise_spectrum[0]/inoise_spectrum[0]
 let noise_uv = output_uv/noise_gain
 echo "noise_uv = $&noise_uv"
-echo "load_noise_share_pct = $&load_noise_share_pct"
 if abs(frequency[20]/10e6 - 1) lt 1e-3
   let noise_density_nv = inoise_spectrum[20]*1e9
   echo "noise_density_nv = $&noise_density_nv"

@@ -1,6 +1,8 @@
 * Calgray comparator row: preamp gain and bandwidth of its four slices, loaded by their latches in reset
 .include ../spice/slice.spice
 .include ../spice/comparator_row.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/tap_segment.spice
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -88,8 +90,22 @@ destroy all
 
 * SLICES 1 TO 4
 foreach slice 1 2 3 4
-  set outp = xrow.xslice{$slice}.outp
-  set outn = xrow.xslice{$slice}.outn
+  if $slice = 1
+    set outp = xrow.xslice1.outp
+    set outn = xrow.xslice1.outn
+  end
+  if $slice = 2
+    set outp = xrow.xslice2.outp
+    set outn = xrow.xslice2.outn
+  end
+  if $slice = 3
+    set outp = xrow.xslice3.outp
+    set outn = xrow.xslice3.outn
+  end
+  if $slice = 4
+    set outp = xrow.xslice4.outp
+    set outn = xrow.xslice4.outn
+  end
   let vin_dc = slice{$slice}_v
   alter vin dc = $&vin_dc
   op
