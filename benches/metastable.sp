@@ -28,9 +28,10 @@ Vin_fine vin_source vin_mid {v_fine}
 
 .control
 set num_threads=1
+* The row is drawn, so the nets inside it carry its extraction's flat names
 save v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0) v(clk)
 + v(xdut.clk_buf) v(xdut.clk_late) v(xdut.t16)
-+ v(xdut.xarray.xrow4.xslice4.latp) v(xdut.xarray.xrow4.xslice4.latn)
++ v(xdut.xarray.xrow4.xslice4_latp) v(xdut.xarray.xrow4.xslice4_latn)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
 + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11)
 + v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl16) v(xdut.wl17)
@@ -101,12 +102,12 @@ while step < last_step
   else
     tran 1p $&t_stop
   end
-  meas tran latp_end find v(xdut.xarray.xrow4.xslice4.latp) at=$&t_decided
-  meas tran latn_end find v(xdut.xarray.xrow4.xslice4.latn) at=$&t_decided
+  meas tran latp_end find v(xdut.xarray.xrow4.xslice4_latp) at=$&t_decided
+  meas tran latn_end find v(xdut.xarray.xrow4.xslice4_latn) at=$&t_decided
   set step_name = "$&step"
   wrdata step_{$step_name}.txt v(vin) v(vrefp) v(vrefn) v(q4) v(q3) v(q2) v(q1) v(q0)
   + v(clk) v(xdut.clk_buf) v(xdut.clk_late) v(xdut.t16)
-  + v(xdut.xarray.xrow4.xslice4.latp) v(xdut.xarray.xrow4.xslice4.latn)
+  + v(xdut.xarray.xrow4.xslice4_latp) v(xdut.xarray.xrow4.xslice4_latn)
   + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5)
   + v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11)
   + v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.wl16) v(xdut.wl17)
@@ -140,8 +141,8 @@ while step < last_step
   * below 20 mV, a tenth of the unresolved limit, and the fresh bracket is
   * under 2 uV, so that both of its ends lie within 1 uV of its midpoint.
   meas tran late_edge when v(xdut.clk_late)=half_vdd fall=1
-  meas tran latp_late find v(xdut.xarray.xrow4.xslice4.latp) at=$&late_edge
-  meas tran latn_late find v(xdut.xarray.xrow4.xslice4.latn) at=$&late_edge
+  meas tran latp_late find v(xdut.xarray.xrow4.xslice4_latp) at=$&late_edge
+  meas tran latn_late find v(xdut.xarray.xrow4.xslice4_latn) at=$&late_edge
   let split_late = abs(latp_late - latn_late)
   if phase = 3
     if split_late < 0.02
