@@ -70,7 +70,8 @@ proc tap_ring {type x1 y1 x2 y2} {
 # NMOS sit in one row above the vss rail, PMOS in one row below the vdd
 # rail. Source and drain strips run on metal1 (vertical), nets cross on
 # metal2 tracks (horizontal) in the band between the rows. The right half
-# is the mirror of the left about x = 12.
+# is the mirror of the left about x = 12. The detectors sit beside the
+# cross pair, so that latp and latn stay inside the middle of the cell.
 
 set ::latch_width 24.0
 set ::latch_height 13.4
@@ -81,13 +82,14 @@ set ::latch_shift(p) 0.18
 
 # ROW AND TRACK HEIGHTS
 set ::latch_nmos_bottom 1.5     ;# NMOS diffusion bottoms
+set ::latch_nmos_top 5.5        ;# tops of the cross and sense NMOS
 set ::latch_pmos_top 11.2       ;# PMOS diffusion tops
 set ::latch_tail_y 3.5
 set ::latch_sense_y 5.3
 set ::latch_local_y 5.8         ;# t, spare, inner_n, inner_p
-set ::latch_latn_y 6.3
-set ::latch_latp_y 6.8
-set ::latch_clkb_y 7.3
+set ::latch_latp_y 6.65
+set ::latch_latn_y 7.45
+set ::latch_clkb_y 8.6
 
 proc latch_mirror {side x} {
     if {$side eq "right"} { return [expr {$::latch_width - $x}] }
@@ -151,6 +153,7 @@ proc latch_ring {contact diffusion x1 y1 x2 y2} {
 # ONE HALF
 proc latch_half {side} {
     set nb $::latch_nmos_bottom
+    set nt $::latch_nmos_top
     set pt $::latch_pmos_top
     set vss_y 0.4
     set vdd_y [expr {$::latch_height - 0.4}]
@@ -171,25 +174,26 @@ proc latch_half {side} {
 
     # Output inverter, NMOS
     latch_fet $buffer_n n [latch_mirror $side 1.7] $nb 3 0.15 1 top
-    latch_fet $sense_n n [latch_mirror $side 3.6] $nb 0.42 0.15 1 top
-    latch_fet $keeper n [latch_mirror $side 5.8] $nb 0.42 1 1 top
+    latch_fet $keeper n [latch_mirror $side 3.6] $nb 0.42 1 1 top
+    latch_fet $sense_n n [latch_mirror $side 5.8] [expr {$nt - 0.42}] 0.42 0.15 1 top
 
     # Output inverter, PMOS
     latch_fet $buffer_p p [latch_mirror $side 1.7] $pt 1.5 0.15 1 bottom
-    latch_fet $sense_p p [latch_mirror $side 3.6] $pt 3 0.15 1 bottom
+    latch_fet $sense_p p [latch_mirror $side 5.8] $pt 3 0.15 1 bottom
 
     # Latch
-    latch_fet $cross_n n [latch_mirror $side 8.0] $nb 2 0.15 1 top
+    latch_fet $cross_n n [latch_mirror $side 8.0] [expr {$nt - 2}] 2 0.15 1 top
     latch_fet $input n [latch_mirror $side 10.0] 1.95 4 0.3 2 bottom
-    latch_fet $reset p [latch_mirror $side 5.8] $pt 1 0.15 1 bottom
+    latch_fet $reset p [latch_mirror $side 6.9] $pt 1 0.15 1 bottom
     latch_fet $cross_p p [latch_mirror $side 8.0] $pt 3 0.15 1 bottom
     latch_fet $reset_inner p [latch_mirror $side 9.38] $pt 0.5 0.15 1 bottom
 
     # Supply strips
-    foreach x {1.48 3.38 5.155} {
+    foreach x {1.48 2.955} {
         latch_run [latch_mirror $side $x] $vss_y $nb
     }
-    foreach x {1.48 5.58 8.22 9.16} {
+    latch_run [latch_mirror $side 6.02] $vss_y [expr {$nt - 0.42}]
+    foreach x {1.48 6.68 8.22 9.16} {
         latch_run [latch_mirror $side $x] $pt $vdd_y
     }
 
@@ -204,53 +208,54 @@ proc latch_half {side} {
     wire m1 0.23 $x [expr {$nb + 3.275}] $x [expr {$pt - 1.82}]
     latch_via $x $::latch_sense_y
 
-    # Sense node from the sense pair
-    set x [latch_mirror $side 3.82]
-    latch_leg $x [expr {$nb + 0.42}] [expr {$pt - 3}] [expr {$s * $out}]
-    latch_leg $x [expr {$pt - 3}] [expr {$nb + 0.42}] [expr {$s * $out}]
-    latch_via [latch_mirror $side 4.22] $::latch_sense_y
-
-    # Sense pair gates on the opposite latch node
-    set x [latch_mirror $side 3.6]
-    wire m1 0.23 $x [expr {$nb + 0.695}] $x [expr {$pt - 3.32}]
-    latch_via $x $other_y
-
-    # Sense PMOS source on this side's latch node
-    set x [latch_mirror $side 3.38]
-    latch_leg $x [expr {$pt - 3}] $own_y [expr {$s * $in}]
-    latch_via [latch_mirror $side 2.98] $own_y
-
     # Keeper drain and gate
-    set x [latch_mirror $side 6.445]
+    set x [latch_mirror $side 4.245]
     latch_leg $x [expr {$nb + 0.42}] $::latch_sense_y [expr {$s * $out}]
-    latch_via [latch_mirror $side 6.845] $::latch_sense_y
-    set x [latch_mirror $side 5.8]
+    latch_via [latch_mirror $side 4.645] $::latch_sense_y
+    set x [latch_mirror $side 3.6]
     wire m1 0.23 $x [expr {$nb + 0.695}] $x $::latch_local_y
     latch_via $x $::latch_local_y
 
+    # Sense node from the sense pair
+    set x [latch_mirror $side 5.58]
+    latch_leg $x $nt [expr {$pt - 3}] [expr {$s * $in}]
+    latch_leg $x [expr {$pt - 3}] $nt [expr {$s * $in}]
+    latch_run [latch_mirror $side 5.18] $::latch_sense_y $nt
+    latch_via [latch_mirror $side 5.18] $::latch_sense_y
+
+    # Sense pair gates on the opposite latch node
+    set x [latch_mirror $side 5.8]
+    wire m1 0.23 $x [expr {$nt + 0.275}] $x [expr {$pt - 3.32}]
+    latch_via $x $other_y
+
+    # Sense PMOS source joined to the cross pair drains below the PMOS row
+    set x [latch_mirror $side 6.02]
+    set join_y [expr {$pt - 3.25}]
+    latch_leg $x [expr {$pt - 3}] $join_y [expr {$s * $out}]
+    wire m1 0.23 [latch_mirror $side 6.42] $join_y [latch_mirror $side 7.38] $join_y
+
     # Latch node: cross pair drains and reset drain
     set x [latch_mirror $side 7.78]
-    latch_leg $x [expr {$nb + 2}] [expr {$pt - 0.65}] [expr {$s * $in}]
-    latch_leg $x [expr {$pt - 3}] [expr {$nb + 2}] [expr {$s * $in}]
-    rect m1 [latch_mirror $side 5.905] [expr {$pt - 1}] [latch_mirror $side 7.495] [expr {$pt - 0.65}]
+    latch_leg $x $nt [expr {$pt - 0.65}] [expr {$s * $in}]
+    latch_leg $x [expr {$pt - 3}] $nt [expr {$s * $in}]
+    rect m1 [latch_mirror $side 7.005] [expr {$pt - 1}] [latch_mirror $side 7.495] $pt
     latch_via [latch_mirror $side 7.38] $own_y
 
     # Cross pair gates
     set x [latch_mirror $side 8.0]
-    wire m1 0.23 $x [expr {$nb + 2.275}] $x [expr {$pt - 3.32}]
+    wire m1 0.23 $x [expr {$nt + 0.275}] $x [expr {$pt - 3.32}]
     latch_via $x $other_y
 
     # Inner node
-    set x [latch_mirror $side 8.22]
-    latch_leg $x [expr {$nb + 2}] $::latch_local_y [expr {$s * $out}]
-    latch_via [latch_mirror $side 8.62] $::latch_local_y
+    # The reset column lands on the input pair's drain strip itself.
     set x [latch_mirror $side 9.6]
     latch_leg $x [expr {$pt - 0.5}] $::latch_local_y [expr {$s * $out}]
-    latch_via [latch_mirror $side 10.0] $::latch_local_y
-    latch_track $::latch_local_y [latch_mirror $side 8.62] [latch_mirror $side 10.0]
+    latch_via [latch_mirror $side 8.22] $::latch_sense_y
+    latch_via [latch_mirror $side 10.0] $::latch_sense_y
+    latch_track $::latch_sense_y [latch_mirror $side 8.22] [latch_mirror $side 10.0]
 
     # Reset gates
-    foreach {x head} [list 5.8 [expr {$pt - 1.32}] 9.38 [expr {$pt - 0.82}]] {
+    foreach {x head} [list 6.9 [expr {$pt - 1.32}] 9.38 [expr {$pt - 0.82}]] {
         set x [latch_mirror $side $x]
         wire m1 0.23 $x $head $x $::latch_clkb_y
         latch_via $x $::latch_clkb_y
@@ -265,8 +270,8 @@ proc latch_half {side} {
     }
 
     # Local tracks
-    latch_track $::latch_sense_y [latch_mirror $side 1.7] [latch_mirror $side 6.845]
-    latch_track $::latch_local_y [latch_mirror $side 2.32] [latch_mirror $side 5.8]
+    latch_track $::latch_sense_y [latch_mirror $side 1.7] [latch_mirror $side 5.18]
+    latch_track $::latch_local_y [latch_mirror $side 2.32] [latch_mirror $side 3.6]
 }
 
 # CELL
@@ -327,11 +332,11 @@ proc draw_latch_inv {} {
     latch_run 11.62 $::latch_clkb_y [expr {$pt - 2}]
     latch_run 12.82 2.9 $::latch_clkb_y
     latch_via 12.82 $::latch_clkb_y
-    latch_track $::latch_clkb_y 5.8 18.2
+    latch_track $::latch_clkb_y 6.9 17.1
 
     # Latch nodes across the axis
-    latch_track $::latch_latn_y 2.98 20.4
-    latch_track $::latch_latp_y 3.6 21.02
+    latch_track $::latch_latn_y 7.38 18.2
+    latch_track $::latch_latp_y 5.8 16.62
 
     # Output pin t
     latch_run 1.92 $pt [expr {$height - 1.6}]
