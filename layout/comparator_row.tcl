@@ -82,12 +82,12 @@ set ::latch_shift(p) 0.18
 
 # ROW AND TRACK HEIGHTS
 set ::latch_nmos_bottom 1.5     ;# NMOS diffusion bottoms
-set ::latch_nmos_top 5.5        ;# tops of the cross and sense NMOS
+set ::latch_nmos_top 5.65       ;# tops of the cross and sense NMOS
 set ::latch_pmos_top 11.2       ;# PMOS diffusion tops
 set ::latch_tail_y 3.5
 set ::latch_sense_y 5.3
 set ::latch_local_y 5.8         ;# t, spare, inner_n, inner_p
-set ::latch_latp_y 6.65
+set ::latch_latp_y 6.35
 set ::latch_latn_y 7.45
 set ::latch_clkb_y 8.6
 
@@ -236,9 +236,9 @@ proc latch_half {side} {
 
     # Latch node: cross pair drains and reset drain
     set x [latch_mirror $side 7.78]
-    latch_leg $x $nt [expr {$pt - 0.65}] [expr {$s * $in}]
+    latch_leg $x $nt [expr {$pt - 3}] [expr {$s * $in}]
     latch_leg $x [expr {$pt - 3}] $nt [expr {$s * $in}]
-    rect m1 [latch_mirror $side 7.005] [expr {$pt - 1}] [latch_mirror $side 7.495] $pt
+    rect m1 [latch_mirror $side 7.005] [expr {$pt - 1}] [latch_mirror $side 7.895] [expr {$pt - 0.65}]
     latch_via [latch_mirror $side 7.38] $own_y
 
     # Cross pair gates
