@@ -71,7 +71,8 @@ proc tap_ring {type x1 y1 x2 y2} {
 # rail. Source and drain strips run on metal1 (vertical), nets cross on
 # metal2 tracks (horizontal) in the band between the rows. The right half
 # is the mirror of the left about x = 12. The detectors sit beside the
-# cross pair, so that latp and latn stay inside the middle of the cell.
+# cross pair, so that latp and latn each cross the axis once, on tracks
+# 1.1 um apart; clk_b runs above them over the PMOS row.
 
 set ::latch_width 24.0
 set ::latch_height 13.4
@@ -85,8 +86,8 @@ set ::latch_nmos_bottom 1.5     ;# NMOS diffusion bottoms
 set ::latch_nmos_top 5.65       ;# tops of the cross and sense NMOS
 set ::latch_pmos_top 11.2       ;# PMOS diffusion tops
 set ::latch_tail_y 3.5
-set ::latch_sense_y 5.3
-set ::latch_local_y 5.8         ;# t, spare, inner_n, inner_p
+set ::latch_sense_y 5.3         ;# sense nodes, inner_n, inner_p
+set ::latch_local_y 5.8         ;# t, spare
 set ::latch_latp_y 6.35
 set ::latch_latn_y 7.45
 set ::latch_clkb_y 8.6
