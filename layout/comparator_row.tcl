@@ -194,7 +194,7 @@ proc latch_half {side} {
         latch_run [latch_mirror $side $x] $vss_y $nb
     }
     latch_run [latch_mirror $side 6.02] $vss_y [expr {$nt - 0.42}]
-    foreach x {1.48 6.68 8.22 9.16} {
+    foreach x {1.48 9.16} {
         latch_run [latch_mirror $side $x] $pt $vdd_y
     }
 
@@ -224,36 +224,42 @@ proc latch_half {side} {
     latch_run [latch_mirror $side 5.18] $::latch_sense_y $nt
     latch_via [latch_mirror $side 5.18] $::latch_sense_y
 
-    # Sense pair gates on the opposite latch node
-    set x [latch_mirror $side 5.8]
-    wire m1 0.23 $x [expr {$nt + 0.275}] $x [expr {$pt - 3.32}]
-    latch_via $x $other_y
+    # Sense and cross pair gates on the opposite latch node
+    foreach x {5.8 8.0} {
+        set x [latch_mirror $side $x]
+        wire m1 0.23 $x [expr {$nt + 0.275}] $x [expr {$pt - 3.32}]
+    }
+    wire m1 0.23 [latch_mirror $side 5.8] $other_y [latch_mirror $side 8.0] $other_y
+    latch_via [latch_mirror $side 8.0] $other_y
 
-    # Sense PMOS source joined to the cross pair drains below the PMOS row
-    set x [latch_mirror $side 6.02]
-    set join_y [expr {$pt - 3.25}]
-    latch_leg $x [expr {$pt - 3}] $join_y [expr {$s * $out}]
-    wire m1 0.23 [latch_mirror $side 6.42] $join_y [latch_mirror $side 7.38] $join_y
+    # Latch node: sense PMOS source, reset drain and cross PMOS drain joined
+    # above the PMOS row, cross drains joined on the inner side
+    set top_y [expr {$pt + 0.3}]
+    foreach x {6.02 6.68 8.22} {
+        latch_run [latch_mirror $side $x] [expr {$pt - 0.3}] $top_y
+    }
+    wire m1 0.23 [latch_mirror $side 6.02] $top_y [latch_mirror $side 8.22] $top_y
+    set x [latch_mirror $side 8.22]
+    latch_leg $x $nt [expr {$pt - 3}] [expr {$s * $out}]
+    latch_leg $x [expr {$pt - 3}] $nt [expr {$s * $out}]
+    latch_via [latch_mirror $side 8.62] $own_y
 
-    # Latch node: cross pair drains and reset drain
-    set x [latch_mirror $side 7.78]
-    latch_leg $x $nt [expr {$pt - 3}] [expr {$s * $in}]
-    latch_leg $x [expr {$pt - 3}] $nt [expr {$s * $in}]
-    rect m1 [latch_mirror $side 7.005] [expr {$pt - 1}] [latch_mirror $side 7.895] [expr {$pt - 0.65}]
-    latch_via [latch_mirror $side 7.38] $own_y
-
-    # Cross pair gates
-    set x [latch_mirror $side 8.0]
-    wire m1 0.23 $x [expr {$nt + 0.275}] $x [expr {$pt - 3.32}]
-    latch_via $x $other_y
+    # Cross and reset PMOS sources
+    # The latch node closes the row above, so these sources reach vdd on a
+    # metal2 bridge to the inner reset's supply strip.
+    set bridge_y [expr {$pt - 0.3}]
+    foreach x {7.12 7.78 9.16} {
+        latch_via [latch_mirror $side $x] $bridge_y
+    }
+    latch_track $bridge_y [latch_mirror $side 7.12] [latch_mirror $side 9.16]
 
     # Inner node
     # The reset column lands on the input pair's drain strip itself.
     set x [latch_mirror $side 9.6]
     latch_leg $x [expr {$pt - 0.5}] $::latch_local_y [expr {$s * $out}]
-    latch_via [latch_mirror $side 8.22] $::latch_sense_y
+    latch_via [latch_mirror $side 7.78] $::latch_sense_y
     latch_via [latch_mirror $side 10.0] $::latch_sense_y
-    latch_track $::latch_sense_y [latch_mirror $side 8.22] [latch_mirror $side 10.0]
+    latch_track $::latch_sense_y [latch_mirror $side 7.78] [latch_mirror $side 10.0]
 
     # Reset gates
     foreach {x head} [list 6.9 [expr {$pt - 1.32}] 9.38 [expr {$pt - 0.82}]] {
@@ -336,8 +342,8 @@ proc draw_latch_inv {} {
     latch_track $::latch_clkb_y 6.9 17.1
 
     # Latch nodes across the axis
-    latch_track $::latch_latn_y 7.38 18.2
-    latch_track $::latch_latp_y 5.8 16.62
+    latch_track $::latch_latn_y 8.62 16.0
+    latch_track $::latch_latp_y 8.0 15.38
 
     # Output pin t
     latch_run 1.92 $pt [expr {$height - 1.6}]
