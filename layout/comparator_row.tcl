@@ -91,6 +91,7 @@ set ::latch_local_y 5.8         ;# t, spare
 set ::latch_latp_y 6.35
 set ::latch_latn_y 7.45
 set ::latch_clkb_y 8.6
+set ::latch_long_width 0.14     ;# clk_b, latp and latn tracks, the metal2 minimum
 
 proc latch_mirror {side x} {
     if {$side eq "right"} { return [expr {$::latch_width - $x}] }
@@ -339,11 +340,11 @@ proc draw_latch_inv {} {
     latch_run 11.62 $::latch_clkb_y [expr {$pt - 2}]
     latch_run 12.82 2.9 $::latch_clkb_y
     latch_via 12.82 $::latch_clkb_y
-    latch_track $::latch_clkb_y 6.9 17.1
+    wire m2 $::latch_long_width 6.9 $::latch_clkb_y 17.1 $::latch_clkb_y
 
     # Latch nodes across the axis
-    latch_track $::latch_latn_y 8.62 16.0
-    latch_track $::latch_latp_y 8.0 15.38
+    wire m2 $::latch_long_width 8.62 $::latch_latn_y 16.0 $::latch_latn_y
+    wire m2 $::latch_long_width 8.0 $::latch_latp_y 15.38 $::latch_latp_y
 
     # Output pin t
     latch_run 1.92 $pt [expr {$height - 1.6}]
