@@ -192,3 +192,33 @@ Metastable bench with the later clk_late
 With clk_late later, the metastable bench's bisection to a 1 µV bracket left the latch split at clk_late at 261, 544 and 407 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, against the 200 mV of the locked unresolved row. The bench now allows 13 steps at tight tolerances instead of 6, so the fresh bracket shrinks to tens of nanovolts.
 
 At ss_m20C_1v71 that did not help at first. The bench judged each step by t16 at 30 ps before the capture edge, and a latch that resolves near clk_late there pulls t16 through mid-supply at that instant, because the detector and t buffer take about 0.19 ns. Steps whose latch had decided low were read as high, and the bisection converged where every step decided low. It now takes the decision from the sign of latp − latn at the same instant, when the split is over 1 V. The deepest split at clk_late is then 13.0, 3.8 and 7.3 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89 and 0.83 mV at ff_85C_1v71, with the deepest latch still undecided 1.38 ns after clk at ss_m20C_1v71 (CI run of commit 5729d47).
+
+The drawn row's loads lost their implant in the GDS
+---------------------------------------------------
+
+The first GDS of the preamplifier, written by Magic after an interactive DRC check, extracted its loads as res_generic_po, and LVS failed. Switching Magic's DRC style had also switched its GDS output style, which then wrote no RPM layer (86/20) over the resistor bodies. The layout script now writes the GDS and runs no check of its own, since DRC is signoff's.
+
+The drawn row's preamplifier bandwidth
+--------------------------------------
+
+The schematic gave each preamp output 5 fF of estimated wire, and the first floorplan put 11.6 and 13.1 fF on outp and outn, with 1.6 fF between them. Its loads sat above the pair and the latch above the loads, so each output ran 43 µm of metal3 past the resistors. preamp_ac at ss_m20C_1v71 then gave 570 MHz at tap 16, against 727 MHz on the schematic and the 600 MHz limit. Three layouts were tried, each measured with `signoff sim` of preamp_ac at ss_m20C_1v71 before the first commit of the drawn row (20e9ee8).
+
+- Loads at the bottom, the pair above them with the tail split into two halves of four fingers on either side, and the latch straight above the pair, which shortened each output line to about 20 µm. The worst tap gave 595 MHz.
+- The pair's source and drain strips with metal1 over 40 % of their length instead of all of it, which cut the pair's strip-to-strip coupling to its tail. The worst tap gave 617.5 MHz, and this layout was kept.
+- The dummies' strips cut the same way, which changed nothing (the outputs' capacitance to vss comes from their lines, not from the dummies).
+
+The pair keeps the schematic's order A B B A (vin on the outer gates, vtap on the inner ones), so that outn takes the two outer strips and outp the two inner ones, each strip with one gate of its own input beside it. The row bench gives 631 MHz at ss_m20C_1v71 for the worst of the row's four slices.
+
+The drawn latch was slower than its schematic
+---------------------------------------------
+
+The schematic carried no estimate on the latch's own nodes. The first drawn latch put its output inverters at the two outer edges of the slice, so latp and latn ran side by side across 17 µm of metal2 with 10.1 and 10.0 fF each, 2.95 fF of it between them, and clk_b carried 7.5 fF. The timing_window bench at tt_27C_1v80 then found clk_late falling 89.5 ps before the select of a comparator at 4 mV (105 ps at ff_85C_1v89), and wl31 rose to 0.25 and 0.80 of vdd (`signoff sim` on the working tree after commit 20e9ee8).
+
+The latch was redrawn with the detectors beside the cross pairs, so latp and latn cross the slice's axis once each, 7.4 µm long and 1.1 µm apart. They now carry 6.1 fF each with 1.0 fF between them, and clk_b 6.2 fF. That brought the margin to −13.8, −5.0 and −19.8 ps at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, with wl31 at most 0.021 of vdd. About 3 fF of each latch node is the devices' own strips, and going further needs the cross pairs moved to the centre, with the tail and clock inverter out of the middle.
+
+The rest came from the clock driver. The two unloaded stages of the clk_late delay line now carry gate loads (NMOS W=0.84 and PMOS W=1.68), which move clk_late 47 to 75 ps later. The margin is then 43, 70 and 23 ps at the three corners, with wl31 at most 0.009 of vdd, and the window from clk_late to capture at ss_m20C_1v71 is 0.50 ns instead of 0.58 ns.
+
+Probes into the drawn row
+-------------------------
+
+signoff gives a deck's probes the extraction's flat names where the drawn row is instantiated in the deck itself, as in preamp_ac and offset, but not where it sits inside calgray. The metastable bench lost a 19-minute run at tt_27C_1v80 to `no such vector as v(xdut.xarray.xrow4.xslice4.latp)`, so it now probes xslice4_latp and xslice4_latn, the flat names. The linearity script writes its own decks, so it reads signoff's netlist, and where the row comes extracted it leaves out the row's schematic levels and uses the flat names.

@@ -404,15 +404,15 @@ proc draw_preamp {} {
     set top [expr {$yp + 6.275}]
     set bottom [expr {$yp - 6.275}]
 
-    # vtap on the outer gates, vin on the inner ones
+    # vin on the outer gates, vtap on the inner ones
     wire m2 0.26 9.0 $top 15.0 $top
-    gate_via 10.895 $top
-    gate_via 13.105 $top
+    gate_via 10.105 $top
+    gate_via 13.895 $top
     via 2 4 9.0 $top
     via 2 4 15.0 $top
-    wire m2 0.26 10.105 $bottom 13.895 $bottom
-    gate_via 10.105 $bottom
-    gate_via 13.895 $bottom
+    wire m2 0.26 10.895 $bottom 13.105 $bottom
+    gate_via 10.895 $bottom
+    gate_via 13.105 $bottom
     via 2 3 12 $bottom
 
     # dummies to the ring
@@ -448,21 +448,21 @@ proc draw_preamp {} {
     via 0 2 23.5 $vss_y
 
     # OUTPUTS
-    # outp takes the outer strips and the left line, outn the inner strips and
-    # the right line, which meet the latch pins above the ring
+    # outn takes the outer strips and the right line, outp the inner strips and
+    # the left line, which meet the latch pins above the ring
     set latch_pin [expr {$::latch_y + 1.6}]
     set jog $latch_pin
-    set outp_y [expr {$yp + 0.4}]
-    set outn_y [expr {$yp + 1.4}]
-    wire m2 0.4 7.3 $outp_y 14.29 $outp_y
-    via 1 2 9.71 $outp_y
-    via 1 2 14.29 $outp_y
-    via 2 3 7.3 $outp_y
-    wire m2 0.4 11.29 $outn_y 12.71 $outn_y
-    via 1 2 11.29 $outn_y
-    via 1 2 12.71 $outn_y
-    via 2 3 12 $outn_y
-    wire m3 0.3 12 $outn_y 12 $jog
+    set outer_y [expr {$yp + 0.4}]
+    set inner_y [expr {$yp + 1.4}]
+    wire m2 0.4 9.71 $outer_y 16.7 $outer_y
+    via 1 2 9.71 $outer_y
+    via 1 2 14.29 $outer_y
+    via 2 3 16.7 $outer_y
+    wire m2 0.4 11.29 $inner_y 12.71 $inner_y
+    via 1 2 11.29 $inner_y
+    via 1 2 12.71 $inner_y
+    via 2 3 12 $inner_y
+    wire m3 0.3 12 $inner_y 12 $jog
     foreach {x line pin} {11.055 7.3 10 12.945 16.7 14} {
         via 1 3 $x $high
         wire m3 0.3 $x $high $line $high
@@ -470,7 +470,7 @@ proc draw_preamp {} {
         wire m3 0.3 $line $jog $pin $jog
         wire m3 0.3 $pin $jog $pin $latch_pin
     }
-    wire m3 0.3 12 $jog 14 $jog
+    wire m3 0.3 12 $jog 10 $jog
 
     # RING
     tap_ring p 0.5 $::slice(ring_bottom) 23.5 $::slice(ring_top)

@@ -298,6 +298,30 @@ C {lab_pin.sym} 420 2370 0 0 {name=l274 lab=delay7}
 C {lab_pin.sym} 420 2430 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=l276 lab=vss}
 T {unloaded delay stage, trims clk_late to the 4 mV decision at ff} 510 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2200 0 1 {name=l277 lab=delay6}
+C {lab_pin.sym} 820 2170 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 820 2230 0 0 {name=l279 lab=vss}
+C {lab_pin.sym} 820 2200 0 0 {name=l280 lab=vss}
+T {gate load, moves clk_late after the drawn row's 4 mV decision} 910 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=M51 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 2200 0 1 {name=l281 lab=delay6}
+C {lab_pin.sym} 1220 2170 0 0 {name=l282 lab=vdd}
+C {lab_pin.sym} 1220 2230 0 0 {name=l283 lab=vdd}
+C {lab_pin.sym} 1220 2200 0 0 {name=l284 lab=vdd}
+T {gate load, moves clk_late after the drawn row's 4 mV decision} 1310 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2400 0 1 {name=l285 lab=delay7}
+C {lab_pin.sym} 820 2370 0 0 {name=l286 lab=vss}
+C {lab_pin.sym} 820 2430 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 820 2400 0 0 {name=l288 lab=vss}
+T {gate load, moves clk_late after the drawn row's 4 mV decision} 910 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 2400 0 1 {name=l289 lab=delay7}
+C {lab_pin.sym} 1220 2370 0 0 {name=l290 lab=vdd}
+C {lab_pin.sym} 1220 2430 0 0 {name=l291 lab=vdd}
+C {lab_pin.sym} 1220 2400 0 0 {name=l292 lab=vdd}
+T {gate load, moves clk_late after the drawn row's 4 mV decision} 1310 2390 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=pd}
 C {opin.sym} -300 80 0 0 {name=p3 lab=clk_buf}
