@@ -28,14 +28,14 @@ ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
 # first reaches vdd/2, well into regeneration. Earlier the StrongARM still
 # integrates after its outputs start to split, and the split's zero can sit
 # 1 to 2 mV from the decision. The crossing moves by the time constant for
-# each factor of e in overdrive. Both figures were fitted over 0.3 to 8 mV
-# of overdrive, in mismatch sample 3 at tt_27C_1v80 and samples 1 to 3 at
-# the other corners. Another corner starts from the figures of tt_27C_1v80,
+# each factor of e in overdrive. Both figures were fitted over 0.03 to 6 mV
+# of overdrive, in the mismatch-free run of each corner on the drawn row
+# (commit 200c69b). Another corner starts from the figures of tt_27C_1v80,
 # and every run learns its own time constant once its points allow.
 REGENERATION = {                 # s, time constant and crossing at 1 mV of overdrive
-    "tt_27C_1v80": (28e-12, 195e-12),
-    "ss_m20C_1v71": (49e-12, 240e-12),
-    "ff_85C_1v89": (19e-12, 171e-12),
+    "tt_27C_1v80": (37e-12, 261e-12),
+    "ss_m20C_1v71": (71e-12, 336e-12),
+    "ff_85C_1v89": (26e-12, 227e-12),
 }
 
 # The decision is the sign of latp - latn 0.6 ns after clk_buf falls, before
