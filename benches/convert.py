@@ -70,9 +70,14 @@ def ramp():
     print(f"max_error_lsb = {measure.max_error(codes, ideal)}")
 
     # q changes after clk rises, and the Gray register takes it on the next falling edge
-    earliest, latest = measure.output_delays(waves, "clk", OUTPUTS, supply(), timing["t_first"])
-    print(f"q_delay_min_ns = {earliest * 1e9:.4f}")
-    print(f"q_delay_max_ns = {latest * 1e9:.4f}")
+    # A converter stuck at one code has no q delay, and its ramp rows still read
+    try:
+        earliest, latest = measure.output_delays(waves, "clk", OUTPUTS, supply(), timing["t_first"])
+    except ValueError as error:
+        print(f"no q delay: {error}")
+    else:
+        print(f"q_delay_min_ns = {earliest * 1e9:.4f}")
+        print(f"q_delay_max_ns = {latest * 1e9:.4f}")
 
 
 def sine():
