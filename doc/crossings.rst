@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The three corners pair slow devices with cold and fast devices with hot, and each pairs its devices with one resistor and capacitor corner. The specification's ranges also allow slow devices when hot, fast devices when cold, fast devices at the low supply, and either resistor corner with either device corner. Each crossing below was run once outside CI. Every run is on the schematic with estimated wire loads.
+The three corners pair slow devices with cold and fast devices with hot, and each pairs its devices with one resistor and capacitor corner. The specification's ranges also allow slow devices when hot, fast devices when cold, fast devices at the low supply, and either resistor corner with either device corner. Each crossing below was run once outside CI, on the schematic with estimated wire loads (commit 5729d47), before the comparator row was drawn. signoff/crossings.toml now lists the drawn row, so its rows at ff_85C_1v71 and ff_85C_1v89_rhigh are judged on the extraction in every CI run, and the README gives their figures. The five crossings were not run again on the extracted row.
 
 The crossings that missed a row are kept as rows in signoff/crossings.toml, which runs the failing bench only at its own crossing:
 

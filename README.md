@@ -33,24 +33,24 @@ The word lines may rise only while clk_buf and clk_late are both low. Two bounds
 
 The word-line driver's PMOS stack has clk_buf at vdd, clk_late in the middle and select_n next to the word line, so an unselected line never shares charge with the stack's inner nodes when clk_late falls.
 
-The timing_window testbench converts code 0, then an input 4 mV below tap 16, then one 4 mV below tap 31, and times each edge from the falling edge of clk. The figures are from the CI run of commit 5729d47 (ff_85C_1v71 from signoff/crossings.toml in the same run):
+The timing_window testbench converts code 0, then an input 4 mV below tap 16, then one 4 mV below tap 31, and times each edge from the falling edge of clk. The figures are from the CI run of commit 637f8eb, with the drawn row extracted (ff_85C_1v71 from signoff/crossings.toml in the same run):
 
 | time after clk falls | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | ff_85C_1v71 |
 |---|---|---|---|---|
-| clk_buf falls | 0.311 ns | 0.383 ns | 0.266 ns | 0.301 ns |
-| t31 falls, code 0 | 0.591 ns | 0.740 ns | 0.501 ns | 0.574 ns |
-| select_n of line 31 rises, code 0 | 0.647 ns | 0.816 ns | 0.546 ns | 0.625 ns |
-| t16 falls, 4 mV | 0.657 ns | 0.812 ns | 0.565 ns | 0.655 ns |
-| t31 falls, 4 mV | 0.648 ns | 0.806 ns | 0.556 ns | 0.639 ns |
-| select_n of line 31 rises, 4 mV | 0.732 ns | 0.919 ns | 0.624 ns | 0.716 ns |
-| clk_late falls | 0.785 ns | 1.010 ns | 0.655 ns | 0.740 ns |
+| clk_buf falls | 0.310 ns | 0.383 ns | 0.266 ns | 0.300 ns |
+| t31 falls, code 0 | 0.647 ns | 0.819 ns | 0.547 ns | 0.630 ns |
+| select_n of line 31 rises, code 0 | 0.702 ns | 0.893 ns | 0.591 ns | 0.679 ns |
+| t16 falls, 4 mV | 0.721 ns | 0.904 ns | 0.617 ns | 0.723 ns |
+| t31 falls, 4 mV | 0.713 ns | 0.902 ns | 0.609 ns | 0.709 ns |
+| select_n of line 31 rises, 4 mV | 0.795 ns | 1.012 ns | 0.675 ns | 0.784 ns |
+| clk_late falls | 0.842 ns | 1.085 ns | 0.702 ns | 0.793 ns |
 | capture (clk_buf rises) | 1.528 ns | 1.587 ns | 1.488 ns | 1.519 ns |
-| early margin, clk_late after the 4 mV select | 53 ps | 91 ps | 31 ps | 24 ps |
-| window, clk_late to capture | 0.743 ns | 0.577 ns | 0.833 ns | 0.779 ns |
+| early margin, clk_late after the 4 mV select | 47 ps | 73 ps | 27 ps | 9 ps |
+| window, clk_late to capture | 0.686 ns | 0.502 ns | 0.786 ns | 0.726 ns |
 
-wl31 stays below 0.011 of vdd after clk_late in the 4 mV conversion at every corner, and the rows select_before_late (early margin at least 0) and word_line_4mv (at most 0.1 of vdd) hold the early side. clk_late comes from a chain of inverters after clk_buf, which slows more than the comparators do at the slow corner, so the fast corner at 1.71 V sets its length and ss_m20C_1v71 keeps 91 ps of early margin that the late side would rather have.
+The drawn row decides 60 to 90 ps later than the schematic did, and the clk_late delay line now carries gate loads on its last two stages, which moved clk_late 47 to 75 ps later (Design failures, the drawn latch was slower than its schematic). wl31 stays below 0.01 of vdd after clk_late in the 4 mV conversion at every corner, and the rows select_before_late (early margin at least 0) and word_line_4mv (at most 0.1 of vdd) hold the early side. clk_late comes from a chain of inverters after clk_buf, which slows more than the comparators do at the slow corner, so the fast corner at 1.71 V sets its length and ss_m20C_1v71 keeps 73 ps of early margin that the late side would rather have.
 
-The late side was measured with `make late-decision-margin`, which runs the late_decision testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run, failures too, in doc/late_decision_margin.txt. On commit 5729d47 every line reads within 1 LSB at 2.5 and 2.25 ns. At 2.0 ns, where capture comes 0.33 ns after clk_late, t16, t22 and t11 falling from 5 ps before to 96 ps after clk_late read code 0 (up to 22 LSB), because neither line has discharged the shared bit lines when the register captures. The fastest clock tried at which the slow corner still reads within 1 LSB is therefore 444 MHz (2.25 ns), and a decision at clk_late needs between 0.33 and 0.45 ns before capture there. Before the mend the same record passed at 2.0 ns (commit 085f878), so the later clk_late took between 0.12 and 0.25 ns of spare time from the late side at ss_m20C_1v71, after the line driver had bought back about 0.1 ns. The late_decision testbench drives t from sources, so a real comparator's slower t edge has less spare than this.
+The late side was last measured with `make late-decision-margin` before the drawn row and its later clk_late, so the record below is 75 ps more generous at ss_m20C_1v71 than the present circuit, and the target was not run again. It runs the late_decision testbench at ss_m20C_1v71 with the clock period at 2.5, 2.25 and 2.0 ns and records every run, failures too, in doc/late_decision_margin.txt. On commit 5729d47 every line reads within 1 LSB at 2.5 and 2.25 ns. At 2.0 ns, where capture comes 0.33 ns after clk_late, t16, t22 and t11 falling from 5 ps before to 96 ps after clk_late read code 0 (up to 22 LSB), because neither line has discharged the shared bit lines when the register captures. The fastest clock tried at which the slow corner still reads within 1 LSB is therefore 444 MHz (2.25 ns), and a decision at clk_late needs between 0.33 and 0.45 ns before capture there. Before the mend the same record passed at 2.0 ns (commit 085f878), so the later clk_late took between 0.12 and 0.25 ns of spare time from the late side at ss_m20C_1v71, after the line driver had bought back about 0.1 ns. The late_decision testbench drives t from sources, so a real comparator's slower t edge has less spare than this.
 
 At 400 MS/s the window allows a clk duty cycle from 45 to 55 %. Each half of clk then lasts at least 1.125 ns, which the run at 2.25 ns covers for the decoder, ROM and registers at ss_m20C_1v71. The latch reset in a high half of 1.0 ns works in the ramp500 bench at tt_27C_1v80 and ff_85C_1v89. At ss_m20C_1v71 ramp500's one gross error comes from the low half (Results), and a short high half was not run alone there.
 
@@ -74,6 +74,32 @@ The ladder and the bias draw their current through the benches' 2 Ohm reference 
 | vrefp at the pin (vrefp_v) | 1.5817 V | 1.5834 V | 1.5802 V |
 | vrefn at the pin (vrefn_v) | 1.0180 V | 1.0163 V | 1.0194 V |
 
+## Drawn comparator row
+
+The comparator row is drawn by layout/comparator_row.tcl, a Magic script that `make layout` runs with the kit's magicrc. It writes build/layout/comparator_row.gds, which is not committed. Every device comes from the kit's Magic generators, and the script places them and draws every wire by hand. The row holds four copies of one slice cell at a pitch of 24 µm, the four ladder segments stacked below them, and the clock spine above. doc/comparator_row.png is a plot of the GDS made by layout/plot_row.py (`make doc/comparator_row.png`).
+
+![Drawn comparator row](doc/comparator_row.png)
+
+- A slice holds, from the bottom, its two loads with a dummy bar outside each (res_high_po at W=1.41 µm, one generator array), the input pair in a P-tap ring with the tail split into two halves of four fingers on either side, and the latch with its output inverters in their own P-tap and N-tap rings.
+- The input pair is two two-finger devices with the gates in the order A B B A (vin outside, vtap inside) and a shorted dummy finger at each end, with one gate line for each input. outn takes the two outer drain strips and outp the two inner ones.
+- The loads, the output lines, the latch's input pair, cross pairs, reset switches and detectors are mirrored about the slice's axis.
+- The clock enters at the middle of the row and branches twice, so every latch sees the same length of metal and the same four vias.
+- Each tap reaches its preamp through a wire of the same length (63.1 µm of metal2 and metal3) from its own pick-up point on the ladder.
+- The ports are labelled on metal in the top cell, in the order of spice/comparator_row.spice.
+
+signoff/comparator_row.toml (kind analog) runs DRC with the kit's KLayout deck and Magic's full rules, LVS, and a capacitance-only extraction of the row. Its one row holds the extracted preamp bandwidth of the worst of the four slices to the specification's 600 MHz, with the row placed at taps 13 to 16 of the whole ladder (benches/row_ac.sp). signoff/calgray.toml and signoff/crossings.toml list the row with its layout, so every bench that uses comparator_row simulates the extraction. The leaves stay listed for slice_dc, which uses a slice on its own. Estimated wire loads stay in calgray.spice and comparator_array.spice, because the top is not drawn. The extraction renumbers every device, so inner nets of the row are probed by their flat names (xslice4_latp) where signoff does not give them (Design failures, probes into the drawn row).
+
+The drawn row's own figures, from the CI run of commit 637f8eb:
+
+| figure | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | source |
+|---|---|---|---|---|
+| area (comparator_row.area_um2) | 10196 µm² | | | layout |
+| wiring capacitance (comparator_row.wiring_fF) | 664 fF | | | extracted row |
+| preamp bandwidth, worst of the row's four slices (limit 600 MHz) | 729 MHz | 631 MHz | 856 MHz | extracted row (row_ac) |
+| the same on the schematic | 866 MHz | 743 MHz | 1027 MHz | schematic (row_ac, `signoff sim` on commit f421ae3) |
+
+Each slice's outp and outn carry 9.5 and 10.3 fF of wiring, latp and latn 6.1 fF each with 1.0 fF between them, and clk_b 6.2 fF (slice 1 of `signoff extract`). The extraction also moves every slice's trip point up by about 2.4 mV, which the trip_shift row does not allow (Results).
+
 ## Trip points and DNL
 
 The linearity testbench finds the 31 trip points of the loaded ladder and array together, under fixed-seed mismatch. It simulates the converter's own comparator array (the ladder, the 32 slices and the reference decoupling), the bias and the clock driver, with capacitors in place of the line decoder's load on each t line and of the decoder's and registers' load on clk_buf and clk_late (benches/linearity_array.spice), which saves about a third of the converter's devices. Each staircase gives every comparator that is still being searched one clock cycle near its own tap, in ascending order.
@@ -86,95 +112,97 @@ Mismatch draws are handed out in the order in which devices are expanded, so a f
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5729d47, which ran `signoff run` on signoff/calgray.toml over the three corners and on signoff/crossings.toml at its two crossings, unless the text names another run. All are on the schematic netlists with estimated wire loads. The comparator row is not drawn yet, so no figure is from an extracted layout. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 637f8eb, which ran `signoff run` on signoff/calgray.toml over the three corners, on signoff/comparator_row.toml and on signoff/crossings.toml at its two crossings, unless the text names another run. Every bench that uses the comparator row simulates its extraction. A cell with two values gives the extracted row first and, after the slash, the schematic figure of the CI run of commit 5729d47, which had estimated wire loads in place of the drawn row. slice_dc and late_decision use no row, so they have one value. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
-| figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench |
-|---|---|---|---|---|---|
-| missing codes, 400 MS/s ramp | 0 | 0 | 0 | 0 | ramp |
-| output steps that go down | 0 | 0 | 0 | 0 | ramp |
-| worst error | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp |
-| latest q change after clk rises | ≤ 0.7 ns | 0.459 ns | 0.574 ns | 0.387 ns | ramp |
-| earliest q change after clk rises | | 0.407 ns | 0.510 ns | 0.343 ns | ramp |
-| missing codes, 500 MS/s ramp (stretch) | 0 | 0 | 0 | 0 | ramp500 |
-| worst error, 500 MS/s ramp (printed, not judged) | | 1 LSB | 22 LSB | 1 LSB | ramp500 |
-| worst error, near-Nyquist sine | ≤ 1 LSB | 1 LSB | | | sine |
-| total power, supply and references | ≤ 25 mW | 22.9 mW | | | sine |
-| SNDR of the 128-sample sine (printed, not judged) | | 31.3 dB | | | sine |
-| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 LSB | 0 LSB | 0 LSB | metastable |
-| worst error over every bisection step | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | metastable |
-| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 13.0 mV | 3.79 mV | 7.34 mV | metastable |
-| word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2, adjacent | 2, adjacent | 2, adjacent | metastable |
-| word lines selected, fewest in a step | ≥ 1 | 1 | 1 | 1 | metastable |
-| highest other word line after clk_late, over vdd | ≤ 0.1 | 0.005 | 0.004 | 0.005 | metastable |
-| mismatch-free trip point of comparator 16, from its tap | ≤ 1.875 mV | 0.147 mV | 0.330 mV | 0.087 mV | metastable |
-| latest latch decision reached, after clk falls | | 0.912 ns | 1.379 ns | 0.767 ns | metastable |
-| clk_late after the select of a 4 mV comparator | ≥ 0 ps | 53 ps | 91 ps | 31 ps | timing_window |
-| wl31 after clk_late with comparator 31 at 4 mV, over vdd | ≤ 0.1 | 0.005 | 0.004 | 0.008 | timing_window |
-| lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc |
-| largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc |
-| smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc |
-| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.09 (tap 1) | 7.79 (tap 1) | 6.31 (tap 1) | preamp_ac |
-| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 845 MHz (tap 16) | 727 MHz (tap 16) | 997 MHz (tap 16) | preamp_ac |
-| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac |
-| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 283 µV | 236 µV | 345 µV | preamp_ac |
-| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.68 mV | 1.60 mV | 1.79 mV | offset |
-| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.99 mV | 1.95 mV | 2.07 mV | offset |
-| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.32 / −0.28 LSB | +0.31 / −0.27 LSB | +0.33 / −0.29 LSB | linearity |
-| missing codes from the trip points, samples 1 to 3 | 0 | 0 | 0 | 0 | linearity |
-| staircases, samples 1 to 3 | at most 8 | 6, 6, 6 | 6, 6, 6 | 6, 7, 6 | linearity |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.191 LSB | 0.205 LSB | 0.183 LSB | ladder |
-| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0005 LSB | 0.0014 LSB | 0.0048 LSB | ladder |
-| worst error, t16, t22 and t11 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision |
-| supply current in power-down | ≤ 20 µA | 0.37 µA | 0.25 µA | 16.9 µA | powerdown |
-| reference current in power-down (printed, not judged) | | 9.0 mA | 8.2 mA | 9.7 mA | powerdown |
-| conversions after pd falls until every later code is right | ≤ 40 | 9 | 10 | 8 | powerdown |
+| figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench | source |
+|---|---|---|---|---|---|---|
+| missing codes, 400 MS/s ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 | ramp | extracted / schematic |
+| output steps that go down | 0 | 0 / 0 | 0 / 0 | 0 / 0 | ramp | extracted / schematic |
+| worst error | ≤ 1 LSB | 1 / 1 LSB | 1 / 1 LSB | 1 / 1 LSB | ramp | extracted / schematic |
+| latest q change after clk rises | ≤ 0.7 ns | 0.457 / 0.459 ns | 0.574 / 0.574 ns | 0.386 / 0.387 ns | ramp | extracted / schematic |
+| earliest q change after clk rises | | 0.407 / 0.407 ns | 0.510 / 0.510 ns | 0.343 / 0.343 ns | ramp | extracted / schematic |
+| missing codes, 500 MS/s ramp (stretch) | 0 | 0 / 0 | 31 / 0 | 0 / 0 | ramp500 | extracted / schematic |
+| worst error, 500 MS/s ramp (printed, not judged) | | 1 / 1 LSB | 31 / 22 LSB | 1 / 1 LSB | ramp500 | extracted / schematic |
+| worst error, near-Nyquist sine | ≤ 1 LSB | 1 / 1 LSB | | | sine | extracted / schematic |
+| total power, supply and references | ≤ 25 mW | 24.0 / 22.9 mW | | | sine | extracted / schematic |
+| SNDR of the 128-sample sine (printed, not judged) | | 30.7 / 31.3 dB | | | sine | extracted / schematic |
+| worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 / 0 LSB | 0 / 0 LSB | 0 / 0 LSB | metastable | extracted / schematic |
+| worst error over every bisection step | ≤ 1 LSB | 1 / 1 LSB | 1 / 1 LSB | 1 / 1 LSB | metastable | extracted / schematic |
+| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 1.42 / 13.0 mV | 1.84 / 3.79 mV | 14.0 / 7.34 mV | metastable | extracted / schematic |
+| word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2 / 2, adjacent | 2 / 2, adjacent | 2 / 2, adjacent | metastable | extracted / schematic |
+| word lines selected, fewest in a step | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | metastable | extracted / schematic |
+| highest other word line after clk_late, over vdd | ≤ 0.1 | 0.005 / 0.005 | 0.004 / 0.004 | 0.005 / 0.005 | metastable | extracted / schematic |
+| mismatch-free trip point of comparator 16, from its tap (pending) | ≤ 1.875 mV | 3.23 / 0.147 mV | 2.66 / 0.330 mV | 3.86 / 0.087 mV | metastable | extracted / schematic |
+| latest latch decision reached, after clk falls | | 1.107 / 0.912 ns | 1.683 / 1.379 ns | 0.842 / 0.767 ns | metastable | extracted / schematic |
+| clk_late after the select of a 4 mV comparator | ≥ 0 ps | 47 / 53 ps | 73 / 91 ps | 27 / 31 ps | timing_window | extracted / schematic |
+| wl31 after clk_late with comparator 31 at 4 mV, over vdd | ≤ 0.1 | 0.005 / 0.005 | 0.004 / 0.004 | 0.009 / 0.008 | timing_window | extracted / schematic |
+| lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc | schematic |
+| largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc | schematic |
+| smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc | schematic |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.13 / 7.09 (tap 1) | 7.79 / 7.79 (tap 1) | 6.37 / 6.31 (tap 1) | preamp_ac | extracted / schematic |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 711 / 845 MHz (tap 16) | 618 / 727 MHz (tap 16) | 832 / 997 MHz (tap 16) | preamp_ac | extracted / schematic |
+| lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac | kit resistor alone |
+| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 261 / 283 µV | 219 / 236 µV | 316 / 345 µV | preamp_ac | extracted / schematic |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.95 / 1.68 mV | 1.90 / 1.60 mV | 2.04 / 1.79 mV | offset | extracted / schematic |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.81 / 1.99 mV | 1.75 / 1.95 mV | 1.89 / 2.07 mV | offset | extracted / schematic |
+| offset mean, slice at tap 1, 30 samples (printed, not judged) | | 2.95 mV | 2.15 mV | 3.87 mV | offset | extracted |
+| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.39, −0.32 LSB | +0.37, −0.30 LSB | +0.41, −0.35 LSB | linearity | extracted |
+| missing codes from the trip points, samples 1 to 3 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | linearity | extracted / schematic |
+| staircases, samples 1 to 3 | at most 8 | 7, 6, 6 | 8, 6, 8 | 7, 7, 6 | linearity | extracted |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.194 / 0.191 LSB | 0.215 / 0.205 LSB | 0.185 / 0.183 LSB | ladder | extracted / schematic |
+| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0063 / 0.0005 LSB | 0.0078 / 0.0014 LSB | 0.0010 / 0.0048 LSB | ladder | extracted / schematic |
+| worst error, t16, t22 and t11 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision | schematic (no row) |
+| supply current in power-down | ≤ 20 µA | 0.29 / 0.37 µA | 0.31 / 0.25 µA | 16.6 / 16.9 µA | powerdown | extracted / schematic |
+| reference current in power-down (printed, not judged) | | 9.0 mA | 8.2 mA | 9.7 mA | powerdown | extracted |
+| conversions after pd falls until every later code is right | ≤ 40 | 10 / 9 | 11 / 10 | 9 / 8 | powerdown | extracted / schematic |
+
+The schematic DNL of the same samples was +0.32 and −0.28, +0.31 and −0.27, and +0.33 and −0.29 LSB at the three corners, but the extraction renumbers every device, so a sample of the extracted row is a new draw and the two are not compared sample by sample (Trip points and DNL).
 
 signoff/crossings.toml holds the rows that missed at a crossing, each at its own crossing, and passed in the same run:
 
 | figure | limit | crossing | value | bench |
 |---|---|---|---|---|
-| preamp gain, worst tap | ≥ 6 | ff_85C_1v71 | 6.15 | preamp_ac |
-| peak tap disturbance | ≤ 0.25 LSB | ff_85C_1v89_rhigh | 0.235 LSB | ladder |
+| preamp gain, worst tap | ≥ 6 | ff_85C_1v71 | 6.20 | preamp_ac |
+| peak tap disturbance | ≤ 0.25 LSB | ff_85C_1v89_rhigh | 0.236 LSB | ladder |
 | word lines rising after clk_late, worst step | ≤ 2, adjacent | ff_85C_1v71 | 2, adjacent | metastable |
 | highest other word line after clk_late, over vdd | ≤ 0.1 | ff_85C_1v71 | 0.005 | metastable |
-| clk_late after the select of a 4 mV comparator | ≥ 0 ps | ff_85C_1v71 | 24 ps | timing_window |
+| clk_late after the select of a 4 mV comparator | ≥ 0 ps | ff_85C_1v71 | 9 ps | timing_window |
 
-The metastable bench at ff_85C_1v71 also gave a worst error of 0 LSB within 1 µV and 1 LSB over every step, and a deepest split of 0.83 mV at clk_late. The ramp, metastable, late_decision and timing_window benches were also run once at all five crossings, outside CI, and every row held (Crossings).
+The metastable bench at ff_85C_1v71 also gave a worst error of 0 LSB within 1 µV and 1 LSB over every step, and a deepest split of 4.65 mV at clk_late. The ramp, metastable, late_decision and timing_window benches were run once at all five crossings outside CI, on the schematic before the row was drawn (commit 5729d47), and every row held (Crossings). They were not run again on the extracted row.
 
-The sine bench's 22.9 mW is calgray's power alone, which leaves 2.1 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). The bias from vrefp brought the figure from 23.5 to 21.9 mW (commit 4b685ab, before the word-line stack went to W=10), and the line driver's wider gates and the longer clk_late chain, which that commit did not have, add about 1 mW. The logic is not built yet, and its power will be added to the figure once it is.
+The sine bench's 24.0 mW is calgray's power alone, which leaves 1.0 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). The drawn row added 1.1 mW over the schematic's 22.9 mW, because the latch nodes, clk_b and the clock spine now carry their extracted wiring, which the schematic left out, and the clk_late delay line gained gate loads. The logic is not built yet, and its power will be added to the figure once it is.
 
-Without mismatch, the offset bench put the trip points of the slices at taps 1 and 31 at 0.63 and 0.54 mV above their taps at tt_27C_1v80, 0.49 and 0.43 mV at ss_m20C_1v71, and 0.78 and 0.68 mV at ff_85C_1v89 (`signoff sim ... offset --samples 0` on commit a6e0008, not re-run on the present circuit). This systematic shift comes from the latches' kick-back and is about a third of the offset sigma.
+The extracted row moves every slice's trip point up by about 2.4 mV more than the schematic did. The offset bench puts the mean of its 30 samples at 2.95, 2.15 and 3.87 mV at tap 1, and the metastable bench puts comparator 16's mismatch-free trip point 3.23, 2.66 and 3.86 mV above its tap, against 0.09 to 0.33 mV on the schematic. That misses the project's trip_shift row (1.875 mV), which stands in signoff/pending. A scratch extraction with the latch nodes' capacitors removed gave 1.49 mV at tap 1 instead of 3.10 mV (`signoff sim` of offset with `--samples 0` at tt_27C_1v80 on commit 200c69b). In the drawn latch, latn runs 1.1 µm nearer clk_b than latp and couples 0.68 fF to it against 0.41 fF, so the rising clk_b pushes latn more and biases every decision the same way. The shift is common to all slices, so it moves the converter's offset by about 0.13 LSB and leaves DNL and the offset sigma (taken about the mean) unchanged. Placing clk_b between the two tracks broke LVS, and the fix still to draw is a twist of the latp and latn tracks at the slice's axis.
 
-The DNL of the same mismatch samples moved again, from +0.33 / −0.40 LSB on commit 41a126a to +0.33 / −0.29 LSB here. Between those commits the bias cell and the clock driver gained devices ahead of the rows, and the mismatch draws are handed out in the order in which devices are expanded, so sample N of the two netlists is not the same set of offsets. The shift was not traced further.
-
-At 500 MS/s and ss_m20C_1v71 every code is seen, so the stretch row all_codes_500 holds, but one conversion reads 22 LSB off and gives a reversal. clk_late now falls 0.33 ns before capture there, less than a decision at clk_late needs (Timing window). The 400 MS/s ramp has no such error at any corner or crossing.
+At 500 MS/s and ss_m20C_1v71 the converter reads code 0 for every sample, so the stretch row all_codes_500 misses all 31 codes there. clk_late now falls 0.50 ns before capture at 400 MS/s and ss_m20C_1v71, so at 500 MS/s about 0.25 ns is left, much less than a decision at clk_late needs. On the schematic, with clk_late 75 ps earlier, the same run saw every code with one error of 22 LSB. The 400 MS/s ramp has no such error at any corner.
 
 Every limit that is not met yet, and every part that is not built yet, is listed in signoff/pending with its reason.
 
 ## CPU time of the benches
 
-The CI run of commit 5729d47 on a machine of the chip kind with 8 cores took 25.3 min of wall time, and its commands used 128.7 CPU-minutes. Each run is one ngspice thread, so its time from first to last file below is close to its CPU time on that machine. Another machine of the same kind took 1.9 times as long for the ramp (14.7 against 7.8 CPU-minutes, with Sparse, on an earlier commit). Every time-out in signoff/calgray.toml and signoff/crossings.toml is at least six times the figure below, so it stays three times the CPU time on the slower machine. Transient decks use KLU, which gave the same figures as Sparse on the ramp (0 missing codes, 0 reversals, 1 LSB, q delays 0.392 and 0.442 ns) in 331 s against 515 s at tt_27C_1v80 (commit 70afa63, the first latch), and on the offset bench. The metastable bench made the same decisions with both solvers, with deepest splits 0.001 mV apart. preamp_ac runs .noise and stays on Sparse.
+The CI run of commit 637f8eb on a machine of the chip kind with 8 cores took 35.0 min of wall time, and its commands used 210 CPU-minutes, against 25.3 min and 128.7 CPU-minutes for commit 5729d47 on the schematic. Each run is one ngspice thread, so its time from first to last file below is close to its CPU time on that machine. Another machine of the same kind took 1.9 times as long for the ramp (14.7 against 7.8 CPU-minutes, with Sparse, on an earlier commit). Every time-out in signoff/calgray.toml and signoff/crossings.toml is at least six times the figure below, so it stays three times the CPU time on the slower machine. Transient decks use KLU, and preamp_ac runs .noise and stays on Sparse.
 
-| bench | simulated | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | time-out |
-|---|---|---|---|---|---|
-| ramp | 351 ns | 5.4 min | 4.9 min | 5.3 min | 50 min |
-| ramp500 | 281 ns | 4.9 min | 4.6 min | 5.0 min | 45 min |
-| sine | 331 ns | 5.3 min | | | 45 min |
-| metastable | 20 to 29 steps of 3.4 ns, 3 to 12 of them at tight tolerances | 10.2 min | 5.1 min | 10.8 min | 90 min |
-| timing_window | a reference run and three conversions | 0.7 min | 0.7 min | 0.7 min | 6 min |
-| linearity, a run | 6 or 7 staircases on the array | 3.5 to 3.6 min | 3.3 to 3.4 min | 3.2 to 3.9 min | 30 min |
-| offset, a sample | 14 steps of 1.25 ns | 6 s | 6 s | 6 s | 2 min |
-| ladder | 93.5 ns | 1.4 min | 1.4 min | 1.5 min | 15 min |
-| late_decision | 26 conversions on each of three lines, 202 ns | 5.5 min | 5.5 min | 5.5 min | 40 min |
-| powerdown | 73 ns | 1.1 min | 1.0 min | 1.0 min | 10 min |
-| slice_dc | DC sweeps | 0.9 min | 0.6 min | 0.8 min | 8 min |
-| preamp_ac | op, ac and .noise at three taps | 9 s | 6 s | 10 s | 2 min |
+| bench | simulated | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | schematic, tt_27C_1v80 | time-out |
+|---|---|---|---|---|---|---|
+| ramp | 351 ns | 8.4 min | 8.6 min | 8.9 min | 5.4 min | 60 min |
+| ramp500 | 281 ns | 7.6 min | 6.9 min | 8.0 min | 4.9 min | 55 min |
+| sine | 331 ns | 8.0 min | | | 5.3 min | 55 min |
+| metastable | 20 to 29 steps of 3.4 ns, 3 to 12 of them at tight tolerances | 8.7 min | 7.8 min | 11.6 min | 10.2 min | 130 min |
+| timing_window | a reference run and three conversions | 1.1 min | 1.1 min | 1.0 min | 0.7 min | 8 min |
+| linearity, a run | 6 to 8 staircases on the array | 7.2 min at most | 7.4 min at most | 6.8 min at most | 3.6 min | 75 min |
+| offset, a sample | 14 steps of 1.25 ns | 10 s | 12 s | 10 s | 6 s | 2 min |
+| ladder | 93.5 ns | 2.5 min | 2.4 min | 2.5 min | 1.4 min | 18 min |
+| late_decision (no row) | 26 conversions on each of three lines, 202 ns | 5.3 min | 5.4 min | 5.1 min | 5.5 min | 40 min |
+| powerdown | 73 ns | 1.4 min | 1.5 min | 1.6 min | 1.1 min | 12 min |
+| slice_dc (no row) | DC sweeps | 0.8 min | 0.6 min | 0.8 min | 0.9 min | 8 min |
+| preamp_ac | op, ac and .noise at three taps | 18 s | 18 s | 12 s | 9 s | 2 min |
+| row_ac | op and ac of one drawn row | 1 s | 1 s | 1 s | | 2 min |
 
-The metastable bench stops once its fresh bracket is under 2 µV and the split at clk_late under 20 mV, so its length follows the corner. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 4.6 min, timing_window there in 0.5 min, preamp_ac in 6 s and the ladder at ff_85C_1v89_rhigh in 1.5 min. The planted fault reruns slice_dc at the three corners, which took 1.2 min. The whole run is within the plan's table, which allows about 245 CPU-minutes on the schematic. A second run of `.ci/run`, on a fresh clone of commit 2407c6b with the same circuits and benches, gave the same figures in 30.2 min of wall time and 162 CPU-minutes, so runs on one machine vary by about a quarter. The ramp took 0.92 CPU-seconds a simulated nanosecond at tt_27C_1v80 here, and the slowest machines of this kind take about 1.9 times as long with KLU, so a whole run there would take 48 to 57 minutes on 8 cores, close to the 60-minute bound.
+The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc and preamp_ac at the three corners, which took 1.3 min together. The plan's table allows at most 320 CPU-minutes with the extracted row. On the slowest machines of this kind (about 1.9 times slower) the whole run would take about 67 minutes on 8 cores, over the 60-minute bound that the plan sets.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs xschem, ngspice and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scipy and matplotlib, which the Makefile installs in build/venv.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs xschem, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scipy and matplotlib, which the Makefile installs in build/venv.
 
 ## Set-up
 
@@ -183,7 +211,7 @@ On a fresh machine, two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make demo` | netlists the schematics, converts a ramp and a sine at tt_27C_1v80, and writes the codes and a PNG plot to doc/codes.png |
-| `make test` | netlists the schematics, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
+| `make test` | netlists the schematics, draws the comparator row, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
 | `make linearity-check` | searches two mismatch samples at each of the three corners by staircase, bisects comparators 1 and 16 in each, and records every run in doc/linearity_check.txt |
 | `make late-decision-margin` | runs the late_decision testbench at ss_m20C_1v71 with clock periods of 2.5, 2.25 and 2.0 ns, and records every run in doc/late_decision_margin.txt |
@@ -196,7 +224,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | hand-written SPICE levels (slice, comparator_row, comparator_array, line_decoder, gray_rom, calgray) |
-| layout/ | scripts for the drawn cells, such as the plot of the comparator row |
+| layout/ | Magic script of the drawn comparator row and the script of its plot |
 | benches/ | ngspice decks and their post scripts |
 | calgray/ | Python measurement code |
 | signoff/ | configuration, the copied limits, pending |
