@@ -12,6 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from calgray import measure, staircase  # noqa: E402
+from calgray.blocks.run import fixture  # noqa: E402
 from calgray.wrdata import read_wrdata  # noqa: E402
 
 COMPARATORS = 31
@@ -21,8 +22,6 @@ WARMUP = 2
 LEVELS = [ROOT / "spice" / "slice.spice", ROOT / "spice" / "comparator_row.spice",
           ROOT / "spice" / "comparator_array.spice",
           ROOT / "benches" / "linearity_array.spice"]
-FIXTURE = ROOT / "benches" / "calgray_fixture.spice"
-ARRAY = "xdut vin vrefp vrefn clk pd vdd 0 calgray_array"
 
 # The search steers on the time after clk_b rises at which |latp - latn|
 # first reaches vdd/2, well into regeneration. Earlier the StrongARM still
@@ -76,20 +75,6 @@ def latch_nodes(comparator, flat):
             "clk_b": f"{prefix}{join}xlatch{join}clk_b"}
 
 
-def fixture():
-    """The converter fixture's supplies, references and sources, driving the array alone."""
-    lines, found = [], False
-    for line in FIXTURE.read_text().splitlines():
-        if line.lower().startswith("xdut "):
-            lines.append(ARRAY)
-            found = True
-        elif not line.lower().startswith("cload_q"):
-            lines.append(line)
-    if not found:
-        raise SystemExit(f"{FIXTURE} has no xdut line to replace")
-    return "\n".join(lines)
-
-
 def staircase_pwl(levels):
     """Source points: level i is held from the reset phase before sampling edge WARMUP + i."""
     points = [(0.0, levels[0])]
@@ -124,7 +109,7 @@ def write_deck(path, comparators, levels):
 .include {environment('SIGNOFF_HEADER')}
 .include {environment('SIGNOFF_NETLIST')}
 {includes}
-{fixture()}
+{fixture(array=True)}
 
 .param period={PERIOD} clk_delay={CLOCK_DELAY} pd_level=0
 Vin vin_source 0 pwl({pwl})
