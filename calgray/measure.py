@@ -221,8 +221,11 @@ def dnl(trips, vrefn, vrefp):
 
 # DYNAMIC FIGURES
 
-def sndr(codes, signal_bin=None):
-    """SNDR in dB of a coherently sampled sine; every bin but DC and the signal is noise."""
+def sine_powers(codes, signal_bin=None):
+    """Carrier and noise power of a coherently sampled sine, in code units squared.
+
+    Every bin but DC and the carrier is noise, harmonics included.
+    """
     codes = np.asarray(codes, dtype=float)
     if codes.ndim != 1 or codes.size < 8:
         raise ValueError("SNDR needs a sequence of at least 8 codes")
@@ -238,6 +241,12 @@ def sndr(codes, signal_bin=None):
     noise = np.sum(power[1:]) - carrier
     if not carrier > 0:
         raise ValueError("no signal in the code stream")
+    return float(carrier), float(noise)
+
+
+def sndr(codes, signal_bin=None):
+    """SNDR in dB of a coherently sampled sine."""
+    carrier, noise = sine_powers(codes, signal_bin)
     if not noise > 0:
         raise ValueError("no noise in the code stream, SNDR is unbounded")
     return float(10 * np.log10(carrier / noise))
