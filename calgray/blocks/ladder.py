@@ -36,10 +36,10 @@ SLOPE_GAP = 20e-12
 
 # AC ANALYSIS
 # The capacitance is read at the sine's own frequency, with a point a decade
-# either side to show how far it moves. It falls by about a third above
-# 100 MHz at the top of the range, so the frequency matters.
+# either side to show how far it moves. At the top of the range it falls by
+# up to 30 % between 100 MHz and 1 GHz, so the frequency matters.
 LEVELS = np.linspace(0.95, 1.65, 15)
-FREQUENCIES = (INPUT_FREQUENCY / 10, INPUT_FREQUENCY, INPUT_FREQUENCY * 10)
+FREQUENCIES = (INPUT_FREQUENCY / 10, INPUT_FREQUENCY, INPUT_FREQUENCY * 10)     # read at the middle one
 FREQUENCY = INPUT_FREQUENCY
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -61,7 +61,8 @@ class ArrayFigures:
     coupling_residual: float        # V rms, every tap and edge
     coupling_peak: float            # V, largest deviation from the operating point
     cross_residual: float           # V rms, the same fit with slope x level and slope x level^2 added
-    capacitance_spread: float       # largest relative move of any level's C over FREQUENCIES, against FREQUENCY
+    capacitance_below: float        # largest relative move of any level's C a decade below FREQUENCY
+    capacitance_above: float        # and a decade above
 
     def lines(self):
         lsb = (self.vrefp - self.vrefn) / SEGMENTS
@@ -79,7 +80,8 @@ class ArrayFigures:
             ("input_capacitance_mid_ff", self.input_capacitance[nearest] * 1e15, ".2f"),
             ("input_capacitance_min_ff", np.min(self.input_capacitance) * 1e15, ".2f"),
             ("input_capacitance_max_ff", np.max(self.input_capacitance) * 1e15, ".2f"),
-            ("input_capacitance_spread", self.capacitance_spread, ".4f"),
+            ("input_capacitance_decade_below", self.capacitance_below, ".4f"),
+            ("input_capacitance_decade_above", self.capacitance_above, ".4f"),
             ("input_capacitance_frequency_mhz", FREQUENCY * 1e-6, ".2f"),
             ("slope_coupling_tap16_ps", self.slope_coupling[middle] * 1e12, ".4f"),
             ("slope_coupling_min_ps", np.min(self.slope_coupling) * 1e12, ".4f"),
@@ -230,9 +232,9 @@ def input_capacitance(run):
             raise SimulationError(f"array_ac: frequency point {point} is at {read[0]:.6g} Hz, not {frequency:.6g} Hz")
     if not np.all(table > 0):
         raise SimulationError("array_ac: the vin pin's capacitance is not positive at every level and frequency")
-    column = FREQUENCIES.index(FREQUENCY)
-    spread = float(np.max(np.abs(table / table[:, column:column + 1] - 1)))
-    return table[:, column], spread
+    change = table / table[:, 1:2] - 1
+    largest = [float(change[np.argmax(np.abs(change[:, point])), point]) for point in (0, 2)]
+    return table[:, 1], largest[0], largest[1]
 
 
 def sine_start():
@@ -275,7 +277,7 @@ def transient(run):
 
 
 def measure(run):
-    capacitance, spread = input_capacitance(run)
+    capacitance, below, above = input_capacitance(run)
     waves, t_sine = transient(run)
     taps = tap_nodes(run)
 
@@ -308,7 +310,7 @@ def measure(run):
         input_levels=LEVELS.copy(), input_capacitance=capacitance,
         slope_coupling=slope_coupling, level_coupling=level_coupling, coupling_constant=constant,
         coupling_residual=residual, coupling_peak=float(np.max(np.abs(deviation))),
-        cross_residual=cross, capacitance_spread=spread)
+        cross_residual=cross, capacitance_below=below, capacitance_above=above)
 
 
 def main():
