@@ -29,8 +29,8 @@ class Ladder:
     taps: np.ndarray             # V, taps 1..31, input at mid-scale, latches in reset
     segment_resistance: float    # Ohm
     source_resistance: float     # Ohm, behind each reference pin
-    slope_coupling: np.ndarray   # s, tap deviation at the sampling edge per V/s of input slope
-    level_coupling: np.ndarray   # V/V, per V of input away from mid-scale
+    slope_coupling: np.ndarray   # (3, 31): s, s/V, s/V^2, tap deviation per V/s of input slope, in powers of x
+    level_coupling: np.ndarray   # V/V, per V of input x away from mid-scale
     coupling_constant: np.ndarray  # V
 
 
@@ -117,16 +117,18 @@ def taps(parameters):
 def coupling(parameters, level, slope):
     """Tap deviation at the sampling edge, driven through the input pairs by the input.
 
-    deviation_k = a_k dv/dt + b_k (v - 1.3 V) + c_k, fitted on a transient of the
-    array under a near-Nyquist sine (Calgray architecture, Budgets: dynamic tap error).
+    deviation_k = (a0_k + a1_k x + a2_k x^2) dv/dt + b_k x + c_k with x = v - 1.3 V,
+    fitted on a transient of the array under a near-Nyquist sine (Calgray
+    architecture, Budgets: dynamic tap error). The slope's coefficient follows
+    the level because the pairs steer with it.
     """
     ladder = parameters.ladder
-    level = np.asarray(level, dtype=float)[..., None]
+    offset = np.asarray(level, dtype=float)[..., None] - MID_SCALE
     slope = np.asarray(slope, dtype=float)[..., None]
     if "coupling" not in parameters.terms:
-        return np.zeros(level.shape[:-1] + (COMPARATORS,))
-    return (ladder.slope_coupling * slope + ladder.level_coupling * (level - MID_SCALE)
-            + ladder.coupling_constant)
+        return np.zeros(offset.shape[:-1] + (COMPARATORS,))
+    a0, a1, a2 = ladder.slope_coupling
+    return (a0 + a1 * offset + a2 * offset ** 2) * slope + ladder.level_coupling * offset + ladder.coupling_constant
 
 
 def ladder_impedance(ladder):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from calgray.blocks.ladder import cross_residual, fit_coupling, pin_slope, source_resistance, spice_number
+from calgray.blocks.ladder import fit_coupling, pin_slope, source_resistance, spice_number
 
 TAPS = 31
 
@@ -19,7 +19,8 @@ def test_fit_recovers_planted_coefficients():
     planted = (1e-11 * np.sin(np.pi * taps / 32), 2e-3 * (taps - 16) / 16, 1e-4 * np.ones(TAPS))
     deviation = (np.outer(slope, planted[0]) + np.outer(level - 1.3, planted[1]) + planted[2])
     fitted_slope, fitted_level, fitted_constant, residual = fit_coupling(deviation, level, slope)
-    assert fitted_slope == pytest.approx(planted[0], rel=1e-9, abs=1e-20)
+    assert fitted_slope[0] == pytest.approx(planted[0], rel=1e-9, abs=1e-20)
+    assert fitted_slope[1:] == pytest.approx(np.zeros((2, TAPS)), abs=1e-18)
     assert fitted_level == pytest.approx(planted[1], rel=1e-9, abs=1e-15)
     assert fitted_constant == pytest.approx(planted[2], rel=1e-9)
     assert residual < 1e-12
@@ -32,8 +33,8 @@ def test_fit_residual_is_rms_of_what_the_terms_cannot_follow():
     deviation = np.outer(slope, np.full(TAPS, 8e-12)) + noise
     _, _, _, residual = fit_coupling(deviation, level, slope)
 
-    # three coefficients a tap take out part of the noise
-    assert 0.7e-4 < residual < np.sqrt(np.mean(noise ** 2))
+    # five coefficients a tap take out part of the noise
+    assert 0.6e-4 < residual < np.sqrt(np.mean(noise ** 2))
 
 
 def test_fit_refuses_too_few_edges_and_a_still_input():
@@ -72,12 +73,14 @@ def test_pin_slope_needs_points_before_the_instant():
         pin_slope([0, 1e-9, 2e-9], [0, 1, 2], [1e-9])
 
 
-def test_cross_terms_take_out_a_level_dependent_slope_coupling():
-    level, slope = sine_edges(20)
-    offset = level - 1.3
-    deviation = np.outer(slope * (1 + 2 * offset), np.full(TAPS, 1e-11))
-    assert fit_coupling(deviation, level, slope)[3] > 1e-5
-    assert cross_residual(deviation, level, slope) < 1e-12
+def test_slope_coupling_may_follow_the_level():
+    level, slope = sine_edges(14)
+    x = level - 1.3
+    deviation = np.outer(slope * (8e-12 + 1e-11 * x - 4e-11 * x ** 2), np.ones(TAPS))
+    assert fit_coupling(deviation, level, slope, linear=True)[3] > 1e-5
+    fitted_slope, _, _, residual = fit_coupling(deviation, level, slope)
+    assert fitted_slope[:, 0] == pytest.approx([8e-12, 1e-11, -4e-11], rel=1e-6)
+    assert residual < 1e-12
 
 
 def test_spice_numbers():

@@ -13,7 +13,8 @@ def parameters(**changes):
     """Every term present, with figures of the converter's size."""
     values = dict(
         ladder=model.Ladder(1.0, 1.6, TAPS + 0.2e-3 * np.sin(np.arange(31)), 2.25, 2.0,
-                            np.full(31, 2e-12), np.full(31, 1e-3), np.zeros(31)),
+                            np.stack([np.full(31, 8e-12), np.full(31, 1e-11), np.zeros(31)]),
+                            np.full(31, 3e-3), np.zeros(31)),
         input=model.Input(50.0, np.array([0.9, 1.7]), np.array([1.0e-12, 1.4e-12])),
         preamp=model.Preamp(7.0, (800e6, 3e9), TRANSFER_INPUT, 0.6 * np.tanh(7 * TRANSFER_INPUT / 0.6)),
         latch=model.Latch(37e-12, 1e-3, 261e-12, 0.9e-9),
@@ -100,7 +101,7 @@ def test_input_capacitance_filters_the_sine():
 def test_equal_kickback_follows_the_ladder_parabola():
     # every slice drawing the same charge moves tap k by R k (32 - k) / 2 times the current
     charge, window = 1e-15, 1e-10
-    ladder = model.Ladder(1.0, 1.6, TAPS, 2.25, 1e-9, np.zeros(31), np.zeros(31), np.zeros(31))
+    ladder = model.Ladder(1.0, 1.6, TAPS, 2.25, 1e-9, np.zeros((3, 31)), np.zeros(31), np.zeros(31))
     comparator = model.Comparator((0.0, 0.0), 0.0, 0.0, charge, charge, charge, window)
     chosen = parameters(ladder=ladder, comparator=comparator).only("kickback")
     shift = model.kickback(chosen, np.zeros(31))

@@ -55,12 +55,12 @@ class ArrayFigures:
     source_resistance: float        # Ohm, each reference source in the fixture
     input_levels: np.ndarray        # V
     input_capacitance: np.ndarray   # F, at the vin pin, clk high, at FREQUENCY
-    slope_coupling: np.ndarray      # s, taps 1..31
+    slope_coupling: np.ndarray      # (3, 31): s, s/V, s/V^2, the slope's coefficient as a polynomial in the level
     level_coupling: np.ndarray      # V/V
     coupling_constant: np.ndarray   # V
     coupling_residual: float        # V rms, every tap and edge
     coupling_peak: float            # V, largest deviation from the operating point
-    cross_residual: float           # V rms, the same fit with slope x level and slope x level^2 added
+    linear_residual: float          # V rms, the fit with a constant slope coefficient, for comparison
     capacitance_below: float        # largest relative move of any level's C a decade below FREQUENCY
     capacitance_above: float        # and a decade above
 
@@ -83,9 +83,11 @@ class ArrayFigures:
             ("input_capacitance_decade_below", self.capacitance_below, ".4f"),
             ("input_capacitance_decade_above", self.capacitance_above, ".4f"),
             ("input_capacitance_frequency_mhz", FREQUENCY * 1e-6, ".2f"),
-            ("slope_coupling_tap16_ps", self.slope_coupling[middle] * 1e12, ".4f"),
-            ("slope_coupling_min_ps", np.min(self.slope_coupling) * 1e12, ".4f"),
-            ("slope_coupling_max_ps", np.max(self.slope_coupling) * 1e12, ".4f"),
+            ("slope_coupling_tap16_ps", self.slope_coupling[0, middle] * 1e12, ".4f"),
+            ("slope_coupling_min_ps", np.min(self.slope_coupling[0]) * 1e12, ".4f"),
+            ("slope_coupling_max_ps", np.max(self.slope_coupling[0]) * 1e12, ".4f"),
+            ("slope_level_coupling_tap16_ps_per_v", self.slope_coupling[1, middle] * 1e12, ".4f"),
+            ("slope_square_coupling_tap16_ps_per_v2", self.slope_coupling[2, middle] * 1e12, ".4f"),
             ("level_coupling_tap16", self.level_coupling[middle], ".5f"),
             ("level_coupling_min", np.min(self.level_coupling), ".5f"),
             ("level_coupling_max", np.max(self.level_coupling), ".5f"),
@@ -93,7 +95,7 @@ class ArrayFigures:
             ("coupling_constant_min_mv", np.min(self.coupling_constant) * 1e3, ".4f"),
             ("coupling_constant_max_mv", np.max(self.coupling_constant) * 1e3, ".4f"),
             ("coupling_residual_mv", self.coupling_residual * 1e3, ".4f"),
-            ("coupling_residual_cross_mv", self.cross_residual * 1e3, ".4f"),
+            ("coupling_residual_linear_mv", self.linear_residual * 1e3, ".4f"),
             ("coupling_peak_mv", self.coupling_peak * 1e3, ".4f"),
             ("coupling_peak_lsb", self.coupling_peak / lsb, ".4f"),
         ]
@@ -166,32 +168,29 @@ def least_squares(columns, deviation):
     return coefficients, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def fit_coupling(deviation, level, slope, mid_scale=MID_SCALE):
-    """Least-squares fit of each tap's deviation to slope, level and a constant.
+def fit_coupling(deviation, level, slope, mid_scale=MID_SCALE, linear=False):
+    """Least-squares fit of each tap's deviation at the sampling edges.
 
+    deviation_k = (a0_k + a1_k x + a2_k x^2) dv/dt + b_k x + c_k, with x the
+    pin's level from mid-scale. The slope's coefficient follows the level
+    because the pairs that couple the input into the ladder steer with it.
     deviation has shape (edges, taps); level and slope are the pin's at each
-    edge. Returns the three coefficients of every tap and the rms residual
-    over every tap and edge.
+    edge. Returns a of shape (3, taps), b, c and the rms residual over every
+    tap and edge; linear keeps a constant slope coefficient (a1 = a2 = 0).
     """
     deviation = np.asarray(deviation, dtype=float)
     level, slope = np.asarray(level, dtype=float), np.asarray(slope, dtype=float)
     if deviation.ndim != 2 or deviation.shape[0] != level.size or level.size != slope.size:
         raise ValueError(f"deviation of shape {deviation.shape} against {level.size} levels and {slope.size} slopes")
-    if level.size < 4:
-        raise ValueError(f"{level.size} edges cannot fit three coefficients with a residual")
-    columns = np.stack([slope, level - mid_scale, np.ones_like(level)], axis=1)
+    offset = level - mid_scale
+    columns = [slope] if linear else [slope, slope * offset, slope * offset ** 2]
+    columns = np.stack(columns + [offset, np.ones_like(offset)], axis=1)
+    if level.size <= columns.shape[1]:
+        raise ValueError(f"{level.size} edges cannot fit {columns.shape[1]} coefficients with a residual")
     coefficients, residual = least_squares(columns, deviation)
-    return coefficients[0], coefficients[1], coefficients[2], residual
-
-
-def cross_residual(deviation, level, slope, mid_scale=MID_SCALE):
-    """Residual of the fit with the slope's coupling allowed to follow the level to second order."""
-    offset = np.asarray(level, dtype=float) - mid_scale
-    slope = np.asarray(slope, dtype=float)
-    if offset.size < 6:
-        raise ValueError(f"{offset.size} edges cannot fit five coefficients with a residual")
-    columns = np.stack([slope, offset, np.ones_like(offset), slope * offset, slope * offset ** 2], axis=1)
-    return least_squares(columns, np.asarray(deviation, dtype=float))[1]
+    slope_terms = np.zeros((3, deviation.shape[1]))
+    slope_terms[:columns.shape[1] - 2] = coefficients[:-2]
+    return slope_terms, coefficients[-2], coefficients[-1], residual
 
 
 def _parameters():
@@ -301,7 +300,7 @@ def measure(run):
     deviation = np.stack([waves.sample(tap, edges) for tap in taps], axis=1) - operating
     level, slope = pin_slope(waves.time, waves["vin"], edges)
     slope_coupling, level_coupling, constant, residual = fit_coupling(deviation, level, slope)
-    cross = cross_residual(deviation, level, slope)
+    linear = fit_coupling(deviation, level, slope, linear=True)[3]
 
     return ArrayFigures(
         vrefn=float(vrefn), vrefp=float(vrefp), taps=operating,
@@ -310,7 +309,7 @@ def measure(run):
         input_levels=LEVELS.copy(), input_capacitance=capacitance,
         slope_coupling=slope_coupling, level_coupling=level_coupling, coupling_constant=constant,
         coupling_residual=residual, coupling_peak=float(np.max(np.abs(deviation))),
-        cross_residual=cross, capacitance_below=below, capacitance_above=above)
+        linear_residual=linear, capacitance_below=below, capacitance_above=above)
 
 
 def main():
