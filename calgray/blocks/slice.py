@@ -46,13 +46,19 @@ class Regeneration:
     residual: float             # s, rms distance of the fitted points from the line
     large_error: float          # s, distance of the 10 mV point from the line
 
+    @property
+    def local_tau(self):
+        """Slope between neighbouring overdrives, s, which a straight line keeps equal."""
+        return -np.diff(self.times) / np.diff(np.log(self.overdrives))
+
 
 @dataclass
 class Kickback:
     above: float                # C per slice, positive when drawn out of the tap node
     balanced: float
     below: float
-    window: float               # s, clk falling to the balanced decision
+    window: float               # s, clk falling to the balanced decision, or to clk rising without one
+    balanced_decided: bool      # the balanced latch decided before clk rose
     above_evaluation: float     # C per slice, clk falling to clk rising
     balanced_evaluation: float
     below_evaluation: float
@@ -317,8 +323,9 @@ def _offset_run(run, name, header, centres):
                 ("tap31", "vin8_step", _split(run, "xrow8", 3), centres[1], RESOLUTION)]
 
     # Only the sign of the split is read. 20 uV from the trip point the latch
-    # has split by a tenth of a volt 0.5 ns after the edge at tt.
-    transient = f"tran 10p {CLOCK_FALL + 0.7e-9}"
+    # has split by a tenth of a volt 0.5 ns after the edge at tt, and by less
+    # than 10 mV 0.7 ns after it at ss_m20C_1v71.
+    transient = f"tran 10p {CLOCK_FALL + 0.9e-9}"
     results, found = _search(run, name, "Slice offsets at taps 1 and 31 by bisection", body, saves,
                              searches, transient, keep=keep, tail=tail, header=header)
     for key in ("tap1_node", "tap31_node"):
@@ -373,7 +380,9 @@ def regeneration(run):
     ])
     vectors = ["v(clk)", "v(clk_buf)", "v(clk_late)", f"v({latp})", f"v({latn})"]
     saves = vectors + [f"v({tap})", "i(vclk_meter)"]
-    stop = CLOCK_FALL + 1.2e-9
+    # The run ends before clk_buf rises at ff_85C_1v89, and gives a latch a
+    # few uV from its trip point time to decide at ss_m20C_1v71.
+    stop = CLOCK_FALL + 1.4e-9
     transient = f"tran 5p {stop}"
     ideal = 1.0 + LSB
 
@@ -479,7 +488,7 @@ def kickback(run):
     searches = [("trip", "vin1_step", _split(run, "xrow1", 1), 0.0, 10e-6)]
     keep = [("segment_current", "i(vsegment_b)[0]")]
     results, found = _search(run, "kickback", "Slice kick-back into a tap held at 1.3 V", body, saves, searches,
-                             f"tran 5p {CLOCK_FALL + 0.7e-9}", keep=keep, tail=tail)
+                             f"tran 5p {CLOCK_FALL + 0.9e-9}", keep=keep, tail=tail)
     if not found.get("segment_current"):
         raise SimulationError("kickback: no segment current printed")
     resistance = 0.01 / found["segment_current"]
@@ -494,8 +503,17 @@ def kickback(run):
         if rising.size == 0:
             raise SimulationError(f"{waves.source}: clk does not rise after it falls")
         windows[case] = (waves, falling, rising[0])
-    balanced, _, _ = windows["balanced"]
-    window, _ = decision_time(balanced, "clk1", latp, latn, run.vdd)
+    # A latch held within microvolts of its trip point may still be balanced
+    # when clk rises at ss_m20C_1v71, and then the window is the whole
+    # evaluation.
+    balanced, falling, rising = windows["balanced"]
+    split = Waveforms(balanced.time, {"split": np.abs(balanced[latp] - balanced[latn])}, balanced.source)
+    decided = split["split"].max() > run.vdd / 2
+    if decided:
+        decision = split.edges("split", run.vdd / 2, rising=True)
+        decision = decision[decision > falling]
+        decided = decision.size > 0 and decision[0] < rising
+    window = float(decision[0] - falling) if decided else float(rising - falling)
     for case, (waves, falling, rising) in windows.items():
         charges[case] = charge(waves, currents, falling, falling + window) / 4
         evaluation_charges[case] = charge(waves, currents, falling, rising) / 4
@@ -503,7 +521,7 @@ def kickback(run):
         current = (waves[currents[0]] + waves[currents[1]])[inside] / 4
         peaks[case] = float(current[np.argmax(np.abs(current))])
     evaluation = float(np.mean([rising - falling for _, falling, rising in windows.values()]))
-    return Kickback(charges["above"], charges["balanced"], charges["below"], window,
+    return Kickback(charges["above"], charges["balanced"], charges["below"], window, bool(decided),
                     evaluation_charges["above"], evaluation_charges["balanced"], evaluation_charges["below"],
                     evaluation, peaks["above"], peaks["balanced"], peaks["below"], results["trip"][0],
                     float(resistance))
@@ -537,6 +555,8 @@ def print_regeneration(result):
     print(f"regeneration_large_error_ps = {result.large_error * 1e12:.3f}")
     print(f"regeneration_trip_mv = {result.trip * 1e3:.5f}")
     print(f"decision_deadline_ps = {result.deadline * 1e12:.3f}")
+    for low, high, tau in zip(result.overdrives, result.overdrives[1:], result.local_tau):
+        print(f"regeneration_tau_{low * 1e6:.0f}uv_{high * 1e6:.0f}uv_ps = {tau * 1e12:.3f}")
     for overdrive, above, below in zip(result.overdrives, result.times_above, result.times_below):
         label = f"{overdrive * 1e6:.0f}uv"
         print(f"decision_time_above_{label}_ps = {above * 1e12:.3f}")
@@ -547,6 +567,7 @@ def print_kickback(result):
     for case in ("above", "balanced", "below"):
         print(f"kickback_{case}_fc = {getattr(result, case) * 1e15:.4f}")
     print(f"kickback_window_ps = {result.window * 1e12:.3f}")
+    print(f"kickback_balanced_decided = {int(result.balanced_decided)}")
     for case in ("above", "balanced", "below"):
         print(f"kickback_{case}_evaluation_fc = {getattr(result, case + '_evaluation') * 1e15:.4f}")
     print(f"kickback_evaluation_ps = {result.evaluation * 1e12:.3f}")
