@@ -161,12 +161,12 @@ def _row(index, low, high, vin, clock=None):
     lines += [f"xrow{index} vin{index} low{index} high{index} {clock} vbn{index} "
               f"t{index}_1 t{index}_2 t{index}_3 t{index}_4 vdd 0 comparator_row",
               f"Cwire_vbn{index} vbn{index} 0 100f"]
-    lines += [f"Ct{index}_{slice} t{index}_{slice} 0 22f" for slice in range(1, 5)]
+    lines += [f"Ct{index}_{number} t{index}_{number} 0 22f" for number in range(1, 5)]
     return "\n".join(lines)
 
 
-def _split(run, row, slice):
-    return f"v({run.inner(row, f'xslice{slice}', 'latp')}) - v({run.inner(row, f'xslice{slice}', 'latn')})"
+def _split(run, row, number):
+    return f"v({run.inner(row, f'xslice{number}', 'latp')}) - v({run.inner(row, f'xslice{number}', 'latn')})"
 
 
 def _bisection(name, source, split, centre, resolution):
