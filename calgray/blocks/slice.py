@@ -572,7 +572,7 @@ def print_kickback(result):
         print(f"kickback_{case}_evaluation_fc = {getattr(result, case + '_evaluation') * 1e15:.4f}")
     print(f"kickback_evaluation_ps = {result.evaluation * 1e12:.3f}")
     print(f"kickback_trip_mv = {result.trip * 1e3:.5f}")
-    print(f"segment_resistance_ohm = {result.segment_resistance:.4f}")
+    print(f"kickback_segment_resistance_ohm = {result.segment_resistance:.4f}")
     for case in ("above", "balanced", "below"):
         shift = result.tap_shift(getattr(result, case), result.window)
         print(f"kickback_tap16_shift_{case}_uv = {shift * 1e6:.3f}")
