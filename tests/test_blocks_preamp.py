@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from calgray.blocks.preamp import bandwidth, fit_error, fit_poles, log_interpolate, transfer_slope, two_pole
+from calgray.blocks.preamp import (bandwidth, fit_error, fit_poles, log_interpolate, merge_sweeps, transfer_slope,
+                                   two_pole)
 
 FREQUENCY = np.logspace(6, np.log10(20e9), 173)
 
@@ -59,3 +60,16 @@ def test_log_interpolation():
     assert log_interpolate(frequency, np.array([1.0, 0.1, 0.01]), np.sqrt(10) * 1e5) == pytest.approx(np.sqrt(0.1))
     with pytest.raises(ValueError, match="outside"):
         log_interpolate(frequency, np.ones(3), 1e8)
+
+
+def test_fine_sweep_replaces_the_middle_of_the_coarse_one():
+    coarse_input = np.arange(-0.3, 0.3 + 1e-9, 0.02)
+    fine_input = np.arange(-0.06, 0.06 + 1e-9, 0.005)
+    coarse = {"transfer_input": coarse_input, "transfer_output": 7 * coarse_input + 1}
+    fine = {"transfer_input": fine_input, "transfer_output": 7 * fine_input}
+    transfer_input, transfer_output = merge_sweeps([coarse, fine], span=0.06)
+    assert np.all(np.diff(transfer_input) > 0)
+    assert transfer_input[0] == pytest.approx(-0.3) and transfer_input[-1] == pytest.approx(0.3)
+    middle = np.abs(transfer_input) <= 0.06 + 1e-9
+    assert np.count_nonzero(middle) == fine_input.size
+    assert np.allclose(transfer_output[middle], 7 * transfer_input[middle])

@@ -11,8 +11,10 @@ ROW, SLICE, TAP = "xrow4", "xslice4", "tap16"
 FIT_STOP = 3e9          # Hz, top of the two-pole fit
 ERROR_STOP = 2e9        # Hz, top of the band the fit error is judged over
 SWEEP_SPAN = 0.3        # V each side of the tap
-SWEEP_STEP = 2.5e-3     # V
-SLOPE_SPAN = 5e-3       # V each side of balance for the DC slope
+SWEEP_STEP = 20e-3      # V
+FINE_SPAN = 60e-3       # V each side of the tap, swept again in fine steps
+FINE_STEP = 5e-3        # V
+SLOPE_SPAN = 10e-3      # V each side of balance for the DC slope
 GAIN_TOLERANCE = 0.02   # DC slope against the AC gain
 DENSITY_FREQUENCY = 1e6
 
@@ -98,6 +100,16 @@ def transfer_slope(transfer_input, transfer_output, span=SLOPE_SPAN):
     return float(np.polyfit(transfer_input[near], np.asarray(transfer_output)[near], 1)[0])
 
 
+def merge_sweeps(sweeps, span=FINE_SPAN):
+    """One transfer, ascending, from a coarse sweep and a fine one whose span replaces the coarse points."""
+    coarse, fine = sweeps
+    outside = np.abs(coarse["transfer_input"]) > span + 1e-9
+    transfer_input = np.concatenate([coarse["transfer_input"][outside], fine["transfer_input"]])
+    transfer_output = np.concatenate([coarse["transfer_output"][outside], fine["transfer_output"]])
+    order = np.argsort(transfer_input)
+    return transfer_input[order], transfer_output[order]
+
+
 def log_interpolate(frequency, values, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise ValueError(f"{at:.3g} Hz lies outside the sweep from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
@@ -179,12 +191,21 @@ wrdata ac.txt response_re response_im
 destroy all
 
 * DC TRANSFER
+* Every point of a DC sweep of the whole ladder is slow here, so the span
+* is swept coarsely and the middle again in fine steps.
 let sweep_start = tap_v - {SWEEP_SPAN}
 let sweep_stop = tap_v + {SWEEP_SPAN} + {SWEEP_STEP / 2}
 dc vin $&sweep_start $&sweep_stop {SWEEP_STEP}
 let transfer_input = v(vin) - v({TAP})
 let transfer_output = v({outp}) - v({outn})
-wrdata transfer.txt transfer_input transfer_output
+wrdata transfer_coarse.txt transfer_input transfer_output
+destroy all
+let sweep_start = tap_v - {FINE_SPAN}
+let sweep_stop = tap_v + {FINE_SPAN} + {FINE_STEP / 2}
+dc vin $&sweep_start $&sweep_stop {FINE_STEP}
+let transfer_input = v(vin) - v({TAP})
+let transfer_output = v({outp}) - v({outn})
+wrdata transfer_fine.txt transfer_input transfer_output
 destroy all
 
 * NOISE AT BALANCE
@@ -229,9 +250,10 @@ def measure(run):
     error = fit_error(frequency, response, fitted_gain, poles)
 
     # DC TRANSFER
-    dc = read_wrdata(run.folder / "transfer.txt", ["transfer_input", "transfer_output"])
-    transfer_input, transfer_output = dc["transfer_input"], dc["transfer_output"]
-    if transfer_input.min() > -SWEEP_SPAN + SWEEP_STEP or transfer_input.max() < SWEEP_SPAN - SWEEP_STEP:
+    transfer_input, transfer_output = merge_sweeps(
+        [read_wrdata(run.folder / f"transfer_{name}.txt", ["transfer_input", "transfer_output"])
+         for name in ("coarse", "fine")])
+    if transfer_input.min() > -SWEEP_SPAN + 1e-3 or transfer_input.max() < SWEEP_SPAN - 1e-3:
         raise SimulationError(f"the DC sweep covers {transfer_input.min():.3f} to {transfer_input.max():.3f} V "
                               f"about the tap, short of +-{SWEEP_SPAN} V")
     slope = transfer_slope(transfer_input, transfer_output)
