@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 VENV := build/venv
 
-.PHONY: all netlist layout venv test demo fault-metastable linearity-check late-decision-margin clean
+.PHONY: all netlist layout venv test demo fault-metastable linearity-check late-decision-margin doc/model_transitions.png clean
 
 all: netlist layout
 
@@ -121,6 +121,13 @@ late-decision-margin: netlist venv
 # The plot needs the klayout Python module, which $(PYTHON_EXE) has.
 doc/comparator_row.png: build/layout/comparator_row.gds layout/plot_row.py
 	$(PYTHON_EXE) layout/plot_row.py $< $@
+
+# MODEL AGAINST THE TRANSISTOR RAMP
+# Drawn from the model_match run that `make test` leaves in build/signoff.
+MODEL_MATCH_RUN ?= build/signoff/calgray/spec/model_match
+
+doc/model_transitions.png: benches/plot_model.py venv
+	$(VENV)/bin/python benches/plot_model.py $(MODEL_MATCH_RUN) $@
 
 clean:
 	rm -rf build

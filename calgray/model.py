@@ -1,4 +1,5 @@
-from dataclasses import dataclass, field, replace
+import json
+from dataclasses import asdict, dataclass, field, fields, replace
 
 import numpy as np
 from scipy import signal
@@ -7,16 +8,17 @@ from calgray import measure
 
 COMPARATORS = 31
 SEGMENTS = 32
-MID_SCALE = 1.3                  # V, the input's centre and the coupling fit's origin
+MID_SCALE = 1.3                  # V, the origin of the coupling fit's level
 GRAY = [code ^ (code >> 1) for code in range(SEGMENTS)]
 
 # error terms, each switched on or off as a whole
 TERMS = ("ladder", "coupling", "kickback", "input", "preamp", "offset", "noise", "metastability")
 
-# sine of the SNDR figure: near Nyquist, coherent, the sine bench's amplitude
+# sine of the SNDR figure: near Nyquist, coherent, 15.5 LSB about the middle
+# of the reference pins (-0.27 dBFS), so that offsets do not clip it
 SAMPLES = 4096
 CYCLES = 1951
-AMPLITUDE = 0.29
+AMPLITUDE_LSB = 15.5
 DRAWS = 16
 
 
@@ -66,6 +68,9 @@ class Comparator:
     kick_balanced: float
     kick_below: float
     kick_window: float           # s, sampling edge to the decision
+    input_kick_above: float      # C drawn from vin by one slice in the window
+    input_kick_balanced: float
+    input_kick_below: float
 
 
 @dataclass(frozen=True)
@@ -92,6 +97,31 @@ class Parameters:
     @property
     def lsb(self):
         return (self.ladder.vrefp - self.ladder.vrefn) / SEGMENTS
+
+    def save(self, path):
+        """Write every figure to a JSON file, arrays as lists."""
+        def plain(value):
+            if isinstance(value, dict):
+                return {key: plain(item) for key, item in value.items()}
+            if isinstance(value, (np.ndarray, tuple, list)):
+                return np.asarray(value, dtype=float).tolist()
+            return value
+        content = plain({part.name: asdict(getattr(self, part.name)) for part in fields(self)
+                         if part.name not in ("period", "terms")})
+        content["period"] = self.period
+        content["terms"] = sorted(self.terms)
+        path.write_text(json.dumps(content, indent=1))
+
+    @classmethod
+    def load(cls, path):
+        content = json.loads(path.read_text())
+        parts = {"ladder": Ladder, "input": Input, "preamp": Preamp, "latch": Latch, "comparator": Comparator}
+        values = {name: kind(**{key: np.asarray(item) if isinstance(item, list) else item
+                                for key, item in content[name].items()})
+                  for name, kind in parts.items()}
+        values["preamp"] = replace(values["preamp"], poles=tuple(values["preamp"].poles))
+        values["comparator"] = replace(values["comparator"], offset_nominal=tuple(values["comparator"].offset_nominal))
+        return cls(**values, period=content["period"], terms=frozenset(content["terms"]))
 
     def only(self, *terms):
         return replace(self, terms=frozenset(terms))
@@ -143,24 +173,41 @@ def ladder_impedance(ladder):
     return np.linalg.inv(conductance)[1:-1, 1:-1]
 
 
+def kick_charge(steering, above, balanced, below):
+    """Charge one slice draws at its edge, from its preamp's steering s (-1 below, 0 balanced, +1 above).
+
+    Q = Q_bal + s (Q_above - Q_below)/2 + s^2 ((Q_above + Q_below)/2 - Q_bal) passes
+    through the three measured charges.
+    """
+    steering = np.asarray(steering, dtype=float)
+    return balanced + steering * (above - below) / 2 + steering ** 2 * ((above + below) / 2 - balanced)
+
+
 def kickback(parameters, steering):
     """Shift of every tap while the latches decide, from the charge each slice draws at its edge.
 
-    Slice j draws Q_j from its tap over the window, and Q_j follows its preamp's
-    steering s_j (-1 below, 0 balanced, +1 above) through the three measured
-    charges: Q = Q_bal + s (Q_above - Q_below)/2 + s^2 ((Q_above + Q_below)/2 - Q_bal).
-    The ladder turns the currents Q_j/window into shift_k = -sum_j Z[k, j] Q_j / window
-    (Design review, DR20 and DR21).
+    Slice j draws Q_j from its tap over the window, and the ladder turns the
+    currents Q_j/window into shift_k = -sum_j Z[k, j] Q_j / window, the mean
+    over the window whatever the taps' capacitance (Design review, DR20 and DR21).
     """
     steering = np.asarray(steering, dtype=float)
     if "kickback" not in parameters.terms:
         return np.zeros(steering.shape)
     comparator = parameters.comparator
-    charge = (comparator.kick_balanced
-              + steering * (comparator.kick_above - comparator.kick_below) / 2
-              + steering ** 2 * ((comparator.kick_above + comparator.kick_below) / 2 - comparator.kick_balanced))
-    current = charge / comparator.kick_window
-    return -current @ ladder_impedance(parameters.ladder).T
+    charge = kick_charge(steering, comparator.kick_above, comparator.kick_balanced, comparator.kick_below)
+    return -(charge / comparator.kick_window) @ ladder_impedance(parameters.ladder).T
+
+
+def input_kickback(parameters, steering):
+    """Shift of the vin pin while the latches decide: every slice draws Q_j from vin
+    at its edge, and the source resistance turns the sum into -R sum_j Q_j / window."""
+    steering = np.asarray(steering, dtype=float)
+    if "kickback" not in parameters.terms:
+        return np.zeros(steering.shape[:-1])
+    comparator = parameters.comparator
+    charge = kick_charge(steering, comparator.input_kick_above, comparator.input_kick_balanced,
+                         comparator.input_kick_below)
+    return -parameters.input.source_resistance * charge.sum(axis=-1) / comparator.kick_window
 
 
 # INPUT
@@ -286,28 +333,47 @@ def decode(thermometer_code):
 
 # CONVERSION
 
-def convert(parameters, source, samples, rng=None, noise=True, warmup=8, oversampling=64):
-    """Codes of `samples` conversions of the source vs(t), sampled at t = n * period.
+@dataclass(frozen=True)
+class Tracked:
+    """The pin's level and slope at every sampling instant, and the pin on the model's time grid."""
+    pin: np.ndarray
+    step: float
+    instants: np.ndarray         # indices into pin
+    level: np.ndarray
+    slope: np.ndarray
 
-    source is a function of time in seconds. rng draws the offsets and, with
-    noise, the comparator noise of every conversion; without rng the offsets
-    are the mismatch-free ones and there is no noise.
+
+def track(parameters, source, samples, warmup=8, oversampling=64):
+    """The input at the pin for `samples` conversions of the source vs(t), sampled at t = n * period.
+
+    source is a function of time in seconds; the warm-up lets the input and
+    the preamp settle before the first sample.
     """
     step = parameters.period / oversampling
     times = (np.arange((samples + warmup) * oversampling) - warmup * oversampling) * step
     pin = pin_voltage(parameters, source(times), step)
     slope = np.gradient(pin, step)
     instants = np.arange(warmup, warmup + samples) * oversampling
-    level, edge_slope = pin[instants], slope[instants]
+    return Tracked(pin, step, instants, pin[instants], slope[instants])
 
+
+def decide(parameters, tracked, rng=None, noise=True):
+    """Codes of the tracked input. rng draws the offsets and, with noise, the
+    comparator noise of every conversion; without rng the offsets are the
+    mismatch-free ones and there is no noise."""
     comparator_offsets = offsets(parameters, rng)
-    difference = pin[None, :] - (taps(parameters) + comparator_offsets)[:, None]
-    overdrive = preamp(parameters, difference, step)[:, instants].T
-    overdrive = overdrive - coupling(parameters, level, edge_slope)
-    overdrive = overdrive - kickback(parameters, steering(parameters, difference[:, instants].T))
+    difference = tracked.pin[None, :] - (taps(parameters) + comparator_offsets)[:, None]
+    overdrive = preamp(parameters, difference, tracked.step)[:, tracked.instants].T
+    overdrive = overdrive - coupling(parameters, tracked.level, tracked.slope)
+    pairs = steering(parameters, difference[:, tracked.instants].T)
+    overdrive = overdrive - kickback(parameters, pairs) + input_kickback(parameters, pairs)[..., None]
     if noise and rng is not None and "noise" in parameters.terms:
         overdrive = overdrive - parameters.comparator.noise * rng.standard_normal(overdrive.shape)
     return decode(thermometer(parameters, overdrive))
+
+
+def convert(parameters, source, samples, rng=None, noise=True):
+    return decide(parameters, track(parameters, source, samples), rng, noise)
 
 
 def static_codes(parameters, levels, comparator_offsets=None):
@@ -319,7 +385,8 @@ def static_codes(parameters, levels, comparator_offsets=None):
     overdrive = (transfer(parameters, difference) / parameters.preamp.gain
                  if "preamp" in parameters.terms else difference)
     overdrive = overdrive - coupling(parameters, levels, np.zeros_like(levels))
-    overdrive = overdrive - kickback(parameters, steering(parameters, difference))
+    pairs = steering(parameters, difference)
+    overdrive = overdrive - kickback(parameters, pairs) + input_kickback(parameters, pairs)[..., None]
     return decode(thermometer(parameters, overdrive))
 
 
@@ -340,31 +407,40 @@ def transitions(parameters, resolution=1e-7):
 
 # SNDR
 
-def sine_source(parameters, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE):
+def sine_source(parameters, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE_LSB):
+    """A coherent sine of `amplitude` LSB about the middle of the reference pins."""
     frequency = cycles / (samples * parameters.period)
-    return lambda time: MID_SCALE + amplitude * np.sin(2 * np.pi * frequency * time)
+    centre = 0.5 * (parameters.ladder.vrefn + parameters.ladder.vrefp)
+    return lambda time: centre + amplitude * parameters.lsb * np.sin(2 * np.pi * frequency * time)
 
 
-def sine_codes(parameters, seed=None, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE):
+def sine_codes(parameters, seed=None, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE_LSB, tracked=None):
     rng = None if seed is None else np.random.default_rng(seed)
-    return convert(parameters, sine_source(parameters, cycles, samples, amplitude), samples, rng)
+    if tracked is None:
+        tracked = track(parameters, sine_source(parameters, cycles, samples, amplitude), samples)
+    return decide(parameters, tracked, rng)
 
 
-def sndr(parameters, draws=DRAWS, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE):
+def sndr(parameters, draws=DRAWS, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE_LSB):
     """SNDR in dB of the near-Nyquist sine for the fixed seeds 1..draws."""
-    return np.array([measure.sndr(sine_codes(parameters, seed, cycles, samples, amplitude), cycles)
+    tracked = track(parameters, sine_source(parameters, cycles, samples, amplitude), samples)
+    return np.array([measure.sndr(sine_codes(parameters, seed, cycles, samples, amplitude, tracked), cycles)
                      for seed in range(1, draws + 1)])
 
 
-def budget(parameters, seed=1, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE):
-    """Noise power of each term alone over the ideal quantisation, in LSB squared.
+def budget(parameters, seed=1, cycles=CYCLES, samples=SAMPLES, amplitude=AMPLITUDE_LSB):
+    """Noise of each term alone over the ideal quantisation, in LSB squared.
 
-    Returns the quantisation noise of the ideal converter and a dictionary of
-    the excess that each term adds with every other term off.
+    Each term's noise is referred to the ideal converter's carrier, so a term
+    that shrinks the signal counts as much as one that adds noise. Returns the
+    quantisation noise of the ideal converter and a dictionary of the excess
+    that each term adds with every other term off.
     """
+    carrier, quantisation = measure.sine_powers(sine_codes(parameters.only(), seed, cycles, samples, amplitude),
+                                                cycles)
+
     def noise_power(terms):
         codes = sine_codes(parameters.only(*terms), seed, cycles, samples, amplitude)
-        return measure.sine_powers(codes, cycles)[1]
+        return carrier / 10 ** (measure.sndr(codes, cycles) / 10)
 
-    quantisation = noise_power(())
-    return quantisation, {term: noise_power((term,)) - quantisation for term in parameters.terms}
+    return quantisation, {term: noise_power((term,)) - quantisation for term in sorted(parameters.terms)}

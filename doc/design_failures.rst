@@ -222,3 +222,15 @@ Probes into the drawn row
 -------------------------
 
 signoff gives a deck's probes the extraction's flat names where the drawn row is instantiated in the deck itself, as in preamp_ac and offset, but not where it sits inside calgray. The metastable bench lost a 19-minute run at tt_27C_1v80 to `no such vector as v(xdut.xarray.xrow4.xslice4.latp)`, so it now probes xslice4_latp and xslice4_latn, the flat names. The linearity script writes its own decks, so it reads signoff's netlist, and where the row comes extracted it leaves out the row's schematic levels and uses the flat names.
+
+Input capacitance of the drawn row
+----------------------------------
+
+The model bench reads 2.16 pF at the vin pin with vin at mid-scale, 1.82 pF at the lowest level and 2.79 pF at the highest (AC at 190.6 MHz, tt_27C_1v80, extracted row), against the plan's 1.5 pF and the 1.66 pF of the schematic. The extraction adds the wiring of every pair's gate and of the vin bus. With the 50 Ω source the term costs 0.007 LSB² in the model's budget at tt_27C_1v80, within the plan's 0.008 LSB² for the whole delay term, but the preamplifier's own signal-dependent delay costs 0.022 LSB² against the same 0.008. The model's SNDR still holds the specification's 28 dB and its 29.5 dB stretch at every corner (Error model).
+
+The model's first transitions
+-----------------------------
+
+The first model took the offset of a slice from a row whose input sees four slices through 50 Ω, and had no term for the charge that the 31 slices draw from vin at their edge. Against the transistor ramp its transitions sat 0.061 LSB low on average, and 0.148 LSB at worst against a resolution of 0.067 LSB (`signoff sim` of model_match at tt_27C_1v80 outside CI, on the working tree that became the model's first commit). A slice draws 0.42 to 0.50 fC from vin between its edge and its decision, and 31 of them through 50 Ω lower the pin by about 0.9 mV over that time, so every trip point moves up. The model now carries that input kick-back beside the ladder's. With the same ramp and block figures it gave 0.097 LSB at worst and −0.009 LSB on average, the rest being the ramp's step.
+
+A fit of each tap's disturbance to the input's slope, its level and a constant left 0.48 mV rms against a peak of 3.8 mV at tt_27C_1v80, with a structure that followed the product of slope and level. The pairs that couple the input into the ladder steer with the level, so the slope's coefficient is now a quadratic in the level, which leaves 0.18 mV.

@@ -18,13 +18,14 @@ def parameters(**changes):
         input=model.Input(50.0, np.array([0.9, 1.7]), np.array([1.0e-12, 1.4e-12])),
         preamp=model.Preamp(7.0, (800e6, 3e9), TRANSFER_INPUT, 0.6 * np.tanh(7 * TRANSFER_INPUT / 0.6)),
         latch=model.Latch(37e-12, 1e-3, 261e-12, 0.9e-9),
-        comparator=model.Comparator((3e-3, 2e-3), 2e-3, 0.3e-3, 1e-15, 0.5e-15, 0.2e-15, 300e-12))
+        comparator=model.Comparator((3e-3, 2e-3), 2e-3, 0.3e-3, 1e-15, 0.5e-15, 0.2e-15, 300e-12,
+                                     0.5e-15, 0.4e-15, 0.6e-15))
     values.update(changes)
     return model.Parameters(**values)
 
 
 def signal_power(amplitude):
-    return (amplitude / LSB) ** 2 / 2
+    return amplitude ** 2 / 2
 
 
 # IDEAL CONVERTER
@@ -40,7 +41,7 @@ def test_ideal_model_is_an_ideal_quantiser():
 def test_ideal_sndr_is_the_quantisation_of_its_sine():
     # 6.02 N + 1.76 dB for a full-scale sine, less the sine's back-off from full scale
     sndr = model.sndr(parameters().only(), draws=1)[0]
-    expected = 6.02 * 5 + 1.76 + 20 * np.log10(model.AMPLITUDE / 0.3)
+    expected = 6.02 * 5 + 1.76 + 20 * np.log10(model.AMPLITUDE_LSB / 16)
     assert sndr == pytest.approx(expected, abs=0.35)
 
 
@@ -49,10 +50,10 @@ def test_ideal_sndr_is_the_quantisation_of_its_sine():
 def test_offsets_add_their_variance_to_the_quantisation_noise():
     # a trip moved by d LSB adds d^2 to the mean-square error of each LSB of input
     sigma = 0.25 * LSB
-    chosen = parameters(comparator=model.Comparator((0.0, 0.0), sigma, 0.0, 0, 0, 0, 1e-10)).only("offset")
+    chosen = parameters(comparator=model.Comparator((0.0, 0.0), sigma, 0.0, 0, 0, 0, 1e-10, 0, 0, 0)).only("offset")
     quantisation = model.budget(chosen)[0]
     sndr = np.mean(model.sndr(chosen, draws=16))
-    expected = 10 * np.log10(signal_power(model.AMPLITUDE) / (quantisation + (sigma / LSB) ** 2))
+    expected = 10 * np.log10(signal_power(model.AMPLITUDE_LSB) / (quantisation + (sigma / LSB) ** 2))
     assert sndr == pytest.approx(expected, abs=0.3)
 
 
@@ -91,8 +92,8 @@ def test_input_capacitance_filters_the_sine():
     step = chosen.period / 64
     time = np.arange(64 * 200) * step
     pin = model.pin_voltage(chosen, model.sine_source(chosen)(time), step)
-    settled = pin[time > 50e-9] - model.MID_SCALE
-    expected = model.AMPLITUDE / np.hypot(1, 2 * np.pi * frequency * 50.0 * capacitance)
+    settled = pin[time > 50e-9] - 1.3
+    expected = model.AMPLITUDE_LSB * LSB / np.hypot(1, 2 * np.pi * frequency * 50.0 * capacitance)
     assert np.max(np.abs(settled)) == pytest.approx(expected, rel=2e-3)
 
 
@@ -102,11 +103,19 @@ def test_equal_kickback_follows_the_ladder_parabola():
     # every slice drawing the same charge moves tap k by R k (32 - k) / 2 times the current
     charge, window = 1e-15, 1e-10
     ladder = model.Ladder(1.0, 1.6, TAPS, 2.25, 1e-9, np.zeros((3, 31)), np.zeros(31), np.zeros(31))
-    comparator = model.Comparator((0.0, 0.0), 0.0, 0.0, charge, charge, charge, window)
+    comparator = model.Comparator((0.0, 0.0), 0.0, 0.0, charge, charge, charge, window, 0, 0, 0)
     chosen = parameters(ladder=ladder, comparator=comparator).only("kickback")
     shift = model.kickback(chosen, np.zeros(31))
     k = np.arange(1, 32)
     assert shift == pytest.approx(-2.25 * k * (32 - k) / 2 * charge / window, rel=1e-6)
+
+
+def test_input_kickback_pulls_the_pin_through_the_source():
+    charge, window = 1e-15, 1e-10
+    comparator = model.Comparator((0.0, 0.0), 0.0, 0.0, 0, 0, 0, window, 2 * charge, charge, 0.0)
+    chosen = parameters(comparator=comparator).only("kickback")
+    steering = np.where(np.arange(31) < 10, 1.0, -1.0)
+    assert model.input_kickback(chosen, steering) == pytest.approx(-50.0 * 10 * 2 * charge / window)
 
 
 # METASTABILITY AND DECODING
@@ -140,6 +149,14 @@ def test_decoder_ors_two_lines():
     thermometer = np.zeros(31, dtype=bool)
     thermometer[[0, 1, 2, 4, 5]] = True
     assert model.decode(thermometer) == 5
+
+
+def test_parameters_survive_a_round_trip(tmp_path):
+    chosen = parameters().without("noise")
+    chosen.save(tmp_path / "parameters.json")
+    loaded = model.Parameters.load(tmp_path / "parameters.json")
+    assert loaded.terms == chosen.terms
+    assert np.array_equal(model.sine_codes(loaded, seed=3), model.sine_codes(chosen, seed=3))
 
 
 def test_unknown_term_is_refused():

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from functools import cached_property
@@ -91,6 +92,12 @@ class Run:
         if result.returncode != 0 or re.search(r"\berror\b", text, re.IGNORECASE):
             raise SimulationError(f"ngspice failed on {deck.name}; see {log}")
         return text
+
+
+def cpu_seconds():
+    """User and system time of this process and of every simulation it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figures(text, required=()):

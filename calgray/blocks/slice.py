@@ -14,8 +14,8 @@ NARROW = 5.12e-3                # V, half-width of the first bracket about the e
 WIDE = 4 * LSB                  # V, added on the side where a narrow bracket missed
 RESOLUTION = 40e-6              # V, bracket width at which an offset search stops
 SPLIT_FLOOR = 10e-3             # V, least latch split at which a decision is read
-OVERDRIVES = (10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 10e-3)
-FITTED = 5                      # the overdrives up to 1 mV set tau
+OVERDRIVES = (10e-6, 100e-6, 1e-3, 10e-3)
+FITTED = 3                      # the overdrives up to 1 mV set tau
 KICKBACK_TAP = 1.3
 KICKBACK_STEP = 50e-3
 CLOCK_FALL = 100e-12
@@ -68,6 +68,9 @@ class Kickback:
     below_peak: float
     trip: float                 # V, trip point of slice 1 against the shared tap
     segment_resistance: float   # Ohm, one tap_segment at this corner
+    input_above: float          # C per slice drawn from vin over the same window
+    input_balanced: float
+    input_below: float
 
     def tap_shift(self, charge, window, tap=SEGMENTS // 2, resistance=None):
         """Shift of a ladder tap when every one of the 31 slices draws charge over window."""
@@ -465,7 +468,7 @@ def kickback(run):
         "xsegment segment_a segment_b tap_segment",
         f"Vsegment_b segment_b 0 {KICKBACK_TAP - 0.01}",
     ])
-    vectors = ["v(clk1)", f"v({latp})", f"v({latn})", "i(vlow1_meter)", "i(vhigh1_meter)"]
+    vectors = ["v(clk1)", f"v({latp})", f"v({latn})", "i(vlow1_meter)", "i(vhigh1_meter)", "i(vin1_step)"]
     saves = vectors + ["i(vsegment_b)"]
     stop = CLOCK_FALL + HALF_PERIOD + 0.15e-9
 
@@ -494,7 +497,7 @@ def kickback(run):
     resistance = 0.01 / found["segment_current"]
 
     currents = ("i(vlow1_meter)", "i(vhigh1_meter)")
-    windows, charges, evaluation_charges, peaks = {}, {}, {}, {}
+    windows, charges, evaluation_charges, peaks, inputs = {}, {}, {}, {}, {}
     for case, _ in cases:
         waves = read_wrdata(run.folder / f"kickback_{case}.txt")
         falling = waves.edges("clk1", run.vdd / 2, rising=False)[0]
@@ -516,6 +519,8 @@ def kickback(run):
     window = float(decision[0] - falling) if decided else float(rising - falling)
     for case, (waves, falling, rising) in windows.items():
         charges[case] = charge(waves, currents, falling, falling + window) / 4
+        # vin1_step carries the row's input current from its negative node to its positive one
+        inputs[case] = -charge(waves, ["i(vin1_step)"], falling, falling + window) / 4
         evaluation_charges[case] = charge(waves, currents, falling, rising) / 4
         inside = (waves.time >= falling) & (waves.time <= rising)
         current = (waves[currents[0]] + waves[currents[1]])[inside] / 4
@@ -524,7 +529,7 @@ def kickback(run):
     return Kickback(charges["above"], charges["balanced"], charges["below"], window, bool(decided),
                     evaluation_charges["above"], evaluation_charges["balanced"], evaluation_charges["below"],
                     evaluation, peaks["above"], peaks["balanced"], peaks["below"], results["trip"][0],
-                    float(resistance))
+                    float(resistance), inputs["above"], inputs["balanced"], inputs["below"])
 
 
 # REPORT
@@ -566,6 +571,8 @@ def print_regeneration(result):
 def print_kickback(result):
     for case in ("above", "balanced", "below"):
         print(f"kickback_{case}_fc = {getattr(result, case) * 1e15:.4f}")
+    for case in ("above", "balanced", "below"):
+        print(f"kickback_input_{case}_fc = {getattr(result, 'input_' + case) * 1e15:.4f}")
     print(f"kickback_window_ps = {result.window * 1e12:.3f}")
     print(f"kickback_balanced_decided = {int(result.balanced_decided)}")
     for case in ("above", "balanced", "below"):
