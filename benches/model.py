@@ -65,6 +65,8 @@ def main():
     print(f"budget_total_lsb2 = {total:.5f}")
     print(f"budget_sndr_db = {10 * np.log10((model.AMPLITUDE_LSB ** 2 / 2) / total):.3f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
+    for block, seconds in blocks.cpu.items():
+        print(f"cpu_{block}_s = {seconds:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

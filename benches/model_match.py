@@ -17,7 +17,9 @@ def main():
         # The transistor ramp has no mismatch, so the model takes the
         # mismatch-free offsets and needs no seeds.
         blocks = characterise(run)
+        start = cpu_seconds()
         converted = ramp.simulate(run)
+        ramp_cpu = cpu_seconds() - start
         measured = ramp.transitions(converted, reference="source")
     except (SimulationError, ValueError, OSError) as error:
         raise SystemExit(f"model_match: {error}") from None
@@ -59,6 +61,9 @@ def main():
                              np.full(model.COMPARATORS, step / 2)])
     np.savetxt(run.folder / "transitions.csv", table, delimiter=",", fmt=["%d"] + ["%.7f"] * 5,
                header="code,transistor_v,model_v,model_sampled_v,ideal_v,half_step_v", comments="")
+    for block, seconds in blocks.cpu.items():
+        print(f"cpu_{block}_s = {seconds:.1f}")
+    print(f"cpu_ramp_s = {ramp_cpu:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -231,6 +231,6 @@ The model bench reads 2.16 pF at the vin pin with vin at mid-scale, 1.82 pF at t
 The model's first transitions
 -----------------------------
 
-The first model took the offset of a slice from a row whose input sees four slices through 50 Ω, and had no term for the charge that the 31 slices draw from vin at their edge. Against the transistor ramp its transitions sat 0.061 LSB low on average, and 0.148 LSB at worst against a resolution of 0.067 LSB (`signoff sim` of model_match at tt_27C_1v80 outside CI, on the working tree that became the model's first commit). A slice draws 0.42 to 0.50 fC from vin between its edge and its decision, and 31 of them through 50 Ω lower the pin by about 0.9 mV over that time, so every trip point moves up. The model now carries that input kick-back beside the ladder's. With the same ramp and block figures it gave 0.097 LSB at worst and −0.009 LSB on average, the rest being the ramp's step.
+The first model took the offset of a slice from a row whose input sees four slices through 50 Ω, and had no term for the charge that the 31 slices draw from vin at their edge. Against the transistor ramp its transitions sat 0.061 LSB low on average, and 0.148 LSB at worst against a resolution of 0.067 LSB (`signoff sim` of model_match at tt_27C_1v80 outside CI, before the term below was added to what became commit 0d561fa). A slice draws 0.42 to 0.50 fC from vin between its edge and its decision, and 31 of them through 50 Ω lower the pin by about 0.9 mV over that time, so every trip point moves up. The model now carries that input kick-back beside the ladder's. With the same ramp and block figures it gave 0.097 LSB at worst and −0.009 LSB on average, the rest being the ramp's step, and a fresh `signoff sim` of model_match on 0d561fa gave 0.0966 LSB.
 
 A fit of each tap's disturbance to the input's slope, its level and a constant left 0.48 mV rms against a peak of 3.8 mV at tt_27C_1v80, with a structure that followed the product of slope and level. The pairs that couple the input into the ladder steer with the level, so the slope's coefficient is now a quadratic in the level, which leaves 0.18 mV.

@@ -1,8 +1,8 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from calgray import model
 from calgray.blocks import ladder, preamp, slice
-from calgray.blocks.run import FIXTURE, SimulationError
+from calgray.blocks.run import FIXTURE, SimulationError, cpu_seconds
 
 
 @dataclass
@@ -13,6 +13,7 @@ class Blocks:
     kickback: slice.Kickback
     offsets: slice.Offsets
     source_resistance: float     # Ohm, the input source in the converter's fixture
+    cpu: dict = field(default_factory=dict)  # s, each block's simulations and their reading
 
     def parameters(self):
         array, amplifier, latch = self.array, self.preamp, self.regeneration
@@ -42,6 +43,12 @@ def input_resistance():
 
 def characterise(run, seeds=()):
     """Every block figure the model takes, simulated at the run's corner."""
-    return Blocks(array=ladder.measure(run), preamp=preamp.measure(run),
-                  regeneration=slice.regeneration(run), kickback=slice.kickback(run),
-                  offsets=slice.offsets(run, seeds), source_resistance=input_resistance())
+    cpu, figures = {}, {}
+    blocks = (("array", lambda: ladder.measure(run)), ("preamp", lambda: preamp.measure(run)),
+              ("regeneration", lambda: slice.regeneration(run)), ("kickback", lambda: slice.kickback(run)),
+              ("offsets", lambda: slice.offsets(run, seeds)))
+    for name, simulate in blocks:
+        start = cpu_seconds()
+        figures[name] = simulate()
+        cpu[name] = cpu_seconds() - start
+    return Blocks(**figures, source_resistance=input_resistance(), cpu=cpu)

@@ -1,10 +1,9 @@
 import re
-import resource
 from dataclasses import dataclass
 
 import numpy as np
 
-from calgray.blocks.run import Run, SimulationError, figures, fixture
+from calgray.blocks.run import SimulationError, figures, fixture
 from calgray.wrdata import read_wrdata
 
 SEGMENTS = 32
@@ -310,15 +309,3 @@ def measure(run):
         slope_coupling=slope_coupling, level_coupling=level_coupling, coupling_constant=constant,
         coupling_residual=residual, coupling_peak=float(np.max(np.abs(deviation))),
         linear_residual=linear, capacitance_below=below, capacitance_above=above)
-
-
-def main():
-    array = measure(Run.from_environment())
-    for line in array.lines():
-        print(line)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,10 +1,9 @@
-import resource
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from calgray.blocks.run import Run, SimulationError, figures
+from calgray.blocks.run import SimulationError, figures
 from calgray.wrdata import read_wrdata
 
 ROW, SLICE, TAP = "xrow4", "xslice4", "tap16"
@@ -269,28 +268,3 @@ def measure(run):
                          transfer_output=transfer_output, noise=printed["output_noise_v"] / gain,
                          noise_density=density, tap=printed["tap_v"], bandwidth=bandwidth(frequency, response),
                          frequency=frequency, response=response)
-
-
-def main():
-    run = Run.from_environment()
-    result = measure(run)
-    slope = transfer_slope(result.transfer_input, result.transfer_output)
-    print(f"outputs probed at {run.inner(ROW, SLICE, 'outp')} and {run.inner(ROW, SLICE, 'outn')}")
-    print(f"tap_v = {result.tap:.6f}")
-    print(f"gain = {result.gain:.4f}")
-    print(f"transfer_slope = {slope:.4f}")
-    print(f"transfer_points = {result.transfer_input.size}")
-    print(f"transfer_low_v = {result.transfer_output[0]:.5f}")
-    print(f"transfer_high_v = {result.transfer_output[-1]:.5f}")
-    print(f"bandwidth_mhz = {result.bandwidth / 1e6:.1f}")
-    print(f"pole1_mhz = {result.poles[0] / 1e6:.1f}")
-    print(f"pole2_mhz = {result.poles[1] / 1e6:.1f}")
-    print(f"fit_error = {result.fit_error:.4f}")
-    print(f"noise_uv = {result.noise * 1e6:.1f}")
-    print(f"noise_density_nv = {result.noise_density * 1e9:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
-
-if __name__ == "__main__":
-    main()

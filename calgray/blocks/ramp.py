@@ -1,11 +1,9 @@
-import argparse
-import resource
 from dataclasses import dataclass
 
 import numpy as np
 
 from calgray import measure
-from calgray.blocks.run import Run, SimulationError, fixture
+from calgray.blocks.run import SimulationError, fixture
 from calgray.wrdata import read_wrdata
 
 OUTPUTS = ["q4", "q3", "q2", "q1", "q0"]
@@ -136,42 +134,3 @@ def transitions(ramp, first=1, last=31, reference="pin"):
         else:
             placed[index] = 0.5 * (level[reached - 1] + level[reached])
     return placed
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--samples", type=int, default=SAMPLES)
-    parser.add_argument("--first", type=float, default=FIRST_LEVEL, help="source level of the first sample, V")
-    parser.add_argument("--last", type=int, default=31, help="highest transition to place")
-    arguments = parser.parse_args()
-
-    run = Run.from_environment()
-    ramp = simulate(run, arguments.samples, arguments.first)
-    placed = transitions(ramp, 1, arguments.last)
-    from_source = transitions(ramp, 1, arguments.last, "source")
-    np.savetxt(run.folder / "transitions.csv",
-               np.column_stack([np.arange(1, arguments.last + 1), placed, from_source]),
-               fmt=["%d", "%.6f", "%.6f"], delimiter=",", header="code,pin_v,source_v", comments="")
-
-    # errors from the ideal taps at the pins
-    vrefn, vrefp = ramp.vrefn.mean(), ramp.vrefp.mean()
-    lsb = (vrefp - vrefn) / 32
-    ideal = vrefn + lsb * np.arange(1, arguments.last + 1)
-    for code, (level, target) in enumerate(zip(placed, ideal), start=1):
-        print(f"transition_{code}_lsb = {(level - target) / lsb:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"samples = {ramp.codes.size}")
-    print(f"vrefn_v = {vrefn:.6f}")
-    print(f"vrefp_v = {vrefp:.6f}")
-    print(f"step_lsb = {ramp.step / LSB:.4f}")
-    print(f"half_step_lsb = {ramp.step / LSB / 2:.4f}")
-    print(f"reversals = {ramp.reversals}")
-    print(f"unplaced_transitions = {int(np.count_nonzero(np.isnan(placed)))}")
-    print(f"largest_transition_error_lsb = {np.nanmax(np.abs(placed - ideal)) / lsb:.4f}")
-    print(f"mean_transition_error_lsb = {np.nanmean(placed - ideal) / lsb:.4f}")
-    print(f"pin_below_source_mv = {np.mean(ramp.source - ramp.level) * 1e3:.3f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-
-
-if __name__ == "__main__":
-    main()

@@ -1,10 +1,8 @@
-import argparse
-import resource
 from dataclasses import dataclass
 
 import numpy as np
 
-from calgray.blocks.run import Run, SimulationError, figures
+from calgray.blocks.run import SimulationError, figures
 from calgray.wrdata import Waveforms, read_wrdata
 
 LSB = 0.6 / 32                  # V, ideal step of the ladder between 1.0 and 1.6 V
@@ -534,11 +532,6 @@ def kickback(run):
 
 # REPORT
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def print_offsets(result):
     for index, tap in enumerate(TAPS):
         print(f"slice_offset_nominal_tap{tap}_mv = {result.nominal[index] * 1e3:.5f}")
@@ -590,29 +583,3 @@ def print_kickback(result):
         print(f"kickback_{case}_peak_ua = {peak * 1e6:.3f}")
         shift = tap_shift(peak, 1.0, SEGMENTS // 2, result.segment_resistance)
         print(f"kickback_tap16_peak_shift_{case}_uv = {shift * 1e6:.3f}")
-
-
-def main():
-    parser = argparse.ArgumentParser(description="Slice offsets, regeneration and kick-back at signoff's corner")
-    parser.add_argument("--seeds", type=int, default=8, help="mismatch seeds 1..N for the offsets (0 for none)")
-    parser.add_argument("--only", choices=["offsets", "regeneration", "kickback"], action="append")
-    arguments = parser.parse_args()
-    run = Run.from_environment()
-    parts = arguments.only or ["offsets", "regeneration", "kickback"]
-
-    if "offsets" in parts:
-        start = _cpu()
-        print_offsets(offsets(run, range(1, arguments.seeds + 1)))
-        print(f"slice_offsets_cpu_s = {_cpu() - start:.1f}")
-    if "regeneration" in parts:
-        start = _cpu()
-        print_regeneration(regeneration(run))
-        print(f"slice_regeneration_cpu_s = {_cpu() - start:.1f}")
-    if "kickback" in parts:
-        start = _cpu()
-        print_kickback(kickback(run))
-        print(f"slice_kickback_cpu_s = {_cpu() - start:.1f}")
-
-
-if __name__ == "__main__":
-    main()

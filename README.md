@@ -202,7 +202,7 @@ The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to e
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs xschem, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scipy and matplotlib, which the Makefile installs in build/venv.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs xschem, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest, which the Makefile installs in build/venv.
 
 ## Set-up
 
@@ -214,6 +214,7 @@ On a fresh machine, two commands do all the set-up:
 | `make test` | netlists the schematics, draws the comparator row, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
 | `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
 | `make linearity-check` | searches two mismatch samples at each of the three corners by staircase, bisects comparators 1 and 16 in each, and records every run in doc/linearity_check.txt |
+| `make doc/model_transitions.png` | plots the model's transitions against the transistor ramp from the model_match run that `make test` left in build/signoff |
 | `make late-decision-margin` | runs the late_decision testbench at ss_m20C_1v71 with clock periods of 2.5, 2.25 and 2.0 ns, and records every run in doc/late_decision_margin.txt |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -226,7 +227,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | spice/ | hand-written SPICE levels (slice, comparator_row, comparator_array, line_decoder, gray_rom, calgray) |
 | layout/ | Magic script of the drawn comparator row and the script of its plot |
 | benches/ | ngspice decks and their post scripts |
-| calgray/ | Python measurement code |
+| calgray/ | Python measurement code, the error model (model.py) and the block simulations it takes its figures from (blocks/) |
 | signoff/ | configuration, the copied limits, pending |
 | tests/ | pytest tests, their inputs, and planted faults |
 | doc/ | design review, design failures, crossings, plots and records of the make targets |
