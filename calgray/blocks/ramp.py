@@ -13,9 +13,13 @@ STEP = LSB / 8                  # V a sample
 PERIOD = 2.5e-9
 CLOCK_DELAY = 1e-9
 WARMUP = 3                      # cycles before the first sample
-FIRST_LEVEL = 1.0 + LSB / 16    # V, source level of the first sample
-SAMPLES = 256                   # 32 LSB at the sources
+FIRST_LEVEL = 1.0 + 13 * LSB / 16  # V, source level of the first sample
+SAMPLES = 244                   # to 0.2 LSB above the sources' tap 31
 MARGIN = 2                      # samples below transition 1 and above transition 31
+
+# The 2 Ohm references put the pins' taps about 1 LSB inside the sources'
+# ideal taps, so a ramp over the sources' taps 1 to 31 crosses every transition
+# with several samples to spare at each end.
 EDGE_TOLERANCE = 20e-12         # s, measured clk edge against its nominal time
 
 

@@ -110,9 +110,56 @@ The search steers on the time after the latch's own clock (clk_b) rises at which
 
 Mismatch draws are handed out in the order in which devices are expanded, so a fixed seed gives a new set of offsets whenever the netlist gains or loses devices ahead of the slices. The clock driver gained devices ahead of the rows between those two commits. In the same samples the bisected trip points of comparators 1 and 16 moved by 3.4 to 3.8 mV, which is two offset sigmas and the size of a new draw. A run outside CI showed the effect. With one more bias cell placed ahead of the slices in the offset deck, the tap-1 offsets of samples 1 and 2 at tt_27C_1v80 moved from −0.09 and 2.18 mV to 1.61 and 3.20 mV, while the slices were unchanged. A sample number therefore names a draw of one netlist, not of the design, and an extraction renumbers every device.
 
+## Error model
+
+A 4096-sample sine of the whole converter would take about 4 CPU-hours, so the SNDR near Nyquist comes from a model of the converter's errors (calgray/model.py, numpy and scipy). The model converts an input sample by sample. Each comparator k compares the input at the vin pin with its own tap through its preamplifier, and the line decoder and ROM turn the 31 decisions into a code as the circuit does. Every figure that the model takes comes from block simulations that the bench makes at its own corner through signoff's header and netlist, so they follow the extracted comparator row. Nothing is read from another bench's run.
+
+| term | equation in the model | block simulation (calgray/blocks/) |
+|---|---|---|
+| static ladder | taps of the loaded ladder | operating point of the array (ladder, 32 slices, bias, clock driver, capacitors for the decoder), vin at mid-scale, latches in reset |
+| dynamic tap error | deviation_k = (a0_k + a1_k·x + a2_k·x²)·dv/dt + b_k·x + c_k at the sampling edge, x = v − 1.3 V | least-squares fit over 14 sampling edges of a 39 ns transient of the array under the near-Nyquist sine through 50 Ω |
+| kick-back | tap shift −Σ_j Z_kj·Q_j/T during the decision, with Z the ladder's resistance matrix; pin shift −R_s·Σ_j Q_in,j/T | charge that one slice draws from its tap and from vin between clk falling and its own balanced decision (T), with vin 50 mV above its tap, balanced and 50 mV below |
+| 50 Ω source | R_s·C(v)·dv/dt = v_s − v | AC at the vin pin of the array at 15 levels from 0.95 to 1.65 V, at the sine's frequency |
+| preamplifier | the pair's DC transfer, then two real poles | AC from 1 MHz to 20 GHz and a DC sweep of the slice at tap 16 in the whole ladder, latch in reset |
+| offsets | mismatch-free offset, straight from tap 1 to tap 31, plus a draw of N(0, σ) for each comparator | bisection of the slices at taps 1 and 31, with mismatch off and at the fixed seeds 1 to 8 |
+| noise (estimate) | N(0, σ_n) at each comparator and conversion | .noise of the slice at tap 16, 1 kHz to 20 GHz, divided by the gain |
+| metastability | undecided below v_ref·exp(−(t_d − t_ref)/τ), read as one | decision times of the slice at tap 1 at 10 µV to 10 mV, clocked by the clock driver; t_d from clk_buf falling to clk_late falling |
+| decoding | line k = t_(k−1)·t_k·not t_(k+1), the OR of the selected lines' Gray words | as the line decoder and ROM |
+
+The pair saturates before its load's poles, so a full-scale step leaves a preamplifier pinned and a fast input crosses a tap late by a time that depends on its slope and on the overdrive it came from. That is the model's signal-dependent delay. The kick-back charges are small because most of what a slice draws at its edge flows back as its preamp recovers. They still move every trip point up by about 0.05 LSB through the 50 Ω source, and the ladder's share follows k(32 − k). Clock jitter, skew between slices and the ladder's resistor mismatch are not modelled.
+
+The model bench converts a coherent sine of 1951 cycles in 4096 samples (190.5 MHz at 400 MS/s), 15.5 LSB in amplitude about the middle of the reference pins, for the fixed offset seeds 1 to 16, and prints the worst SNDR as model.sndr_db. The sine bench's 0.29 V about 1.3 V is 16.5 LSB of the pins' LSB and clips by half an LSB at each end, so its SNDR is lower than an unclipped sine would give. The model bench also prints every block figure it used, and a budget: each term alone, with every other term off, referred to the ideal converter's carrier, over the ideal quantisation noise.
+
+In the CI run of commit 0d561fa the model gives the SNDR below, on the extracted row. The transistor sine bench gave 30.74 dB at tt_27C_1v80 in the same run, over 128 samples with no mismatch and the clipping above, against the model's 30.93 dB with the mismatch-free offsets. The budget rows take each term alone, and they do not add exactly, because the input's and the preamplifier's delays partly cancel when both act.
+
+| LSB² of the pins' LSB | plan | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 |
+|---|---|---|---|---|
+| quantisation of the 15.5 LSB sine (plan: 16 LSB) | 0.083 | 0.0779 | 0.0779 | 0.0779 |
+| offsets, σ of one slice from seeds 1 to 8 | 0.015 | 0.0124 (1.66 mV) | 0.0102 (1.64 mV) | 0.0155 (1.71 mV) |
+| static ladder errors (no resistor mismatch in the model) | 0.003 | 0.0000 | 0.0000 | 0.0000 |
+| dynamic tap error | 0.010 | 0.0013 | 0.0014 | 0.0012 |
+| preamplifier's signal-dependent delay | 0.008 with the next row | 0.0216 | 0.0213 | 0.0156 |
+| 50 Ω against the input capacitance | | 0.0074 (2.16 pF) | 0.0095 (2.13 pF) | 0.0077 (2.19 pF) |
+| kick-back into the ladder and vin | | 0.0001 | −0.0001 | 0.0014 |
+| comparator noise (estimate) and metastability | 0.002 | 0.0003 | 0.0002 | 0.0004 |
+| sum of the terms, and its SNDR | 0.121, 30.2 dB | 0.1210, 29.97 dB | 0.1205, 29.99 dB | 0.1198, 30.01 dB |
+| model SNDR, worst of the 16 offset seeds (model.sndr_db) | ≥ 28 dB, stretch 29.5 dB | 30.33 dB | 30.29 dB | 30.82 dB |
+| model SNDR, mean of the 16 seeds | | 30.71 dB | 30.48 dB | 31.08 dB |
+| model SNDR, mismatch-free offsets and no noise | | 30.93 dB | 31.00 dB | 31.11 dB |
+
+The block figures behind these come from the same run. The preamplifier at tap 16 has a gain of 7.22, 7.93 and 6.45, poles at 773 MHz and 7.1 GHz, 669 MHz and 7.1 GHz, and 911 MHz and 7.0 GHz (within 3.2 % of the AC response up to 2 GHz), and 262, 220 and 316 µV of input noise. The latch regenerates with τ of 41, 100 and 30 ps, and clk_late falls 516, 684 and 419 ps after clk_buf, so a comparator is left undecided below 16, 85 and 19 µV of overdrive. The peak tap disturbance in the array's own transient is 0.217, 0.236 and 0.207 LSB, and the coupling fit leaves 0.18, 0.20 and 0.16 mV rms.
+
+The model_match testbench runs the whole converter at tt_27C_1v80 on a ramp of 0.125 LSB a sample (2.34 mV at the sources) and places each transition at the middle of the step where the code first reaches it. It runs the same block simulations without the offset seeds, and computes the model's transitions by bisection on DC inputs with the mismatch-free offsets. transition_error_lsb is the largest distance between the two, and resolution_lsb (half a step, 0.067 LSB of the pins' LSB) is printed beside it. The model also converts the ramp's own samples, and sampled_code_mismatches counts the samples where its code differs.
+
+In the CI run of commit 0d561fa, with a ramp of 256 samples from 1.0 V + LSB/16, the largest distance was 0.097 LSB (transition 31), against the specification's 0.3 LSB and a resolution of 0.067 LSB. The distances average −0.009 LSB, and the model's code differs from the transistors' in 12 of the 256 samples, each next to a transition. Every transition of the transistor ramp sits 0.12 to 0.31 LSB above its ideal tap, mostly the drawn latch's offset of about 3 mV (Results). The model's share of the input kick-back is about 0.05 LSB of it (Design failures, the model's first transitions).
+
+![model transitions against the transistor ramp](doc/model_transitions.png)
+
+doc/model_transitions.png is drawn by benches/plot_model.py (`make doc/model_transitions.png`) from the transitions.csv that the model_match run of that CI run wrote. Each transistor transition carries its half-step as an error bar.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 637f8eb, which ran `signoff run` on signoff/calgray.toml over the three corners, on signoff/comparator_row.toml and on signoff/crossings.toml at its two crossings, unless the text names another run. Every bench that uses the comparator row simulates its extraction. A cell with two values gives the extracted row first and, after the slash, the schematic figure of the CI run of commit 5729d47, which had estimated wire loads in place of the drawn row. slice_dc and late_decision use no row, so they have one value. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 637f8eb, which ran `signoff run` on signoff/calgray.toml over the three corners, on signoff/comparator_row.toml and on signoff/crossings.toml at its two crossings, unless the text names another run. The two rows of the model and model_match benches come from the CI run of commit 0d561fa, which added them. Every bench that uses the comparator row simulates its extraction. A cell with two values gives the extracted row first and, after the slash, the schematic figure of the CI run of commit 5729d47, which had estimated wire loads in place of the drawn row. slice_dc and late_decision use no row, so they have one value. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
 | figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench | source |
 |---|---|---|---|---|---|---|
@@ -126,6 +173,8 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 63
 | worst error, near-Nyquist sine | ≤ 1 LSB | 1 / 1 LSB | | | sine | extracted / schematic |
 | total power, supply and references | ≤ 25 mW | 24.0 / 22.9 mW | | | sine | extracted / schematic |
 | SNDR of the 128-sample sine (printed, not judged) | | 30.7 / 31.3 dB | | | sine | extracted / schematic |
+| SNDR near Nyquist, worst of 16 offset seeds | ≥ 28 dB, stretch 29.5 dB | 30.33 dB | 30.29 dB | 30.82 dB | model | model of the extracted row |
+| model's transitions against a transistor ramp, largest distance | ≤ 0.3 LSB | 0.097 LSB (resolution 0.067) | | | model_match | model and extracted |
 | worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 / 0 LSB | 0 / 0 LSB | 0 / 0 LSB | metastable | extracted / schematic |
 | worst error over every bisection step | ≤ 1 LSB | 1 / 1 LSB | 1 / 1 LSB | 1 / 1 LSB | metastable | extracted / schematic |
 | smallest latch split at the falling edge of clk_late | ≤ 200 mV | 1.42 / 13.0 mV | 1.84 / 3.79 mV | 14.0 / 7.34 mV | metastable | extracted / schematic |
@@ -196,6 +245,8 @@ The CI run of commit 637f8eb on a machine of the chip kind with 8 cores took 35.
 | powerdown | 73 ns | 1.4 min | 1.5 min | 1.6 min | 1.1 min | 12 min |
 | slice_dc (no row) | DC sweeps | 0.8 min | 0.6 min | 0.8 min | 0.9 min | 8 min |
 | preamp_ac | op, ac and .noise at three taps | 18 s | 18 s | 12 s | 9 s | 2 min |
+| model | block simulations of the array, the preamp and one slice (eight seeds), then 26 model conversions of 4096 samples | 2.1 min | 2.7 min | 1.8 min | | 18 min |
+| model_match | the same blocks without the seeds, and a 651 ns ramp of the whole converter | 15.0 min | | | | 105 min |
 | row_ac | op and ac of one drawn row | 1 s | 1 s | 1 s | | 2 min |
 
 The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc and preamp_ac at the three corners, which took 1.3 min together. The plan's table allows at most 320 CPU-minutes with the extracted row. On the slowest machines of this kind (about 1.9 times slower) the whole run would take about 67 minutes on 8 cores, over the 60-minute bound that the plan sets.
