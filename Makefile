@@ -41,12 +41,23 @@ $(VENV)/bin/activate: pyproject.toml
 	touch $@
 
 # TESTS AND SIGN-OFF
+# The configurations run side by side, because the short ones fit in the
+# cores that calgray's leaves idle. Each log is printed once its run ends.
 test: netlist layout venv
 	$(VENV)/bin/python -m pytest -q tests
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH; for config in signoff/*.toml; do \
+	@mkdir -p build/logs
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH; runs=""; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+	    wait $${run%%:*} || status=1; \
+	    cat build/logs/signoff_$${run#*:}.log; \
+	done; \
+	exit $$status
 
 # RAMP AND SINE AT TYPICAL
 demo: netlist venv
