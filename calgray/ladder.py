@@ -34,15 +34,18 @@ class Ladder(NamedTuple):
     excursion: float    # LSB, largest move of any tap between those edges
 
 
-def tap_nodes():
-    """Tap k of the converter: the rows' own taps 1..3, and the row ends at array level."""
+def tap_nodes(inner=lambda row, name: f"{row}.{name}"):
+    """Tap k of the converter: the rows' own taps 1..3, and the row ends at array level.
+
+    inner names a node inside a row, which is flat where the row is extracted.
+    """
     nodes = []
     for tap in range(1, SEGMENTS):
         row, position = divmod(tap - 1, 4)
         if position == 3:
             nodes.append(f"xdut.xarray.tap{tap}")
         else:
-            nodes.append(f"xdut.xarray.xrow{row + 1}.tap{position + 1}")
+            nodes.append(inner(f"xdut.xarray.xrow{row + 1}", f"tap{position + 1}"))
     return nodes
 
 

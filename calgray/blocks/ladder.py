@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from calgray.blocks.run import SimulationError, figures, fixture
+from calgray.ladder import tap_nodes
 from calgray.wrdata import read_wrdata
 
 SEGMENTS = 32
@@ -125,18 +126,6 @@ def source_resistance(text):
     return found["rrefp_source"]
 
 
-def tap_nodes(run):
-    """Tap k of the array fixture: the rows' own taps 1..3, and the row ends at array level."""
-    nodes = []
-    for tap in range(1, SEGMENTS):
-        row, position = divmod(tap - 1, 4)
-        if position == 3:
-            nodes.append(f"xdut.xarray.tap{tap}")
-        else:
-            nodes.append(run.inner(f"xdut.xarray.xrow{row + 1}", f"tap{position + 1}"))
-    return nodes
-
-
 def pin_slope(time, values, instants, window=SLOPE_WINDOW, gap=SLOPE_GAP):
     """Value of a waveform at each instant, and its slope there from a quadratic through the points before it."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
@@ -251,7 +240,7 @@ def sine_start():
 
 def transient(run):
     """Taps, pins and vin under the near-Nyquist sine, with the operating point at time 0."""
-    taps = tap_nodes(run)
+    taps = tap_nodes(run.inner)
     t_sine = sine_start()
     t_stop = CLOCK_DELAY + (SETTLE + EDGES) * PERIOD + 2 * SAMPLING_DELAY
     vectors = ["v(vin)", "v(vrefp)", "v(vrefn)", f"v({CLOCK})"] + [f"v({tap})" for tap in taps]
@@ -277,7 +266,7 @@ def transient(run):
 def measure(run):
     capacitance, below, above = input_capacitance(run)
     waves, t_sine = transient(run)
-    taps = tap_nodes(run)
+    taps = tap_nodes(run.inner)
 
     # OPERATING POINT
     vrefp, vrefn = waves["vrefp"][0], waves["vrefn"][0]

@@ -118,6 +118,14 @@ def log_interpolate(frequency, values, at):
 def deck(run):
     outp = run.inner(ROW, SLICE, "outp")
     outn = run.inner(ROW, SLICE, "outn")
+    sweeps = "".join(f"""let sweep_start = tap_v - {span}
+let sweep_stop = tap_v + {span} + {step / 2}
+dc vin $&sweep_start $&sweep_stop {step}
+let transfer_input = v(vin) - v({TAP})
+let transfer_output = v({outp}) - v({outn})
+wrdata transfer_{name}.txt transfer_input transfer_output
+destroy all
+""" for name, span, step in (("coarse", SWEEP_SPAN, SWEEP_STEP), ("fine", FINE_SPAN, FINE_STEP)))
     return f"""
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {{vdd}}
@@ -192,21 +200,7 @@ destroy all
 * DC TRANSFER
 * Every point of a DC sweep of the whole ladder is slow here, so the span
 * is swept coarsely and the middle again in fine steps.
-let sweep_start = tap_v - {SWEEP_SPAN}
-let sweep_stop = tap_v + {SWEEP_SPAN} + {SWEEP_STEP / 2}
-dc vin $&sweep_start $&sweep_stop {SWEEP_STEP}
-let transfer_input = v(vin) - v({TAP})
-let transfer_output = v({outp}) - v({outn})
-wrdata transfer_coarse.txt transfer_input transfer_output
-destroy all
-let sweep_start = tap_v - {FINE_SPAN}
-let sweep_stop = tap_v + {FINE_SPAN} + {FINE_STEP / 2}
-dc vin $&sweep_start $&sweep_stop {FINE_STEP}
-let transfer_input = v(vin) - v({TAP})
-let transfer_output = v({outp}) - v({outn})
-wrdata transfer_fine.txt transfer_input transfer_output
-destroy all
-
+{sweeps}
 * NOISE AT BALANCE
 alter vin dc = $&tap_v
 noise v({outp}, {outn}) vin dec 20 1k 20g 1
