@@ -41,8 +41,8 @@ $(VENV)/bin/activate: pyproject.toml
 	touch $@
 
 # TESTS AND SIGN-OFF
-# The configurations run side by side, because the short ones fit in the
-# cores that calgray's leaves idle. Each log is printed once its run ends.
+# The configurations run side by side, and each log is printed once its
+# run ends.
 test: netlist layout venv
 	$(VENV)/bin/python -m pytest -q tests
 	@mkdir -p build/logs

@@ -130,7 +130,7 @@ The pair saturates before its load's poles, so a full-scale step leaves a preamp
 
 The model bench converts a coherent sine of 1951 cycles in 4096 samples (190.5 MHz at 400 MS/s), 15.5 LSB in amplitude about the middle of the reference pins, for the fixed offset seeds 1 to 16, and prints the worst SNDR as model.sndr_db. The sine bench's 0.29 V about 1.3 V is 16.5 LSB of the pins' LSB and clips by half an LSB at each end, so its SNDR is lower than an unclipped sine would give. The model bench also prints every block figure it used, and a budget: each term alone, with every other term off, referred to the ideal converter's carrier, over the ideal quantisation noise.
 
-In the CI run of commit 0d561fa the model gives the SNDR below, on the extracted row. The transistor sine bench gave 30.74 dB at tt_27C_1v80 in the same run, over 128 samples with no mismatch and the clipping above, against the model's 30.93 dB with the mismatch-free offsets. The budget rows take each term alone, and they do not add exactly, because the input's and the preamplifier's delays partly cancel when both act.
+In the CI runs of commits 0d561fa and 2794127 the model gives the SNDR below, on the extracted row, with the same figures in both runs. The transistor sine bench gave 30.74 dB at tt_27C_1v80 in the same run, over 128 samples with no mismatch and the clipping above, against the model's 30.93 dB with the mismatch-free offsets. The budget rows take each term alone. They do not add exactly: with every term on, the noise is less than their sum, so the terms interact.
 
 | LSB² of the pins' LSB | plan | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 |
 |---|---|---|---|---|
@@ -151,15 +151,15 @@ The block figures behind these come from the same run. The preamplifier at tap 1
 
 The model_match testbench runs the whole converter at tt_27C_1v80 on a ramp of 0.125 LSB a sample (2.34 mV at the sources) and places each transition at the middle of the step where the code first reaches it. It runs the same block simulations without the offset seeds, and computes the model's transitions by bisection on DC inputs with the mismatch-free offsets. transition_error_lsb is the largest distance between the two, and resolution_lsb (half a step, 0.067 LSB of the pins' LSB) is printed beside it. The model also converts the ramp's own samples, and sampled_code_mismatches counts the samples where its code differs.
 
-In the CI run of commit 0d561fa, with a ramp of 256 samples from 1.0 V + LSB/16, the largest distance was 0.097 LSB (transition 31), against the specification's 0.3 LSB and a resolution of 0.067 LSB. The distances average −0.009 LSB, and the model's code differs from the transistors' in 12 of the 256 samples, each next to a transition. Every transition of the transistor ramp sits 0.12 to 0.31 LSB above its ideal tap, mostly the drawn latch's offset of about 3 mV (Results). The model's share of the input kick-back is about 0.05 LSB of it (Design failures, the model's first transitions).
+In the CI run of commit 2794127, with a ramp of 244 samples from 1.0 V + 13 LSB/16 at the sources, the largest distance was 0.097 LSB (transition 31), against the specification's 0.3 LSB and a resolution of 0.067 LSB. The distances average −0.009 LSB, and the model's code differs from the transistors' in 12 of the 244 samples, each next to a transition. The CI run of 0d561fa, with 256 samples on the same grid, gave the same figures. Every transition of the transistor ramp sits 0.12 to 0.31 LSB above its ideal tap, mostly the drawn latch's offset of about 3 mV (Results). The model's share of the input kick-back is about 0.05 LSB of it (Design failures, the model's first transitions).
 
 ![model transitions against the transistor ramp](doc/model_transitions.png)
 
-doc/model_transitions.png is drawn by benches/plot_model.py (`make doc/model_transitions.png`) from the transitions.csv that the model_match run of that CI run wrote. Each transistor transition carries its half-step as an error bar.
+doc/model_transitions.png is drawn by benches/plot_model.py (`make doc/model_transitions.png`) from the transitions.csv that the model_match run of the CI run of 2794127 wrote. Each transistor transition carries its half-step as an error bar.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 637f8eb, which ran `signoff run` on signoff/calgray.toml over the three corners, on signoff/comparator_row.toml and on signoff/crossings.toml at its two crossings, unless the text names another run. The two rows of the model and model_match benches come from the CI run of commit 0d561fa, which added them. Every bench that uses the comparator row simulates its extraction. A cell with two values gives the extracted row first and, after the slash, the schematic figure of the CI run of commit 5729d47, which had estimated wire loads in place of the drawn row. slice_dc and late_decision use no row, so they have one value. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 637f8eb, which ran `signoff run` on signoff/calgray.toml over the three corners, on signoff/comparator_row.toml and on signoff/crossings.toml at its two crossings, unless the text names another run. The two rows of the model and model_match benches come from the CI run of commit 2794127, which gave the same figures as that of 0d561fa, where they were added. Every bench that uses the comparator row simulates its extraction. A cell with two values gives the extracted row first and, after the slash, the schematic figure of the CI run of commit 5729d47, which had estimated wire loads in place of the drawn row. slice_dc and late_decision use no row, so they have one value. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
 | figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench | source |
 |---|---|---|---|---|---|---|
@@ -246,10 +246,12 @@ The CI run of commit 637f8eb on a machine of the chip kind with 8 cores took 35.
 | slice_dc (no row) | DC sweeps | 0.8 min | 0.6 min | 0.8 min | 0.9 min | 8 min |
 | preamp_ac | op, ac and .noise at three taps | 18 s | 18 s | 12 s | 9 s | 2 min |
 | model | block simulations of the array, the preamp and one slice (eight seeds), then 26 model conversions of 4096 samples | 2.1 min | 2.7 min | 1.8 min | | 18 min |
-| model_match | the same blocks without the seeds, and a 651 ns ramp of the whole converter | 15.0 min | | | | 105 min |
+| model_match | the same blocks without the seeds, and a 621 ns ramp of the whole converter | 15.3 min | | | | 105 min |
 | row_ac | op and ac of one drawn row | 1 s | 1 s | 1 s | | 2 min |
 
-The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc and preamp_ac at the three corners, which took 1.3 min together. The plan's table allows at most 320 CPU-minutes with the extracted row. On the slowest machines of this kind (about 1.9 times slower) the whole run would take about 67 minutes on 8 cores, over the 60-minute bound that the plan sets.
+The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc, preamp_ac and the model bench at the three corners, which took 4.4 min together.
+
+The model bench's figures above come from the CI run of 0d561fa, where it used 124, 163 and 110 CPU-seconds. model_match came from the CI run of 2794127, whose block simulations took 1.6 min and whose ramp took 13.7 min. The ramp bench took 11.7 min in that run against 7.4 min in the run of 0d561fa, because `make test` now runs the three configurations side by side and every simulation ran slower while all of them shared the 8 cores. Each run took about 43 minutes of wall time (2581 s for 0d561fa, 2600 s for 2794127), and the second used 258 CPU-minutes. The plan's table allows at most 320 CPU-minutes with the extracted row. On the slowest machines of this kind (about 1.9 times slower) the whole run would take about 82 minutes on 8 cores, over the 60-minute bound that the plan sets, which stands in signoff/pending.
 
 ## Tools
 
