@@ -138,7 +138,7 @@ The first latch's offset led to a StrongARM latch, and the plan was revised for 
      - model_match scored a model transition against the far end of the ramp's 0.25 LSB step, so a perfect model scores 0.125 to 0.25 LSB, while the kick-back shifts trip points in a way the model does not carry.
      - serious
      - model_match runs its own ramp at eight samples a code, places each transition at the middle of its step and prints the half-step beside the figure. The model computes each tap's kick-back shift from the charge one slice draws at its edge.
-     - Not run. The model and model_match are not built, and model_agreement stands in signoff/pending.
+     - model_agreement row, met at tt_27C_1v80 on the extracted row (CI runs of commits 0d561fa and 2794127): the largest distance between the model's transitions and the transistor ramp's is 0.097 LSB against a half-step of 0.067 LSB, and the distances average −0.009 LSB. The model carries the kick-back into the ladder and, since the first model_match run missed by 0.061 LSB on average without it, into vin through the 50 Ohm source (design failure notes). The same runs' model bench puts the ladder's kick-back shift at tap 16 at 0.10, 0.01 and 0.36 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89.
    * - DR21
      - The kick-back lands while the StrongARM still integrates, so it moves trip points, and no row bounded the shift in mid-ladder.
      - serious
