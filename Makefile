@@ -41,23 +41,12 @@ $(VENV)/bin/activate: pyproject.toml
 	touch $@
 
 # TESTS AND SIGN-OFF
-# The configurations run side by side, and each log is printed once its
-# run ends.
 test: netlist layout venv
 	$(VENV)/bin/python -m pytest -q tests
-	@mkdir -p build/logs
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH; runs=""; \
-	for config in signoff/*.toml; do \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config > build/logs/signoff_$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
-	done; \
-	status=0; \
-	for run in $$runs; do \
-	    wait $${run%%:*} || status=1; \
-	    cat build/logs/signoff_$${run#*:}.log; \
-	done; \
-	exit $$status
+	    signoff run $$config || exit 1; \
+	done
 
 # RAMP AND SINE AT TYPICAL
 demo: netlist venv

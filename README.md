@@ -251,7 +251,7 @@ The CI run of commit 637f8eb on a machine of the chip kind with 8 cores took 35.
 
 The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc, preamp_ac and the model bench at the three corners, which took 4.4 min together.
 
-The model bench's figures above come from the CI run of 0d561fa, where it used 124, 163 and 110 CPU-seconds. model_match came from the CI run of 2794127, whose block simulations took 1.6 min and whose ramp took 13.7 min. The ramp bench took 11.7 min in that run against 7.4 min in the run of 0d561fa, because `make test` now runs the three configurations side by side and every simulation ran slower while all of them shared the 8 cores. Each run took about 43 minutes of wall time (2581 s for 0d561fa, 2600 s for 2794127), and the second used 258 CPU-minutes. The plan's table allows at most 320 CPU-minutes with the extracted row. On the slowest machines of this kind (about 1.9 times slower) the whole run would take about 82 minutes on 8 cores, over the 60-minute bound that the plan sets, which stands in signoff/pending.
+The model bench's figures above come from the CI run of 0d561fa, where it used 124, 163 and 110 CPU-seconds. model_match came from the CI run of 2794127, whose block simulations took 1.6 min and whose ramp took 13.7 min. The ramp bench took 11.7 min in that run against 7.4 min in the run of 0d561fa, because that run's `make test` ran the three configurations side by side and every simulation ran slower while all of them shared the 8 cores. Side by side, the CI runs of 2794127 and caa8e78 took 43.3 and 47.2 min of wall time and used 258 and 281 CPU-minutes, against 43.0 min and 215 CPU-minutes in sequence for 0d561fa, so `make test` runs them in sequence again. The plan's table allows at most 320 CPU-minutes with the extracted row. On the slowest machines of this kind (about 1.9 times slower) the whole run would take about 82 minutes on 8 cores, over the 60-minute bound that the plan sets, which stands in signoff/pending.
 
 ## Tools
 
@@ -264,7 +264,7 @@ On a fresh machine, two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make demo` | netlists the schematics, converts a ramp and a sine at tt_27C_1v80, and writes the codes and a PNG plot to doc/codes.png |
-| `make test` | netlists the schematics, draws the comparator row, runs the pytest tests, then `signoff run` on each configuration in signoff/ |
+| `make test` | netlists the schematics, draws the comparator row, runs the pytest tests, then `signoff run` on each configuration in signoff/ in turn |
 | `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
 | `make linearity-check` | searches two mismatch samples at each of the three corners by staircase, bisects comparators 1 and 16 in each, and records every run in doc/linearity_check.txt |
 | `make doc/model_transitions.png` | plots the model's transitions against the transistor ramp from the model_match run that `make test` left in build/signoff |
