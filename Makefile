@@ -129,5 +129,41 @@ MODEL_MATCH_RUN ?= build/signoff/calgray/spec/model_match
 doc/model_transitions.png: benches/plot_model.py venv
 	$(VENV)/bin/python benches/plot_model.py $(MODEL_MATCH_RUN) $@
 
+# ROUTED LOGIC, CAPACITANCE-ONLY EXTRACTION
+# Magic reads the flow's final GDS over the kit's cell layouts and extracts
+# no resistance. The flow runs first, into build/flow, when its sources move.
+FLOW_HOME ?= /opt/orfs/flow
+LOGIC_FLOW := build/flow
+LOGIC_RESULTS := $(LOGIC_FLOW)/results/sky130hd/gray_to_binary/base
+LOGIC_SOURCES := rtl/gray_to_binary.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl
+
+.PHONY: logic-extraction
+
+logic-extraction: build/logic/gray_to_binary.spice
+
+$(LOGIC_RESULTS)/6_final.gds: $(LOGIC_SOURCES)
+	@mkdir -p $(LOGIC_FLOW)
+	env TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(LOGIC_FLOW)
+	@test -s $@
+
+build/logic/gray_to_binary.spice: $(LOGIC_RESULTS)/6_final.gds flow/extract.tcl
+	rm -rf build/logic && mkdir -p build/logic
+	cd build/logic && FLOW_RESULTS=$(CURDIR)/$(LOGIC_RESULTS) EXTRACTION_DIR=$(CURDIR)/build/logic \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/flow/extract.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@
+
+# DATASHEET
+# Written from the run that `make test` leaves in build/signoff. numpy's
+# threads are held to one, so the model's reruns stay on one core.
+DATASHEET_FOLDER ?= build/signoff
+DATASHEET_RUN ?= CI run of commit $$(git rev-parse --short HEAD)
+
+.PHONY: datasheet
+datasheet: venv
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(VENV)/bin/python benches/datasheet.py $(DATASHEET_FOLDER) \
+	    --run "$(DATASHEET_RUN)"
+
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+from calgray import model
+
+print(model.COMPARATORS)

@@ -1,0 +1,4 @@
+* ramp of the converter
+.include ../spice/top.spice
+xdut vin clk q vdd 0 top
+.end

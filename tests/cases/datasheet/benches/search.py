@@ -1,0 +1,3 @@
+import sys
+
+print("dnl_max_lsb = 0.3")

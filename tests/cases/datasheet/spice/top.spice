@@ -1,0 +1,4 @@
+.subckt top vin clk q vdd vss
+xrow vin clk q vdd vss
++ row
+.ends

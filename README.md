@@ -227,6 +227,22 @@ At 500 MS/s and ss_m20C_1v71 the converter reads code 0 for every sample, so the
 
 Every limit that is not met yet, and every part that is not built yet, is listed in signoff/pending with its reason.
 
+## Gray-to-binary logic
+
+gray_to_binary (rtl/gray_to_binary.sv) registers q4..q0 in static flip-flops on the falling edge of clk, converts the held Gray code to binary through an XOR chain, and registers the result on the falling edge one cycle later. q moves 0.34 to 0.57 ns after clk rises, so the falling edge sits between two changes, and a q left between the rails by a late decision is resolved once by the Gray register before the XORs fan it out. code4..code0 is valid two clock cycles after the sampling edge. The clock passes through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) with pd as its disable, and the registers are held at 0 in reset while rst_n is low or pd is high.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | converter clock, registers on its falling edge |
+| rst_n | input | asynchronous reset, active low |
+| pd | input | power-down, stops the clock and holds the registers at 0 |
+| gray[4:0] | input | q4..q0 of the converter |
+| code[4:0] | output | binary code |
+
+- The logic testbench (rtl/gray_to_binary_tb.sv, run by benches/logic.py in Icarus with the kit's functional cell models) applies every code in Gray and in binary order and 400 random codes 0.45 ns after each rising edge, and checks each code two falling edges later. It also counts unknown output bits in reset and in power-down, and falling edges of the gated clock in power-down. `signoff sim` of the logic bench on the sources of this section gave 505 checks, 0 failures and 0 unknown bits. The planted fault tests/faults/gray_xor_neighbour.patch (every XOR takes the Gray bit one place up) gave 470 failures.
+- The flow bench (flow/run_flow.py) runs the stock OpenROAD flow on sky130hd at 400 MHz (flow/config.mk, flow/constraint.sdc) in its own run folder, and times the routed design with the flow's extracted parasitics in OpenSTA at ss_100C_1v60 and at ff_n40C_1v95, each alone, with a 5 % derate. The input delays of gray[4:0] are the earliest and latest q change after clk rises over the three corners (0.343 and 0.574 ns, ramp bench, CI run of commit 637f8eb). `signoff sim` of the flow bench on the same sources gave 37 cells (500.5 µm²), no routing, antenna, slew, capacitance or fanout violation, a worst setup slack of 0.165 ns (ss, to the code outputs) and a worst hold slack of 0.252 ns (ff). It took 65 CPU-seconds.
+- `make logic-extraction` runs the flow into build/flow and extracts its GDS with Magic over the kit's cell layouts, capacitance only, to build/logic/gray_to_binary.spice (551 transistors). A scratch ngspice run of that netlist at tt_27C_1v80 converted a short Gray sequence correctly and drew 0.62 mW on a random code stream. With pd high at ff_85C_1v89 it drew 6.58 µA with clk toggling and 0.009 µA with clk held, because the clock-gating cell's own clock pin still switches. That is more than the 3.4 µA left under the power-down row, so the extraction is not yet part of the sine, powerdown and late_decision benches, and the logic will be clocked from a node that power-down holds before it joins them (signoff/pending).
+
 ## CPU time of the benches
 
 The CI run of commit 637f8eb on a machine of the chip kind with 8 cores took 35.0 min of wall time, and its commands used 210 CPU-minutes, against 25.3 min and 128.7 CPU-minutes for commit 5729d47 on the schematic. Each run is one ngspice thread, so its time from first to last file below is close to its CPU time on that machine. Another machine of the same kind took 1.9 times as long for the ramp (14.7 against 7.8 CPU-minutes, with Sparse, on an earlier commit). Every time-out in signoff/calgray.toml and signoff/crossings.toml is at least six times the figure below, so it stays three times the CPU time on the slower machine. Transient decks use KLU, and preamp_ac runs .noise and stays on Sparse.
@@ -255,7 +271,7 @@ The model bench's figures above come from the CI run of 0d561fa, where it used 1
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs xschem, ngspice, Magic and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest, which the Makefile installs in build/venv.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending. It also needs xschem, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with the stock flow under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib and pytest, which the Makefile installs in build/venv.
 
 ## Set-up
 
@@ -268,6 +284,8 @@ On a fresh machine, two commands do all the set-up:
 | `make fault-metastable` | runs the metastable bench at tt_27C_1v80 on a copy with the output inverter fault applied, and records its output in doc/fault_metastable.txt |
 | `make linearity-check` | searches two mismatch samples at each of the three corners by staircase, bisects comparators 1 and 16 in each, and records every run in doc/linearity_check.txt |
 | `make doc/model_transitions.png` | plots the model's transitions against the transistor ramp from the model_match run that `make test` left in build/signoff |
+| `make logic-extraction` | runs the stock flow on gray_to_binary and extracts its routed layout, capacitance only, to build/logic |
+| `make datasheet` | writes doc/datasheet.md and its plots from the run folder that `make test` leaves in build/signoff |
 | `make late-decision-margin` | runs the late_decision testbench at ss_m20C_1v71 with clock periods of 2.5, 2.25 and 2.0 ns, and records every run in doc/late_decision_margin.txt |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -281,6 +299,8 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | layout/ | Magic script of the drawn comparator row and the script of its plot |
 | benches/ | ngspice decks and their post scripts |
 | calgray/ | Python measurement code, the error model (model.py) and the block simulations it takes its figures from (blocks/) |
+| rtl/ | gray_to_binary and its testbench |
+| flow/ | the stock flow's configuration, constraints and bench script, and the extraction script |
 | signoff/ | configuration, the copied limits, pending |
 | tests/ | pytest tests, their inputs, and planted faults |
 | doc/ | design review, design failures, crossings, plots and records of the make targets |
