@@ -234,3 +234,10 @@ The model's first transitions
 The first model took the offset of a slice from a row whose input sees four slices through 50 Ω, and had no term for the charge that the 31 slices draw from vin at their edge. Against the transistor ramp its transitions sat 0.061 LSB low on average, and 0.148 LSB at worst against a resolution of 0.067 LSB (`signoff sim` of model_match at tt_27C_1v80 outside CI, before the term below was added to what became commit 0d561fa). A slice draws 0.42 to 0.50 fC from vin between its edge and its decision, and 31 of them through 50 Ω lower the pin by about 0.9 mV over that time, so every trip point moves up. The model now carries that input kick-back beside the ladder's. With the same ramp and block figures it gave 0.097 LSB at worst and −0.009 LSB on average, the rest being the ramp's step, and a fresh `signoff sim` of model_match on 0d561fa gave 0.0966 LSB.
 
 A fit of each tap's disturbance to the input's slope, its level and a constant left 0.48 mV rms against a peak of 3.8 mV at tt_27C_1v80, with a structure that followed the product of slope and level. The pairs that couple the input into the ladder steer with the level, so the slope's coefficient is now a quadratic in the level, which leaves 0.18 mV.
+
+The logic's clock in power-down
+-------------------------------
+
+gray_to_binary gates its clock with pd through the kit's clock-gating cell, so its registers stop in power-down. A scratch ngspice run of its routed, capacitance-only extraction at ff_85C_1v89 with pd high still drew 6.58 uA with clk running at 400 MHz, against 0.009 uA with clk held low. The cell's own clock pin and its internal clock inverter switch with clk whatever the enable, and the converter has only about 3.4 uA left under the 20 uA power-down row there. The logic is therefore not yet placed in the powerdown and sine benches. It must take a clock that power-down already holds, such as clk_buf, which the clock driver keeps low while pd is high.
+
+The first constraints gave the code outputs a whole half period after the falling edge. The flow missed that by 0.58 ns at ss_100C_1v60, because the clock tree (0.77 ns) and the registers' clock-to-output delay (0.85 ns) together exceed 1.25 ns. The receiver reads code4..code0 at the next falling edge of clk, so the outputs now get a whole period less 0.5 ns for the receiver's wiring and setup.
