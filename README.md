@@ -240,7 +240,7 @@ gray_to_binary (rtl/gray_to_binary.sv) registers q4..q0 in static flip-flops on 
 | code[4:0] | output | binary code |
 
 - The logic testbench (rtl/gray_to_binary_tb.sv, run by benches/logic.py in Icarus with the kit's functional cell models) applies every code in Gray and in binary order and 400 random codes 0.45 ns after each rising edge, and checks each code two falling edges later. It also counts unknown output bits in reset and in power-down, and falling edges of the gated clock in power-down. `signoff sim` of the logic bench on the sources of this section gave 505 checks, 0 failures and 0 unknown bits. The planted fault tests/faults/gray_xor_neighbour.patch (every XOR takes the Gray bit one place up) gave 470 failures.
-- The flow bench (flow/run_flow.py) runs the stock OpenROAD flow on sky130hd at 400 MHz (flow/config.mk, flow/constraint.sdc) in its own run folder, and times the routed design with the flow's extracted parasitics in OpenSTA at ss_100C_1v60 and at ff_n40C_1v95, each alone, with a 5 % derate. The input delays of gray[4:0] are the earliest and latest q change after clk rises over the three corners (0.343 and 0.574 ns, ramp bench, CI run of commit 637f8eb). `signoff sim` of the flow bench on the same sources gave 37 cells (500.5 µm²), no routing, antenna, slew, capacitance or fanout violation, a worst setup slack of 0.165 ns (ss, to the code outputs) and a worst hold slack of 0.252 ns (ff). It took 65 CPU-seconds.
+- The flow bench (flow/run_flow.py) runs the stock OpenROAD flow on sky130hd at 400 MHz (flow/config.mk, flow/constraint.sdc) in its own run folder, and times the routed design with the flow's extracted parasitics in OpenSTA at ss_100C_1v60 and at ff_n40C_1v95, each alone, with a 5 % derate. The input delays of gray[4:0] are the earliest and latest q change after clk rises over the three corners (0.343 and 0.574 ns, ramp bench, CI run of commit 637f8eb). `signoff sim` of the flow bench on the same sources gave 37 cells (500.5 µm²), no routing, antenna, slew, capacitance or fanout violation, a worst setup slack of 0.165 ns (ss, to the code outputs) and a worst hold slack of 0.252 ns (ff). It took 65 CPU-seconds, and 84 in the CI run of f488011, which gave the same figures.
 - `make logic-extraction` runs the flow into build/flow and extracts its GDS with Magic over the kit's cell layouts, capacitance only, to build/logic/gray_to_binary.spice (551 transistors). A scratch ngspice run of that netlist at tt_27C_1v80 converted a short Gray sequence correctly and drew 0.62 mW on a random code stream. With pd high at ff_85C_1v89 it drew 6.58 µA with clk toggling and 0.009 µA with clk held, because the clock-gating cell's own clock pin still switches. That is more than the 3.4 µA left under the power-down row, so the extraction is not yet part of the sine, powerdown and late_decision benches, and the logic will be clocked from a node that power-down holds before it joins them (signoff/pending).
 
 ## CPU time of the benches
@@ -264,6 +264,8 @@ The CI run of commit 637f8eb on a machine of the chip kind with 8 cores took 35.
 | model | block simulations of the array, the preamp and one slice (eight seeds), then 26 model conversions of 4096 samples | 2.1 min | 2.7 min | 1.8 min | | 18 min |
 | model_match | the same blocks without the seeds, and a 621 ns ramp of the whole converter | 15.3 min | | | | 105 min |
 | row_ac | op and ac of one drawn row | 1 s | 1 s | 1 s | | 2 min |
+| logic (no corner, CI run of f488011) | Icarus, 505 checks | 0.14 s | | | | 2 min |
+| flow (no corner, CI run of f488011) | stock flow and OpenSTA at two Liberty corners | 84 s | | | | 20 min |
 
 The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc, preamp_ac and the model bench at the three corners, which took 4.4 min together.
 
