@@ -83,7 +83,10 @@ def spectrum_plot(folder, output):
     if codes.size != int(timing["samples"]):
         raise PlotError(f"{run}/codes.csv: {codes.size} codes, the deck wrote {timing['samples']:.0f}")
     signal_bin = int(timing["cycles"])
-    carrier, noise = measure.sine_powers(codes, signal_bin)
+    try:
+        sndr_db = measure.sndr(codes, signal_bin)
+    except ValueError as error:
+        raise PlotError(f"{run}/codes.csv: {error}") from None
     spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     spectrum /= spectrum[signal_bin]
     frequency = np.arange(spectrum.size) / (codes.size * timing["period"]) * 1e-6
@@ -92,7 +95,7 @@ def spectrum_plot(folder, output):
     axis.set_ylim(-80, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
-    axis.set_title(f"sine, {codes.size} samples at {TYPICAL}, SNDR {10 * np.log10(carrier / noise):.2f} dB")
+    axis.set_title(f"sine, {codes.size} samples at {TYPICAL}, SNDR {sndr_db:.2f} dB")
     axis.grid(alpha=0.3)
     save(figure, output)
     return frequency[signal_bin]
