@@ -43,7 +43,7 @@ Cwire_vbn vbn 0 100f
 * The preamp's load resistor on its own, fed by a test current, so its noise
 * can be held against 4kTR.
 Iresistor 0 resistor_node dc 1u ac 1
-xresistor resistor_node 0 0 sky130_fd_pr__res_high_po W=1.1 L=20 mult=1 m=1
+xresistor resistor_node 0 0 sky130_fd_pr__res_high_po W=0.69 L=12.5 mult=1 m=1
 
 * KLU gives wrong .noise results, so the sparse solver is used throughout.
 .option sparse

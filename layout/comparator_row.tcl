@@ -365,7 +365,7 @@ proc gate_via {x y} {
 # Heights in the slice, shared with the row
 # The loads hang from the top of their implant at load_top, so their vdd ends
 # and the vdd bus follow the drawn length.
-set ::load_length 26.6
+set ::load_length 12.5
 set ::slice(load_top) 31.88
 set ::slice(load_centre) [expr {$::slice(load_top) - $::load_length / 2.0 - 2.28}]
 set ::slice(vdd_y) [expr {round(($::slice(load_centre) - $::load_length / 2.0 - 0.9975) * 200.0) / 200.0}]
@@ -380,16 +380,16 @@ proc draw_preamp {} {
     set yp $::slice(pair_y)
 
     # LOADS
-    # res_high_po at 1.41 um, a dummy bar outside each load, both ends of a dummy at vdd
+    # res_high_po at 0.69 um, a dummy bar outside each load, both ends of a dummy at vdd
     set yr $::slice(load_centre)
     set head [expr {$::load_length / 2.0 + 0.9975}]
-    device xloads sky130_fd_pr__res_high_po_1p41 12 $yr 0 w 1.41 l $::load_length nx 4 guard 0
+    device xloads sky130_fd_pr__res_high_po_0p69 12 $yr 0 w 0.69 l $::load_length nx 4 guard 0
     set low [expr {$yr - $head}]
     set high [expr {$yr + $head}]
     rect m1 8.5 [expr {$low - 0.5}] 15.5 [expr {$low + 0.5}]
     via 1 4 10.2 $::slice(vdd_y)
     via 1 4 13.8 $::slice(vdd_y)
-    foreach x {9.165 14.835} {
+    foreach x {10.245 13.755} {
         via 1 2 $x $low
         via 1 2 $x $high
         wire m2 0.4 $x $low $x $high
@@ -448,29 +448,33 @@ proc draw_preamp {} {
     via 0 2 23.5 $vss_y
 
     # OUTPUTS
-    # outn takes the outer strips and the right line, outp the inner strips and
-    # the left line, which meet the latch pins above the ring
+    # outn takes the outer strips, outp the inner ones. Each output runs straight
+    # up from its load over the pair to its latch pin, on one metal3 line either
+    # side of the tap line, because every micron of it loads the output pole.
     set latch_pin [expr {$::latch_y + 1.6}]
-    set jog $latch_pin
     set outer_y [expr {$yp + 0.4}]
     set inner_y [expr {$yp + 1.4}]
-    wire m2 0.4 9.71 $outer_y 16.7 $outer_y
+    wire m2 0.4 9.71 $outer_y 14.29 $outer_y
     via 1 2 9.71 $outer_y
     via 1 2 14.29 $outer_y
-    via 2 3 16.7 $outer_y
-    wire m2 0.4 11.29 $inner_y 12.71 $inner_y
+    wire m2 0.4 11.0 $inner_y 12.71 $inner_y
     via 1 2 11.29 $inner_y
     via 1 2 12.71 $inner_y
-    via 2 3 12 $inner_y
-    wire m3 0.3 12 $inner_y 12 $jog
-    foreach {x line pin} {11.055 7.3 10 12.945 16.7 14} {
-        via 1 3 $x $high
-        wire m3 0.3 $x $high $line $high
-        wire m3 0.3 $line $high $line $jog
-        wire m3 0.3 $line $jog $pin $jog
-        wire m3 0.3 $pin $jog $pin $latch_pin
+    foreach {load line pin tap_y} [list 11.415 11.0 10 $inner_y 12.585 13.0 14 $outer_y] {
+        via 1 2 $load $high
+        wire m2 0.4 $load $high $line $high
+        via 2 3 $line $high
+        via 2 3 $line $tap_y
+        wire m3 0.3 $line $high $line $latch_pin
+        wire m3 0.3 $line $latch_pin $pin $latch_pin
     }
-    wire m3 0.3 12 $jog 10 $jog
+
+    # Balance stub on outp
+    # outn's strips face the dummies and its join spans the pair, so outn
+    # carries 1.4 fF more wiring. The stub gives outp the same, because an
+    # imbalance of 1 fF moves every trip point by about 0.6 mV.
+    wire m3 0.3 11.0 $high 7.5 $high
+    wire m3 0.3 7.5 $high 7.5 [expr {$high - 13}]
 
     # RING
     tap_ring p 0.5 $::slice(ring_bottom) 23.5 $::slice(ring_top)

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RN W=1.41 L=26.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RN W=0.69 L=12.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} -20 -200 0 1 {name=l3 lab=vss}
-T {W=1.41 L=26.6 load, a characterised width, 6.4 kOhm for a gain of 6 at ff 85 C 1.71 V, W.L 37.5} 110 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RP W=1.41 L=26.6 model=res_high_po spiceprefix=X mult=1}
+T {W=0.69 L=12.5 load, a characterised width, 6.4 kOhm for a gain of 6 at ff 85 C 1.71 V, a quarter of the 1.41 um bar's capacitance to substrate for the bandwidth at ss 85 C} 110 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=RP W=0.69 L=12.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -230 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 400 -170 0 0 {name=l5 lab=outp}
 C {lab_pin.sym} 380 -200 0 1 {name=l6 lab=vss}
-T {W=1.41 L=26.6 load, a characterised width, 6.4 kOhm for a gain of 6 at ff 85 C 1.71 V, W.L 37.5} 510 -210 0 0 0.2 0.2 {}
+T {W=0.69 L=12.5 load, a characterised width, 6.4 kOhm for a gain of 6 at ff 85 C 1.71 V, a quarter of the 1.41 um bar's capacitance to substrate for the bandwidth at ss 85 C} 510 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MA1 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l7 lab=vin}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 lab=outn}
