@@ -175,6 +175,9 @@ def _bisection(name, source, split, centre, resolution):
 
     The first bracket is never tried at its ends. A search whose decisions all
     go one way takes a wide bracket on that side, and fails if that misses too.
+    A latch still undecided at the end of a transient, once decisions on both
+    sides have bracketed the trip point, is taken to sit on it, since its sign
+    cannot be read. Before that, an undecided latch fails the search.
     """
     setup = f"""
 let {name}_low = {centre - NARROW}
@@ -211,15 +214,24 @@ let {name}_least = 10
   if {name}_phase < 2
     let {name}_wave = {split}
     let {name}_split = {name}_wave[length(time) - 1]
-    if abs({name}_split) < {name}_least
-      let const.{name}_least = abs({name}_split)
-    end
-    if {name}_split gt 0
-      let const.{name}_high = {name}_try
-      let const.{name}_seen_high = 1
+    if abs({name}_split) < {SPLIT_FLOOR!r}
+      let {name}_bracketed = {name}_seen_high * {name}_seen_low
+      if {name}_bracketed = 1
+        let const.{name}_low = {name}_try - {resolution / 2!r}
+        let const.{name}_high = {name}_try + {resolution / 2!r}
+      else
+        if abs({name}_split) < {name}_least
+          let const.{name}_least = abs({name}_split)
+        end
+      end
     else
-      let const.{name}_low = {name}_try
-      let const.{name}_seen_low = 1
+      if {name}_split gt 0
+        let const.{name}_high = {name}_try
+        let const.{name}_seen_high = 1
+      else
+        let const.{name}_low = {name}_try
+        let const.{name}_seen_low = 1
+      end
     end
   end
   if {name}_phase < 2
