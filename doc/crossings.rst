@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The three corners pair slow devices with cold and fast devices with hot, and each pairs its devices with one resistor and capacitor corner. The specification's ranges also allow slow devices when hot, fast devices when cold, fast devices at the low supply, and either resistor corner with either device corner. Each crossing below was run once outside CI, on the schematic with estimated wire loads (commit 5729d47), before the comparator row was drawn. signoff/crossings.toml now lists the drawn row, so its rows at ff_85C_1v71 and ff_85C_1v89_rhigh are judged on the extraction in every CI run, and the README gives their figures. The five crossings were not run again on the extracted row.
+The three corners pair slow devices with cold and fast devices with hot, and each pairs its devices with one resistor and capacitor corner. The specification's ranges also allow slow devices when hot, fast devices when cold, fast devices at the low supply, and either resistor corner with either device corner. Each crossing below was run once outside CI, on the schematic with estimated wire loads (commit 5729d47), before the comparator row was drawn. signoff/crossings.toml now lists the drawn row, so its rows at ff_85C_1v71, ff_85C_1v89_rhigh and ss_85C_1v71 are judged on the extraction in every CI run, and the README gives their figures. Of the five crossings, only slow devices when hot was run again on the extracted row, for preamp_ac and timing_window (below).
 
 The crossings that missed a row are kept as rows in signoff/crossings.toml, which runs the failing bench only at its own crossing:
 
@@ -10,6 +10,7 @@ corner                            crossing
 ================================  =====================================================================
 ff_85C_1v71                       ff, 1.71 V, 85 C, res and cap low
 ff_85C_1v89_rhigh                 ff, 1.89 V, 85 C, res and cap high
+ss_85C_1v71                       ss, 1.71 V, 85 C, res and cap high
 ================================  =====================================================================
 
 Slow and hot, fast and cold
@@ -45,6 +46,13 @@ ff_85C_1v89 at -20 C          1 LSB        1.49 mV                      -0.079 m
 ============================  ===========  ===========================  ==================  ====================  ==========  ========
 
 Every metastable row and the trip shift row hold at both crossings, and every step selected at least one word line.
+
+Slow devices when hot, on the extracted row
+-------------------------------------------
+
+The preamplifier's bandwidth is lowest with slow devices when hot, because the loads rise with temperature and the pair's transconductance falls. On commit c23cd25 preamp_ac at ss_85C_1v71 gave 591.9, 578.5 and 613.5 MHz at taps 1, 16 and 31, under the specification's 600 MHz, against 617.5 MHz at ss_m20C_1v71. The loads and the output wiring were then redrawn (Design failures, preamplifier bandwidth with slow devices when hot), and signoff/crossings.toml keeps the crossing with the row preamp_bandwidth_hot. The README gives its figure.
+
+On the circuit of commit b4fc80f, `signoff sim signoff/crossings.toml timing_window --corner ss_85C_1v71` gave an early margin of 66.1 ps, a window of 0.52 ns from clk_late to capture and wl31 at 0.005 of vdd, so the timing window holds there too. The ramp, metastable and late_decision benches were not run again at this crossing on the extracted row.
 
 Fast at the low supply, and the resistor corners
 ------------------------------------------------

@@ -209,6 +209,21 @@ The schematic gave each preamp output 5 fF of estimated wire, and the first floo
 
 The pair keeps the schematic's order A B B A (vin on the outer gates, vtap on the inner ones), so that outn takes the two outer strips and outp the two inner ones, each strip with one gate of its own input beside it. The row bench gives 631 MHz at ss_m20C_1v71 for the worst of the row's four slices.
 
+Preamplifier bandwidth with slow devices when hot
+-------------------------------------------------
+
+The project's slow corner is cold. With slow devices at 85 C the res_high_po loads are 5.3 % higher than at −20 C and the pair's transconductance is lower, so the output pole falls. preamp_ac gave 578.5 MHz at tap 16 at ss, 1.71 V, 85 C with res and cap high (ss_85C_1v71), against 617.5 MHz at ss_m20C_1v71 and the specification's 600 MHz (`signoff sim signoff/crossings.toml preamp_ac --corner ss_85C_1v71` on commit c23cd25). The slow, hot crossing had been run only for the ramp, metastable, late_decision and timing_window benches, on the schematic, before the row was drawn. signoff/crossings.toml now holds that crossing with the row preamp_bandwidth_hot.
+
+Each output carried about 37 fF there. Besides the pair's drains and the latch's input, that was 9.5 to 10.3 fF of wiring and the load's own capacitance to substrate, which the kit's model puts at 2.5 fF on the output end of a 1.41 µm bar with cap high. Three attempts were made, each measured with `signoff sim` on the working tree.
+
+- Loads at W=0.69 L=12.5, which keeps 6.4 kOhm at tt_27C_1v80 with a quarter of the bar's area, and each output straight up from its load to its latch pin on one metal3 line, which took about 15 µm of metal3 off outp and 5 µm off outn. The worst tap gave 620.9 MHz at ss_85C_1v71, but the metastable bench put comparator 16's mismatch-free trip point 3.68 mV above its tap at tt_27C_1v80, against 3.23 mV before, so the trip_shift miss grew by 14 %. outn now carried 1.41 fF more wiring than outp, because its strips face the dummies and its join spans the pair. With the offset bench at `--samples 0`, 1.4 fF more on outp in the netlist moved the tap-1 trip point from 3.43 to 2.59 mV, and 1.4 fF more on outn moved it to 4.17 mV. This attempt was left out.
+- As the first, with the pair drawn as eight fingers in the order A A B B B B A A on shared drains, which halves the drain junctions, and with drain joins of equal span. The worst tap gave 714.8 MHz at ss_85C_1v71 and 854, 760 and 972 MHz at the three corners, but trip_shift was 3.45, 3.06 and 3.80 mV, 15 % worse at ss_m20C_1v71, and the early margin of the timing window at ff_85C_1v71 fell from 9 to 1 ps. With less capacitance on its outputs the preamp holds them less firmly against the latch's kick at the sampling edge. In the netlist, 6 fF more from each output to ground gave 4 ps of early margin back, and 1.5 fF between the outputs gave nothing. This attempt was left out.
+- As the first, with a stub of 16.5 µm of metal3 on outp that gives it the same wiring as outn (9.56 and 9.52 fF). The worst tap gave 608.4 MHz at ss_85C_1v71, trip_shift was 2.76, 2.37 and 3.16 mV at tt_27C_1v80, ss_m20C_1v71 and ff_85C_1v89, and the early margin at ff_85C_1v71 was 5.1 ps. This layout was kept.
+
+The first CI run of the kept layout (commit b4fc80f) stopped at the model bench at ss_m20C_1v71. Its regeneration block bisects the trip point of the slice at tap 1 to 2.5 µV, and one step, about 1 µV from the trip point, left the latch split by only 3.4 mV at the end of its 1.4 ns transient, under the 10 mV at which the search reads a decision. The search now takes such a step as lying on the trip point once decided steps on both sides have bracketed it, and still fails on an undecided latch before that. A longer transient was tried first and did not help: with clk held low for 2.2 ns, the least split of the search was 3.3 nV at 2.4 ns.
+
+The bandwidth at ss_85C_1v71 and the latch's tolerance of its own kick both depend on the capacitance of the preamp outputs, so the kept layout leaves 1.4 % of bandwidth margin there. The narrower loads have twice the mismatch of the old ones, and the offset bench gave 2.08 to 2.32 mV sigma at tap 31 over the three corners, against 1.75 to 1.89 mV before, with the limit at 3 mV.
+
 The drawn latch was slower than its schematic
 ---------------------------------------------
 

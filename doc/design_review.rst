@@ -208,3 +208,8 @@ The converter of the third review was run outside CI at the crossings that the p
      - serious
      - late_decision also sweeps t22 (lines 22 and 21) and t11 (lines 11 and 10). One word-line driver serves every line, sized for line 21 (stack W=10).
      - late_decision row on the worst of the three lines, every corner. Met: 1 LSB on every line at the three corners, and at the five crossings outside CI (Crossings).
+   * - DR32
+     - Slow devices when hot: the loads rise 5 %, so the bandwidth is 578.5 MHz at ss_85C_1v71.
+     - minor
+     - Loads at W=0.69 µm, outputs straight up on metal3, balanced by a stub on outp.
+     - preamp_bandwidth_hot row in crossings.toml. Met: 608 MHz.

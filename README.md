@@ -80,8 +80,9 @@ The comparator row is drawn by layout/comparator_row.tcl, a Magic script that `m
 
 ![Drawn comparator row](doc/comparator_row.png)
 
-- A slice holds, from the bottom, its two loads with a dummy bar outside each (res_high_po at W=1.41 µm, one generator array), the input pair in a P-tap ring with the tail split into two halves of four fingers on either side, and the latch with its output inverters in their own P-tap and N-tap rings.
+- A slice holds, from the bottom, its two loads with a dummy bar outside each (res_high_po at W=0.69 µm, one generator array), the input pair in a P-tap ring with the tail split into two halves of four fingers on either side, and the latch with its output inverters in their own P-tap and N-tap rings.
 - The input pair is two two-finger devices with the gates in the order A B B A (vin outside, vtap inside) and a shorted dummy finger at each end, with one gate line for each input. outn takes the two outer drain strips and outp the two inner ones.
+- Each output runs straight up from its load to its latch pin on one metal3 line, either side of the tap line. outn's strips face the dummies and its join spans the pair, so outp carries a stub of metal3 beside its load that gives both outputs the same wiring.
 - The loads, the output lines, the latch's input pair, cross pairs, reset switches and detectors are mirrored about the slice's axis.
 - The clock enters at the middle of the row and branches twice, so every latch sees the same length of metal and the same four vias.
 - Each tap reaches its preamp through a wire of the same length (63.1 µm of metal2 and metal3) from its own pick-up point on the ladder.
@@ -89,16 +90,16 @@ The comparator row is drawn by layout/comparator_row.tcl, a Magic script that `m
 
 signoff/comparator_row.toml (kind analog) runs DRC with the kit's KLayout deck and Magic's full rules, LVS, and a capacitance-only extraction of the row. Its one row holds the extracted preamp bandwidth of the worst of the four slices to the specification's 600 MHz, with the row placed at taps 13 to 16 of the whole ladder (benches/row_ac.sp). signoff/calgray.toml and signoff/crossings.toml list the row with its layout, so every bench that uses comparator_row simulates the extraction. The leaves stay listed for slice_dc, which uses a slice on its own. Estimated wire loads stay in calgray.spice and comparator_array.spice, because the top is not drawn. The extraction renumbers every device, so inner nets of the row are probed by their flat names (xslice4_latp) where signoff does not give them (Design failures, probes into the drawn row).
 
-The drawn row's own figures, from the CI run of commit 637f8eb:
+The drawn row's own figures, from `signoff run signoff/comparator_row.toml` on a fresh clone of commit 201badd:
 
 | figure | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | source |
 |---|---|---|---|---|
 | area (comparator_row.area_um2) | 10196 µm² | | | layout |
-| wiring capacitance (comparator_row.wiring_fF) | 664 fF | | | extracted row |
-| preamp bandwidth, worst of the row's four slices (limit 600 MHz) | 729 MHz | 631 MHz | 856 MHz | extracted row (row_ac) |
-| the same on the schematic | 866 MHz | 743 MHz | 1027 MHz | schematic (row_ac, `signoff sim` on commit f421ae3) |
+| wiring capacitance (comparator_row.wiring_fF) | 644 fF | | | extracted row |
+| preamp bandwidth, worst of the row's four slices (limit 600 MHz) | 756 MHz | 664 MHz | 875 MHz | extracted row (row_ac) |
+| the same on the schematic | 1108 MHz | 955 MHz | 1307 MHz | schematic (row_ac, `signoff sim --schematic` on commit 201badd) |
 
-Each slice's outp and outn carry 9.5 and 10.3 fF of wiring, latp and latn 6.1 fF each with 1.0 fF between them, and clk_b 6.2 fF (slice 1 of `signoff extract`). The extraction also moves every slice's trip point up by about 2.4 mV, which the trip_shift row does not allow (Results).
+Each slice's outp and outn carry 9.56 and 9.52 fF of wiring, latp and latn 6.1 fF each with 1.0 fF between them, and clk_b 6.1 fF (slice 1 of the extraction that `signoff run signoff/comparator_row.toml` writes). The extraction also moves every slice's trip point up by 2 to 3 mV, which the trip_shift row does not allow (Results).
 
 ## Trip points and DNL
 
@@ -159,69 +160,70 @@ doc/model_transitions.png is drawn by benches/plot_model.py (`make doc/model_tra
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 637f8eb, which ran `signoff run` on signoff/calgray.toml over the three corners, on signoff/comparator_row.toml and on signoff/crossings.toml at its two crossings, unless the text names another run. The two rows of the model and model_match benches come from the CI run of commit 2794127, which gave the same figures as that of 0d561fa, where they were added. Every bench that uses the comparator row simulates its extraction. A cell with two values gives the extracted row first and, after the slash, the schematic figure of the CI run of commit 5729d47, which had estimated wire loads in place of the drawn row. slice_dc and late_decision use no row, so they have one value. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit b4fc80f, which ran `signoff run` on signoff/calgray.toml over the three corners, unless the text names another run. That run stopped at the model bench at ss_m20C_1v71, where one step of a trip search left the latch undecided (Design failures, preamplifier bandwidth with slow devices when hot), so the model's figure at that corner comes from `signoff sim` of the model bench on commit 201badd, which mends the search and leaves the circuit as it was. The rows of signoff/comparator_row.toml and signoff/crossings.toml come from `signoff run` of signoff/comparator_row.toml and signoff/crossings.toml on a fresh clone of commit 201badd, which gave SIGNOFF PASS on both. Every bench that uses the comparator row simulates its extraction. A cell with two values gives the extracted row first and, after the slash, the schematic figure of the CI run of commit 5729d47, which had estimated wire loads in place of the drawn row. slice_dc and late_decision use no row, so they have one value. Mismatch figures use the fixed seeds 1 to 30 (offset) and 1 to 3 (linearity).
 
 | figure | limit | tt_27C_1v80 | ss_m20C_1v71 | ff_85C_1v89 | bench | source |
 |---|---|---|---|---|---|---|
 | missing codes, 400 MS/s ramp | 0 | 0 / 0 | 0 / 0 | 0 / 0 | ramp | extracted / schematic |
 | output steps that go down | 0 | 0 / 0 | 0 / 0 | 0 / 0 | ramp | extracted / schematic |
 | worst error | ≤ 1 LSB | 1 / 1 LSB | 1 / 1 LSB | 1 / 1 LSB | ramp | extracted / schematic |
-| latest q change after clk rises | ≤ 0.7 ns | 0.457 / 0.459 ns | 0.574 / 0.574 ns | 0.386 / 0.387 ns | ramp | extracted / schematic |
+| latest q change after clk rises | ≤ 0.7 ns | 0.458 / 0.459 ns | 0.574 / 0.574 ns | 0.387 / 0.387 ns | ramp | extracted / schematic |
 | earliest q change after clk rises | | 0.407 / 0.407 ns | 0.510 / 0.510 ns | 0.343 / 0.343 ns | ramp | extracted / schematic |
-| missing codes, 500 MS/s ramp (stretch) | 0 | 0 / 0 | 31 / 0 | 0 / 0 | ramp500 | extracted / schematic |
+| missing codes, 500 MS/s ramp (stretch) | 0 | 0 / 0 | 30 / 0 | 0 / 0 | ramp500 | extracted / schematic |
 | worst error, 500 MS/s ramp (printed, not judged) | | 1 / 1 LSB | 31 / 22 LSB | 1 / 1 LSB | ramp500 | extracted / schematic |
 | worst error, near-Nyquist sine | ≤ 1 LSB | 1 / 1 LSB | | | sine | extracted / schematic |
 | total power, supply and references | ≤ 25 mW | 24.0 / 22.9 mW | | | sine | extracted / schematic |
-| SNDR of the 128-sample sine (printed, not judged) | | 30.7 / 31.3 dB | | | sine | extracted / schematic |
-| SNDR near Nyquist, worst of 16 offset seeds | ≥ 28 dB, stretch 29.5 dB | 30.33 dB | 30.29 dB | 30.82 dB | model | model of the extracted row |
-| model's transitions against a transistor ramp, largest distance | ≤ 0.3 LSB | 0.097 LSB (resolution 0.067) | | | model_match | model and extracted |
+| SNDR of the 128-sample sine (printed, not judged) | | 31.1 / 31.3 dB | | | sine | extracted / schematic |
+| SNDR near Nyquist, worst of 16 offset seeds | ≥ 28 dB, stretch 29.5 dB | 30.74 dB | 30.57 dB | 30.94 dB | model | model of the extracted row |
+| model's transitions against a transistor ramp, largest distance | ≤ 0.3 LSB | 0.117 LSB (resolution 0.067) | | | model_match | model and extracted |
 | worst error, input bisected to within 1 µV of tap 16 | ≤ 1 LSB | 0 / 0 LSB | 0 / 0 LSB | 0 / 0 LSB | metastable | extracted / schematic |
 | worst error over every bisection step | ≤ 1 LSB | 1 / 1 LSB | 1 / 1 LSB | 1 / 1 LSB | metastable | extracted / schematic |
-| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 1.42 / 13.0 mV | 1.84 / 3.79 mV | 14.0 / 7.34 mV | metastable | extracted / schematic |
+| smallest latch split at the falling edge of clk_late | ≤ 200 mV | 4.29 / 13.0 mV | 1.67 / 3.79 mV | 7.06 / 7.34 mV | metastable | extracted / schematic |
 | word lines rising after clk_late falls, worst step | ≤ 2, adjacent | 2 / 2, adjacent | 2 / 2, adjacent | 2 / 2, adjacent | metastable | extracted / schematic |
 | word lines selected, fewest in a step | ≥ 1 | 1 / 1 | 1 / 1 | 1 / 1 | metastable | extracted / schematic |
 | highest other word line after clk_late, over vdd | ≤ 0.1 | 0.005 / 0.005 | 0.004 / 0.004 | 0.005 / 0.005 | metastable | extracted / schematic |
-| mismatch-free trip point of comparator 16, from its tap (pending) | ≤ 1.875 mV | 3.23 / 0.147 mV | 2.66 / 0.330 mV | 3.86 / 0.087 mV | metastable | extracted / schematic |
-| latest latch decision reached, after clk falls | | 1.107 / 0.912 ns | 1.683 / 1.379 ns | 0.842 / 0.767 ns | metastable | extracted / schematic |
-| clk_late after the select of a 4 mV comparator | ≥ 0 ps | 47 / 53 ps | 73 / 91 ps | 27 / 31 ps | timing_window | extracted / schematic |
+| mismatch-free trip point of comparator 16, from its tap (pending) | ≤ 1.875 mV | 2.76 / 0.147 mV | 2.37 / 0.330 mV | 3.16 / 0.087 mV | metastable | extracted / schematic |
+| latest latch decision reached, after clk falls | | 1.063 / 0.912 ns | 1.702 / 1.379 ns | 0.860 / 0.767 ns | metastable | extracted / schematic |
+| clk_late after the select of a 4 mV comparator | ≥ 0 ps | 43 / 53 ps | 69 / 91 ps | 24 / 31 ps | timing_window | extracted / schematic |
 | wl31 after clk_late with comparator 31 at 4 mV, over vdd | ≤ 0.1 | 0.005 / 0.005 | 0.004 / 0.004 | 0.009 / 0.008 | timing_window | extracted / schematic |
 | lowest t over vdd, balanced latch from vdd to 0 V | ≥ 0.9 | 1.00 | 1.00 | 1.00 | slice_dc | schematic |
 | largest detector current over that sweep | ≤ 10 µA | 0.0005 µA | 0.000002 µA | 0.11 µA | slice_dc | schematic |
 | smallest split of latn over latp that pulls t down | ≥ 0.25 V | 0.517 V | 0.591 V | 0.459 V | slice_dc | schematic |
-| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.13 / 7.09 (tap 1) | 7.79 / 7.79 (tap 1) | 6.37 / 6.31 (tap 1) | preamp_ac | extracted / schematic |
-| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 711 / 845 MHz (tap 16) | 618 / 727 MHz (tap 16) | 832 / 997 MHz (tap 16) | preamp_ac | extracted / schematic |
+| preamp gain at 1 MHz, worst of taps 1, 16 and 31 | ≥ 6 | 7.13 / 7.09 (tap 1) | 7.75 / 7.79 (tap 1) | 6.43 / 6.31 (tap 1) | preamp_ac | extracted / schematic |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | 737 / 845 MHz (tap 16) | 649 / 727 MHz (tap 16) | 850 / 997 MHz (tap 16) | preamp_ac | extracted / schematic |
 | lone load resistor noise over sqrt(4kTR) | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | preamp_ac | kit resistor alone |
-| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 261 / 283 µV | 219 / 236 µV | 316 / 345 µV | preamp_ac | extracted / schematic |
-| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.95 / 1.68 mV | 1.90 / 1.60 mV | 2.04 / 1.79 mV | offset | extracted / schematic |
-| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 1.81 / 1.99 mV | 1.75 / 1.95 mV | 1.89 / 2.07 mV | offset | extracted / schematic |
-| offset mean, slice at tap 1, 30 samples (printed, not judged) | | 2.95 mV | 2.15 mV | 3.87 mV | offset | extracted |
-| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.39, −0.32 LSB | +0.37, −0.30 LSB | +0.41, −0.35 LSB | linearity | extracted |
+| preamp input noise at tap 1, 1 MHz to 20 GHz (estimate from .noise) | | 266 / 283 µV | 224 / 236 µV | 319 / 345 µV | preamp_ac | extracted / schematic |
+| offset sigma, slice at tap 1, 30 samples | ≤ 3 mV | 1.89 / 1.68 mV | 1.85 / 1.60 mV | 1.97 / 1.79 mV | offset | extracted / schematic |
+| offset sigma, slice at tap 31, 30 samples | ≤ 3 mV | 2.18 / 1.99 mV | 2.08 / 1.95 mV | 2.32 / 2.07 mV | offset | extracted / schematic |
+| offset mean, slice at tap 1, 30 samples (printed, not judged) | | 2.81 mV | 2.18 mV | 3.51 mV | offset | extracted |
+| DNL, worst of mismatch samples 1 to 3 | ±0.8 LSB | +0.28, −0.31 LSB | +0.26, −0.27 LSB | +0.30, −0.35 LSB | linearity | extracted |
 | missing codes from the trip points, samples 1 to 3 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | linearity | extracted / schematic |
-| staircases, samples 1 to 3 | at most 8 | 7, 6, 6 | 8, 6, 8 | 7, 7, 6 | linearity | extracted |
-| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.194 / 0.191 LSB | 0.215 / 0.205 LSB | 0.185 / 0.183 LSB | ladder | extracted / schematic |
-| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0063 / 0.0005 LSB | 0.0078 / 0.0014 LSB | 0.0010 / 0.0048 LSB | ladder | extracted / schematic |
+| staircases, samples 1 to 3 | at most 8 | 6, 6, 6 | 6, 8, 8 | 6, 7, 6 | linearity | extracted |
+| peak tap disturbance, near-Nyquist sine | ≤ 0.25 LSB | 0.194 / 0.191 LSB | 0.217 / 0.205 LSB | 0.186 / 0.183 LSB | ladder | extracted / schematic |
+| kick-back left at the next sampling edge, worst tap, vin held | ≤ 0.1 LSB | 0.0059 / 0.0005 LSB | 0.0074 / 0.0014 LSB | 0.0003 / 0.0048 LSB | ladder | extracted / schematic |
 | worst error, t16, t22 and t11 swept or held at mid-supply | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB | late_decision | schematic (no row) |
-| supply current in power-down | ≤ 20 µA | 0.29 / 0.37 µA | 0.31 / 0.25 µA | 16.6 / 16.9 µA | powerdown | extracted / schematic |
+| supply current in power-down | ≤ 20 µA | 0.35 / 0.37 µA | 0.28 / 0.25 µA | 16.3 / 16.9 µA | powerdown | extracted / schematic |
 | reference current in power-down (printed, not judged) | | 9.0 mA | 8.2 mA | 9.7 mA | powerdown | extracted |
-| conversions after pd falls until every later code is right | ≤ 40 | 10 / 9 | 11 / 10 | 9 / 8 | powerdown | extracted / schematic |
+| conversions after pd falls until every later code is right | ≤ 40 | 10 / 9 | 11 / 10 | 8 / 8 | powerdown | extracted / schematic |
 
 The schematic DNL of the same samples was +0.32 and −0.28, +0.31 and −0.27, and +0.33 and −0.29 LSB at the three corners, but the extraction renumbers every device, so a sample of the extracted row is a new draw and the two are not compared sample by sample (Trip points and DNL).
 
-signoff/crossings.toml holds the rows that missed at a crossing, each at its own crossing, and passed in the same run:
+signoff/crossings.toml holds the rows that missed at a crossing, each at its own crossing. They passed in that run of commit 201badd:
 
 | figure | limit | crossing | value | bench |
 |---|---|---|---|---|
-| preamp gain, worst tap | ≥ 6 | ff_85C_1v71 | 6.20 | preamp_ac |
-| peak tap disturbance | ≤ 0.25 LSB | ff_85C_1v89_rhigh | 0.236 LSB | ladder |
+| preamp gain, worst tap | ≥ 6 | ff_85C_1v71 | 6.24 (tap 31) | preamp_ac |
+| preamp bandwidth loaded by its latch, worst tap | ≥ 600 MHz | ss_85C_1v71 | 608 MHz (tap 16) | preamp_ac |
+| peak tap disturbance | ≤ 0.25 LSB | ff_85C_1v89_rhigh | 0.237 LSB | ladder |
 | word lines rising after clk_late, worst step | ≤ 2, adjacent | ff_85C_1v71 | 2, adjacent | metastable |
 | highest other word line after clk_late, over vdd | ≤ 0.1 | ff_85C_1v71 | 0.005 | metastable |
-| clk_late after the select of a 4 mV comparator | ≥ 0 ps | ff_85C_1v71 | 9 ps | timing_window |
+| clk_late after the select of a 4 mV comparator | ≥ 0 ps | ff_85C_1v71 | 5.1 ps | timing_window |
 
-The metastable bench at ff_85C_1v71 also gave a worst error of 0 LSB within 1 µV and 1 LSB over every step, and a deepest split of 4.65 mV at clk_late. The ramp, metastable, late_decision and timing_window benches were run once at all five crossings outside CI, on the schematic before the row was drawn (commit 5729d47), and every row held (Crossings). They were not run again on the extracted row.
+The metastable bench at ff_85C_1v71 also gave a worst error of 0 LSB within 1 µV and 1 LSB over every step, and a deepest split of 0.76 mV at clk_late. The ramp, metastable, late_decision and timing_window benches were run once at all five crossings outside CI, on the schematic before the row was drawn (commit 5729d47), and every row held (Crossings). Of them only timing_window was run again on the extracted row, at ss_85C_1v71 (Crossings).
 
-The sine bench's 24.0 mW is calgray's power alone, which leaves 1.0 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). The drawn row added 1.1 mW over the schematic's 22.9 mW, because the latch nodes, clk_b and the clock spine now carry their extracted wiring, which the schematic left out, and the clk_late delay line gained gate loads. The logic is not built yet, and its power will be added to the figure once it is.
+The sine bench's 24.0 mW is calgray's power alone, which leaves 1.0 mW under the 25 mW limit for gray_to_binary (0.7 mW in the plan's budget). The drawn row added 1.1 mW over the schematic's 22.9 mW, because the latch nodes, clk_b and the clock spine now carry their extracted wiring, which the schematic left out, and the clk_late delay line gained gate loads. gray_to_binary is not yet part of the sine bench, and its power will be added to the figure once it is (signoff/pending).
 
-The extracted row moves every slice's trip point up by about 2.4 mV more than the schematic did. The offset bench puts the mean of its 30 samples at 2.95, 2.15 and 3.87 mV at tap 1, and the metastable bench puts comparator 16's mismatch-free trip point 3.23, 2.66 and 3.86 mV above its tap, against 0.09 to 0.33 mV on the schematic. That misses the project's trip_shift row (1.875 mV), which stands in signoff/pending. A scratch extraction with the latch nodes' capacitors removed gave 1.49 mV at tap 1 instead of 3.10 mV (`signoff sim` of offset with `--samples 0` at tt_27C_1v80 on commit 200c69b). In the drawn latch, latn runs 1.1 µm nearer clk_b than latp and couples 0.68 fF to it against 0.41 fF, so the rising clk_b pushes latn more and biases every decision the same way. The shift is common to all slices, so it moves the converter's offset by about 0.13 LSB and leaves DNL and the offset sigma (taken about the mean) unchanged. Placing clk_b between the two tracks broke LVS, and the fix still to draw is a twist of the latp and latn tracks at the slice's axis.
+The extracted row moves every slice's trip point up by 2 to 3 mV more than the schematic did. The offset bench puts the mean of its 30 samples at 2.81, 2.18 and 3.51 mV at tap 1, and the metastable bench puts comparator 16's mismatch-free trip point 2.76, 2.37 and 3.16 mV above its tap, against 0.09 to 0.33 mV on the schematic. That misses the project's trip_shift row (1.875 mV), which stands in signoff/pending. A scratch extraction with the latch nodes' capacitors removed gave 1.49 mV at tap 1 instead of 3.10 mV (`signoff sim` of offset with `--samples 0` at tt_27C_1v80 on commit 200c69b). The shift also follows any imbalance between the preamp outputs' wiring, by about 0.6 mV per fF, which is why outp carries a balance stub. In the drawn latch, latn runs 1.1 µm nearer clk_b than latp and couples 0.68 fF to it against 0.41 fF, so the rising clk_b pushes latn more and biases every decision the same way. The shift is common to all slices, so it moves the converter's offset by about 0.15 LSB and leaves DNL and the offset sigma (taken about the mean) unchanged. Placing clk_b between the two tracks broke LVS, and the fix still to draw is a twist of the latp and latn tracks at the slice's axis.
 
 At 500 MS/s and ss_m20C_1v71 the converter reads code 0 for every sample, so the stretch row all_codes_500 misses all 31 codes there. clk_late now falls 0.50 ns before capture at 400 MS/s and ss_m20C_1v71, so at 500 MS/s about 0.25 ns is left, much less than a decision at clk_late needs. On the schematic, with clk_late 75 ps earlier, the same run saw every code with one error of 22 LSB. The 400 MS/s ramp has no such error at any corner.
 
@@ -267,7 +269,7 @@ The CI run of commit 637f8eb on a machine of the chip kind with 8 cores took 35.
 | logic (no corner, CI run of f488011) | Icarus, 505 checks | 0.14 s | | | | 2 min |
 | flow (no corner, CI run of f488011) | stock flow and OpenSTA at two Liberty corners | 84 s | | | | 20 min |
 
-The extraction adds 664 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc, preamp_ac and the model bench at the three corners, which took 4.4 min together.
+The extraction adds 644 fF of wiring in 481 capacitors and 16 dummy devices to each of the eight rows, so a transient of the whole converter takes 1.5 to 1.7 times as long as on the schematic, and a linearity run twice as long. The metastable bench took less time than on the schematic at tt_27C_1v80 and ss_m20C_1v71, and its step counts were not compared. signoff/crossings.toml ran the metastable bench at ff_85C_1v71 in 6.6 min, timing_window there in 1.0 min, preamp_ac in 12 s and the ladder at ff_85C_1v89_rhigh in 2.3 min. signoff/comparator_row.toml runs DRC, LVS and extraction of the row in about 10 s. The planted faults rerun slice_dc, preamp_ac and the model bench at the three corners, which took 4.4 min together.
 
 The model bench's figures above come from the CI run of 0d561fa, where it used 124, 163 and 110 CPU-seconds. model_match came from the CI run of 2794127, whose block simulations took 1.6 min and whose ramp took 13.7 min. The ramp bench took 11.7 min in that run against 7.4 min in the run of 0d561fa, because that run's `make test` ran the three configurations side by side and every simulation ran slower while all of them shared the 8 cores. Side by side, the CI runs of 2794127 and caa8e78 took 43.3 and 47.2 min of wall time and used 258 and 281 CPU-minutes, against 43.0 min and 215 CPU-minutes in sequence for 0d561fa, so `make test` runs them in sequence again. The plan's table allows at most 320 CPU-minutes with the extracted row. On the slowest machines of this kind (about 1.9 times slower) the whole run would take about 82 minutes on 8 cores, over the 60-minute bound that the plan sets, which stands in signoff/pending.
 
