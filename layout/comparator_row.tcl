@@ -460,11 +460,11 @@ proc draw_preamp {} {
     wire m2 0.4 11.0 $inner_y 12.71 $inner_y
     via 1 2 11.29 $inner_y
     via 1 2 12.71 $inner_y
-    foreach {load line pin tap_y} [list 11.415 11.0 10 $inner_y 12.585 13.0 14 $outer_y] {
+    foreach {load line pin join_y} [list 11.415 11.0 10 $inner_y 12.585 13.0 14 $outer_y] {
         via 1 2 $load $high
         wire m2 0.4 $load $high $line $high
         via 2 3 $line $high
-        via 2 3 $line $tap_y
+        via 2 3 $line $join_y
         wire m3 0.3 $line $high $line $latch_pin
         wire m3 0.3 $line $latch_pin $pin $latch_pin
     }
